@@ -1,0 +1,58 @@
+# knitshift: cells, views and sign-off for IHP SG13G2
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+
+CELLS ?= kn_tspc_dff_1
+
+# Layout tool of each cell, so that a rebuild never switches silently.
+TOOL_kn_tspc_dff_1 := lclayout
+
+SIGNOFF_CONFIG := signoff/knitshift.toml
+APT_PACKAGES := make util-linux
+
+.PHONY: setup cells check-cells views test clean
+
+setup:
+	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y --no-install-recommends $$missing; fi
+	@for tool in signoff klayout ngspice magic netgen; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+
+cells:
+	@for cell in $(CELLS); do \
+	  $(MAKE) --no-print-directory $(BUILD)/lef/$$cell.lef || exit 1; done
+
+$(BUILD)/gds/%.gds: FORCE
+	rm -f $(BUILD)/lef/$*.lef
+	$(PYTHON) -m knitshift.layout --cell $* --tool "$(TOOL_$*)" --build $(BUILD)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds
+	$(PYTHON) -m knitshift.views lef --cell $* --gds $< --schematic cells/$*/$*.cdl --out $@
+
+check-cells:
+	signoff run $(SIGNOFF_CONFIG) --only drc,lvs,lef,original
+
+views:
+	mkdir -p lef
+	cp $(BUILD)/lef/*.lef lef/
+
+test: cells
+	@status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	$(PYTHON) -m pytest -q || status=1; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:
+
+.PRECIOUS: $(BUILD)/gds/%.gds

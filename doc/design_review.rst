@@ -1,0 +1,134 @@
+Design review
+=============
+
+Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
+
+The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1. Committed views written in place
+     - A schematic change leaves lef/ and liberty/ stale. Because CI's generators rewrote those folders in the checkout, the rebuilt check compared each file with itself or found no build/ copy, and the stale views landed.
+     - serious
+     - Generators write only under build/. ``make views`` copies into the committed folders, and CI never runs it. A failed characterisation removes its output and exits non-zero.
+     - The ``[[rebuilt]]`` entry for lef/ in signoff/knitshift.toml, and tests/test_generators.py, which checks that the generators do not write lef/. The Liberty and Verilog entries come with those views (project:views:liberty, project:views:verilog).
+   * - R2. The block could not start
+     - Generated Verilog models start at X, so a divider without reset never ticks. In silicon the LFSR can power up all zero and lock, and the checker's flag sets on its first bits.
+     - serious
+     - A reset input drives the divider, fills the LFSR with ones, masks the checker's first 7 bits and clears the flag.
+     - Not built yet. The block's cocotb test, which starts with reset, will carry it (project:block:cocotb).
+   * - R3. Retention measured in one phase with D held
+     - A trial NSTSPC flip-flop kept a stored high output for 155 ns with D held but lost it in 21 to 40 ns when D changed near the falling clock edge. A trial TSPC lost its state 5 to 10 times sooner with the clock held high than held low.
+     - serious
+     - Both clock levels are held, for both stored values, with D changed in the other phase and just after the hold starts. Each level has a spec row, and NSTSPC sizing is done at all corners, ff first.
+     - Not built yet. The retention bench (project:bench:retention) and the test of the unchanged NSTSPC study netlist (project:nstspc:study_test) will carry it.
+   * - R4. Upset results depended on unstated strike and judging times
+     - The critical charge of node x on a trial TSPC fell from above 200 fC to 3.7 fC as the strike moved from 0.5 ns to 50 ps before the edge. Node y upset when judged at the end of the phase but not after the next edge.
+     - serious
+     - Strikes at stated times, densest in the last 200 ps. An upset is a wrong Q just before or after the next active edge. Log-scale bisection of at least 12 steps.
+     - Not built yet. knitshift.seu and its tests will carry it (project:seu:module).
+   * - R5. Upset report could not name its nodes
+     - The kit GDS of sg13g2_dfrbpq_1 labels only the pins, so extraction named the inner nets $1 to $n while the charges used the schematic's names.
+     - serious
+     - Spacing is measured through KLayout's LVS against the cell's CDL, whose cross-reference names each layout net.
+     - Not built yet. The sg13g2_dfrbpq_1 reference run of knitshift.seu will carry it (project:seu:dfrbpq_1_reference).
+   * - R6. Slow clock edges captured on the wrong edge
+     - At ff with a 1.6 ns clock fall, a trial TSPC flip-flop took a D change from the high phase at the falling edge. No check drove D in that phase under a slow clock.
+     - serious
+     - A clock-slope bench and spec row for every clocked cell. Liberty's max_transition stays below it and the block's clock nets keep the same limit.
+     - Not built yet. The slope bench (project:bench:slope) and the rows CELL_clock_slope will carry it, with max_transition from characterisation (project:char) and the block flow (project:block:build).
+   * - R7. Template assumed gates on the site pitch
+     - The contacted gate pitch is 0.51 um, so lclayout at a 0.48 um column failed, and on Metal1 and poly alone it could not route the TSPC flip-flop. Only six Metal1 tracks clear the rails.
+     - serious
+     - The template derives the 0.51 um pitch from the kit's rule values and states the six tracks. lclayout's column is a multiple of its routing pitch, widths round to whole sites, and Metal2 is allowed under OBS.
+     - tests/test_template.py on the template reader, and the kit DRC of kn_tspc_dff_1 in ``signoff run``.
+   * - R8. CI budget did not fit and counted work twice
+     - The plan's columns already summed to 55 minutes on 8 cores, and 5 x 5 constraint tables with 12-step bisections needed 86 to 345 core-minutes. DRC, LVS and benches ran twice.
+     - serious
+     - A core-minute budget for 2 cores, 3 x 3 constraint tables by a secant search of at most 6 runs, a build-only ``make cells`` in CI, and the datasheet reads signoff's values.
+     - doc/budget.md, with the measured share of each issue.
+   * - R9. Energy and leakage depend on state and time
+     - On a trial TSPC the clock energy was 10.4 fJ a cycle with D = 0 and 0.004 fJ with D = 1, and leakage moved from 0.24 nA to 31 nA between 10 ns after the edge and the operating point.
+     - serious
+     - Clock power is given per D state with ``when``. Each leakage state is measured by the method and at the time of signoff's own deck.
+     - Not built yet. knitshift.char and the arcs check of signoff will carry it (project:char, knitshift:arcs).
+   * - R10. lclayout crashes with klayout 0.30 and misreads device types
+     - lclayout 0.0.18 crashed in fill_all_notches with klayout 0.30.12, and it read sg13_lv_nmos as a PMOS from its first letter.
+     - minor
+     - The package pins klayout below 0.30, and lclayout gets a build/ copy of the CDL with the models renamed nmos and pmos.
+     - The pin in pyproject.toml, and tests/test_layout.py on the renamed netlist copy.
+   * - R11. Negative setup and hold
+     - A trial TSPC had constraints of both signs, from +25 ps to -81 ps, so a bracket from 0 could not find them and 30% short of 0 is 0.
+     - minor
+     - Brackets of plus and minus 500 ps, and tests with both signs.
+     - Not built yet. The tests of knitshift.char will carry it (project:char).
+   * - R12. Counting Q edges passed a broken divider
+     - At the slow corner and 4 GHz, a divider gave 2.03 clocks a Q rise while Q sampled read 0111 0111.
+     - minor
+     - The toggle bench passes only if Q sampled before each edge alternates for a fixed number of cycles.
+     - Not built yet. The toggle bench will carry it (project:bench:toggle).
+   * - R13. A failed measure left a filler value
+     - Inside a one-deck sweep a failed measure printed a filler, and ngspice still exited 0.
+     - minor
+     - Each point prints its index and value, and the parser fails on a missing point, a failed measure or an error line.
+     - Not built yet. The parser tests of knitshift.char will carry it (project:char).
+   * - R14. The router could swap flip-flop kinds
+     - With MATCH_CELL_FOOTPRINT, OpenROAD saw the four flip-flops as one class and could put an NSTSPC flop where a TSPC one was meant.
+     - minor
+     - Every knitshift instance in the block is dont_touch.
+     - Not built yet. The block flow of ``make block`` will carry it (project:block:build).
+   * - R15. Bench bounds unstated
+     - The retention, toggle and slope searches had no stated upper bound, so a cell that never fails had no defined result.
+     - minor
+     - Retention is searched up to 1 us with a coarse step and reported as "above 1 us" beyond it, as critical charge is "above 200 fC".
+     - Not built yet. The retention bench will carry it (project:bench:retention).
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review of the plan added five cases. Their rules are in the Benches and characterisation rules, and the last column gives the pending row that stands for each until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 24 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1\. Retention starts from a quiet state
+     - A hold that starts right after a clean store with D quiet can pass a cell whose nodes have already drifted during a long preceding level with D moving. A loss that shows only after the hold ends is missed if Q is read only during the hold.
+     - serious
+     - The level under test follows the opposite level held for 50 ns with the worst D change in it, and Q is checked until the next active edge.
+     - Sizing run on kn_tspc_dff_1 at slow (``benches/sizing/run.py --bench retention`` and ``--bench retention-plain``, both with ``--limit-ns 10000000``): the clock-high hold is 3.70 us with the opposite level and D changes before it, and above 10 ms with D held. Both are far above 50 ns on this cell. The sign-off bench is project:bench:retention:opposite_level.
+   * - 2\. Output glitch while the stored value repeats
+     - When every active edge stores the same value again, the dynamic stages can pull the output node part-way before it recovers, and Q shows a pulse that no other bench judges. A light load shows it most.
+     - serious
+     - A glitch bench at every corner, lightly loaded, limits Q's excursion to 20% of VDD, and the last two stages are sized to meet it.
+     - Sizing run on kn_tspc_dff_1 (``benches/sizing/run.py --bench glitch``): the largest excursion is 1.61% of VDD, at fast with Q = 0. The hand-written first widths gave 2.34%. The sign-off bench is project:bench:glitch.
+   * - 3\. Clock slew definition
+     - If the slope figure were the full source ramp while Liberty's max_transition is a 20% to 80% slew, STA would accept clock edges 1/0.6 times slower than the bench proved.
+     - serious
+     - CELL_clk_slew_ns is the 20% to 80% transition, the source ramp is the figure divided by 0.6, and max_transition uses the same definition.
+     - Sizing run on kn_tspc_dff_1 (``benches/sizing/run.py --bench slope``): the least limit is 1.26 ns from 20% to 80%, a 2.09 ns full ramp, at fast. The sizing bench already uses the 20% to 80% definition. Characterisation is project:char:clock_slew_definition.
+   * - 4\. Setup and hold judged too soon after the edge
+     - A late D can leave a dynamic node part-way at the edge. Q is right just after the edge but goes wrong during the following level, so a constraint judged in a short window is too small.
+     - serious
+     - Each setup and hold point is judged with the following clock level held for 50 ns, with a coarse step after the edge, and Q must be right at its end.
+     - Sizing run on kn_tspc_dff_1 at typ (``benches/sizing/run.py --bench late-data``): with D falling 58.5 ps before the rising edge, Q is right 0.5 ns after the edge but lost after 50 ns of clock high. D falling 48.9 ps before the edge is still lost, and from 38.4 ps before the edge Q holds. The case holds on this cell. Characterisation is project:char:constraint_following_level.
+   * - 5\. Retention quoted at the hottest corner
+     - The stored-low NSTSPC output of finding R3 was lost sooner at ff, -40 C than at 125 C, so a quote from the hottest corner would overstate retention.
+     - minor
+     - The datasheet quotes the least retention over all corners run, for each clock level, and names the corner that gave it.
+     - Sizing run on kn_tspc_dff_1 (``benches/sizing/run.py --bench retention --limit-ns 10000000``): the least hold is at slow for both levels (9.37 us low, 3.70 us high), and fast gives the longest. The case does not show on this cell, and the rule stands for the NSTSPC cells. The datasheet quote is project:datasheet:retention_quote.

@@ -1,0 +1,320 @@
+"""Library views generated from a cell's built layout.
+
+The LEF abstract is read from build/gds/CELL.gds, so it can only describe what
+was drawn. Pins are the Metal1 pin shapes under each port's label, with their
+directions taken from the schematic's PININFO line. Every other Metal1 shape and
+all of Metal2 and Via1 become obstructions. The writer checks the boundary, the
+rails, the labels and the pin access before it writes anything.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from knitshift import template as cell_template
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+BUILD = PROJECT_ROOT / "build"
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1")
+
+
+class ViewError(Exception):
+    """An input of a view is missing, unreadable or does not describe a valid cell."""
+
+
+def build_path(path):
+    """The output path, resolved, when it lies under the project's build folder."""
+    resolved = Path(path).resolve()
+    if BUILD not in resolved.parents:
+        raise ViewError(f"{path}: generators write under {BUILD} only")
+    return resolved
+
+
+def read_ports(cdl_path, cell):
+    """Ports of the cell's subcircuit in order, each with its PININFO direction."""
+    try:
+        text = Path(cdl_path).read_text()
+    except OSError as error:
+        raise ViewError(f"cannot read schematic {cdl_path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ViewError(f"schematic {cdl_path} is not a text file") from None
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports = None
+    pininfo = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if words[0].upper() == ".ENDS":
+            break
+        if words[0].upper() == "*.PININFO":
+            for entry in words[1:]:
+                name, _, code = entry.rpartition(":")
+                if code not in DIRECTIONS or not name:
+                    raise ViewError(f"{cdl_path}: PININFO entry {entry!r} is not NAME:I, NAME:O or NAME:B")
+                pininfo[name] = DIRECTIONS[code]
+
+    if ports is None:
+        raise ViewError(f"{cdl_path}: no .SUBCKT {cell}")
+    if not pininfo:
+        raise ViewError(f"{cdl_path}: .SUBCKT {cell} has no *.PININFO line")
+    missing = [port for port in ports if port not in pininfo]
+    if missing:
+        raise ViewError(f"{cdl_path}: PININFO gives no direction for {', '.join(missing)}")
+    unknown = sorted(set(pininfo) - set(ports))
+    if unknown:
+        raise ViewError(f"{cdl_path}: PININFO names {', '.join(unknown)}, which are not ports of {cell}")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise ViewError(f"{cdl_path}: {cell} has no {supply} port")
+    return [(port, pininfo[port]) for port in ports]
+
+
+def _format(nanometres):
+    sign = "-" if nanometres < 0 else ""
+    whole, fraction = divmod(abs(nanometres), 1000)
+    return f"{sign}{whole}.{fraction:03d}".rstrip("0").rstrip(".")
+
+
+class CellLayout:
+    """Shapes of one cell's GDS in integer nanometres."""
+
+    def __init__(self, gds_path, cell, template):
+        self.path = gds_path
+        if not Path(gds_path).is_file():
+            raise ViewError(f"cannot read layout {gds_path}: no such file")
+        self.layout = kdb.Layout()
+        try:
+            self.layout.read(str(gds_path))
+        except RuntimeError as error:
+            raise ViewError(f"{gds_path}: not a readable layout ({error})") from None
+        top = self.layout.cell(cell)
+        if top is None:
+            raise ViewError(f"{gds_path}: no top cell {cell}")
+        self.top = top
+        self.template = template
+
+        # Coordinates are read as integer nanometres
+        if abs(self.layout.dbu - 0.001) > 1e-12:
+            raise ViewError(f"{gds_path}: database unit is {self.layout.dbu} um, not 0.001 um as in the kit's GDS")
+
+    def _index(self, name):
+        return self.layout.find_layer(*self.template.layer(name))
+
+    def region(self, name):
+        index = self._index(name)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def labels(self, name):
+        index = self._index(name)
+        if index is None:
+            return []
+        texts = kdb.Texts(self.top.begin_shapes_rec(index))
+        return sorted((text.string, text.x, text.y) for text in texts.each())
+
+    def rectangles(self, region, what):
+        """Rectangles (left, bottom, right, top) covering a merged region, sorted."""
+        rectangles = []
+        for polygon in region.each():
+            for part in polygon.decompose_convex(kdb.Polygon.PO_any):
+                box = part.bbox()
+                if not part.is_box():
+                    raise ViewError(f"{self.path}: {what} has a shape that is not made of rectangles "
+                                    f"near ({_format(box.left)}, {_format(box.bottom)})")
+                rectangles.append((box.left, box.bottom, box.right, box.top))
+        return sorted(rectangles)
+
+
+def read_abstract(gds_path, cell, ports, template):
+    """Size, pin rectangles and obstructions of the cell, all in nanometres."""
+    layout = CellLayout(gds_path, cell, template)
+
+    # Boundary
+    boundary = layout.region("prBoundary.boundary")
+    if boundary.is_empty():
+        raise ViewError(f"{gds_path}: {cell} has no prBoundary")
+    if boundary.count() != 1 or not boundary.is_box():
+        raise ViewError(f"{gds_path}: prBoundary of {cell} is not one rectangle")
+    box = boundary.bbox()
+    site_width = round(template.site_width * 1000)
+    site_height = round(template.site_height * 1000)
+    if box.left != 0 or box.bottom != 0:
+        raise ViewError(f"{gds_path}: prBoundary of {cell} does not start at (0, 0)")
+    if box.height() != site_height:
+        raise ViewError(f"{gds_path}: prBoundary of {cell} is {_format(box.height())} um high, "
+                        f"the site {_format(site_height)} um")
+    if box.width() % site_width:
+        raise ViewError(f"{gds_path}: prBoundary of {cell} is {_format(box.width())} um wide, "
+                        f"not a whole number of {_format(site_width)} um sites")
+    width, height = box.width(), box.height()
+    sites = width // site_width
+
+    # Pin shapes and labels
+    metal1 = layout.region("Metal1.drawing")
+    pins = layout.region("Metal1.pin")
+    uncovered = pins - metal1
+    if not uncovered.is_empty():
+        corner = uncovered.bbox()
+        raise ViewError(f"{gds_path}: Metal1 pin shape without Metal1 under it "
+                        f"near ({_format(corner.left)}, {_format(corner.bottom)})")
+    port_names = [name for name, _ in ports]
+    pin_shapes = list(pins.each())
+    owners = [None] * len(pin_shapes)
+    labelled = set()
+    for name, x, y in layout.labels("Metal1.text"):
+        where = f"({_format(x)}, {_format(y)})"
+        if name not in port_names:
+            raise ViewError(f"{gds_path}: label {name} at {where} names no port of {cell}")
+        under = [number for number, shape in enumerate(pin_shapes) if shape.inside(kdb.Point(x, y))]
+        if not under:
+            raise ViewError(f"{gds_path}: label {name} at {where} has no Metal1 pin shape under it")
+        for number in under:
+            if owners[number] not in (None, name):
+                raise ViewError(f"{gds_path}: one Metal1 pin shape carries labels {owners[number]} and {name}")
+            owners[number] = name
+        labelled.add(name)
+    unlabelled = [name for name in port_names if name not in labelled]
+    if unlabelled:
+        raise ViewError(f"{gds_path}: no Metal1 label for port {', '.join(unlabelled)}")
+    for shape, owner in zip(pin_shapes, owners):
+        if owner is None:
+            corner = shape.bbox()
+            raise ViewError(f"{gds_path}: Metal1 pin shape near ({_format(corner.left)}, {_format(corner.bottom)}) "
+                            f"has no label")
+
+    pin_rectangles = {}
+    for name in port_names:
+        region = kdb.Region([shape for shape, owner in zip(pin_shapes, owners) if owner == name])
+        pin_rectangles[name] = layout.rectangles(region, f"pin {name}")
+
+    # Rails
+    half_rail = round(template.rail_width * 1000 / 2)
+    for name, centre in (("VSS", 0), ("VDD", height)):
+        rail = kdb.Region(kdb.Box(0, centre - half_rail, width, centre + half_rail))
+        region = kdb.Region([shape for shape, owner in zip(pin_shapes, owners) if owner == name])
+        if not (rail - region).is_empty():
+            raise ViewError(f"{gds_path}: {name} pin does not cover the {_format(2 * half_rail)} um rail "
+                            f"at y = {_format(centre)} across the cell")
+
+    # Pin access
+    for name, direction in ports:
+        if name in SUPPLIES:
+            continue
+        boxes = [tuple(value / 1000 for value in rectangle) for rectangle in pin_rectangles[name]]
+        if not template.pin_is_accessible(boxes, sites):
+            tracks = template.pin_tracks
+            raise ViewError(f"{gds_path}: pin {name} covers no access point "
+                            f"({template.site_width} i, {template.metal1_pitch} j) "
+                            f"with 1 <= i <= {sites - 1} and {tracks[0]} <= j <= {tracks[-1]}")
+
+    obstructions = {
+        "Metal1": layout.rectangles(metal1 - pins, "Metal1"),
+        "Metal2": layout.rectangles(layout.region("Metal2.drawing"), "Metal2"),
+        "Via1": layout.rectangles(layout.region("Via1.drawing"), "Via1"),
+    }
+    return width, height, pin_rectangles, obstructions
+
+
+def format_lef(cell, gds_name, cdl_name, site_name, size, ports, pin_rectangles, obstructions):
+    width, height = size
+
+    def rect(rectangle, indent):
+        return f"{indent}RECT {' '.join(_format(value) for value in rectangle)} ;"
+
+    lines = [
+        f"# Generated by knitshift.views from {gds_name} and {cdl_name}.",
+        "",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {_format(width)} BY {_format(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site_name} ;",
+    ]
+    for name, direction in ports:
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;"]
+        if name in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [rect(rectangle, "        ") for rectangle in pin_rectangles[name]]
+        lines += ["    END", f"  END {name}"]
+    if any(obstructions[layer] for layer in OBSTRUCTION_LAYERS):
+        lines.append("  OBS")
+        for layer in OBSTRUCTION_LAYERS:
+            if obstructions[layer]:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [rect(rectangle, "      ") for rectangle in obstructions[layer]]
+        lines.append("  END")
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lef(cell, gds_path, cdl_path, out_path, template):
+    """Check the cell and write its LEF, or raise ViewError before writing anything."""
+    out = build_path(out_path)
+    ports = read_ports(cdl_path, cell)
+    width, height, pin_rectangles, obstructions = read_abstract(gds_path, cell, ports, template)
+    text = format_lef(cell, Path(gds_path).name, Path(cdl_path).name, template.site_name,
+                      (width, height), ports, pin_rectangles, obstructions)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, out)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m knitshift.views")
+    views = parser.add_subparsers(dest="view", required=True)
+    lef = views.add_parser("lef", help="write the LEF abstract of a cell from its GDS")
+    lef.add_argument("--cell", required=True)
+    lef.add_argument("--gds", required=True)
+    lef.add_argument("--schematic", required=True)
+    lef.add_argument("--out", required=True)
+    lef.add_argument("--kit", default=cell_template.DEFAULT_KIT)
+    args = parser.parse_args(argv)
+
+    try:
+        out = build_path(args.out)
+    except ViewError as error:
+        print(f"views: {error}", file=sys.stderr)
+        return 1
+    try:
+        template = cell_template.load(args.kit)
+        write_lef(args.cell, args.gds, args.schematic, out, template)
+    except (ViewError, cell_template.KitError) as error:
+        # Remove a LEF of an earlier run, so that it cannot pass for this one
+        out.unlink(missing_ok=True)
+        print(f"views: {error}", file=sys.stderr)
+        return 1
+    print(f"views: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from knitshift import template as cell_template
+from knitshift.views import BUILD
+
+CASES = Path(__file__).parent / "cases"
+TEST_CELL = "kn_test_1"
+
+# Four sites wide, an L-shaped output pin, a VSS stub beside the rail and one via
+GOOD_CELL = {
+    "cell": TEST_CELL,
+    "boundary": (0, 0, 1.92, 3.78),
+    "pins": {
+        "VSS": [(0, -0.22, 1.92, 0.22)],
+        "VDD": [(0, 3.56, 1.92, 4.0)],
+        "A": [(0.38, 0.74, 0.58, 1.78)],
+        "Y": [(1.34, 0.74, 1.54, 3.04), (1.0, 2.5, 1.54, 2.7)],
+    },
+    "labels": [("VSS", 0.96, 0), ("VDD", 0.96, 3.78), ("A", 0.48, 1.26), ("Y", 1.44, 2.1)],
+    "metal1": [(0.9, 0, 1.1, 0.6), (0.8, 1.1, 1.1, 1.7)],
+    "metal2": [(0.7, 1.5, 1.2, 1.7)],
+    "via1": [(0.86, 1.51, 1.04, 1.69)],
+    "pin_only": [],
+    "dbu": 0.001,
+}
+
+
+@pytest.fixture(scope="session")
+def kit_template():
+    return cell_template.load()
+
+
+def _shape(item):
+    if len(item) == 4:
+        return kdb.DBox(*item)
+    return kdb.DPolygon([kdb.DPoint(x, y) for x, y in item])
+
+
+def write_cell_gds(path, template, **changes):
+    """Write the good test cell, with the given entries of GOOD_CELL replaced."""
+    cell = dict(GOOD_CELL, **changes)
+    layout = kdb.Layout()
+    layout.dbu = cell["dbu"]
+    top = layout.create_cell(cell["cell"])
+
+    def shapes(name):
+        return top.shapes(layout.layer(*template.layer(name)))
+
+    if cell["boundary"]:
+        shapes("prBoundary.boundary").insert(_shape(cell["boundary"]))
+    for boxes in cell["pins"].values():
+        for box in boxes:
+            shapes("Metal1.drawing").insert(_shape(box))
+            shapes("Metal1.pin").insert(_shape(box))
+    for box in cell["pin_only"]:
+        shapes("Metal1.pin").insert(_shape(box))
+    for name, x, y in cell["labels"]:
+        shapes("Metal1.text").insert(kdb.DText(name, x, y))
+    for key, layer in (("metal1", "Metal1.drawing"), ("metal2", "Metal2.drawing"), ("via1", "Via1.drawing")):
+        for item in cell[key]:
+            shapes(layer).insert(_shape(item))
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture
+def make_cell(tmp_path, kit_template):
+    """Write the test cell's GDS and schematic into tmp_path and return both paths."""
+
+    def make(schematic=None, **changes):
+        gds = write_cell_gds(tmp_path / f"{TEST_CELL}.gds", kit_template, **changes)
+        cdl = tmp_path / f"{TEST_CELL}.cdl"
+        text = (CASES / f"{TEST_CELL}.cdl").read_text()
+        cdl.write_text(schematic(text) if schematic else text)
+        return gds, cdl
+
+    return make
+
+
+@pytest.fixture
+def build_folder(request):
+    """A fresh folder under build/tests-views for this test."""
+    folder = BUILD / "tests-views" / re.sub(r"[^\w.-]+", "_", request.node.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
