@@ -14,12 +14,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from knitshift import schematic as cell_schematic
 from knitshift import template as cell_template
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 BUILD = PROJECT_ROOT / "build"
 
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+DIRECTIONS = cell_schematic.DIRECTIONS
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1")
 
@@ -37,55 +38,12 @@ def build_path(path):
 
 
 def read_ports(cdl_path, cell):
-    """Ports of the cell's subcircuit in order, each with its PININFO direction."""
+    """Ports of the cell's subcircuit in order, each with its LEF direction."""
     try:
-        text = Path(cdl_path).read_text()
-    except OSError as error:
-        raise ViewError(f"cannot read schematic {cdl_path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise ViewError(f"schematic {cdl_path} is not a text file") from None
-
-    # Join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports = None
-    pininfo = {}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if ports is None:
-            if words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-                ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if words[0].upper() == ".ENDS":
-            break
-        if words[0].upper() == "*.PININFO":
-            for entry in words[1:]:
-                name, _, code = entry.rpartition(":")
-                if code not in DIRECTIONS or not name:
-                    raise ViewError(f"{cdl_path}: PININFO entry {entry!r} is not NAME:I, NAME:O or NAME:B")
-                pininfo[name] = DIRECTIONS[code]
-
-    if ports is None:
-        raise ViewError(f"{cdl_path}: no .SUBCKT {cell}")
-    if not pininfo:
-        raise ViewError(f"{cdl_path}: .SUBCKT {cell} has no *.PININFO line")
-    missing = [port for port in ports if port not in pininfo]
-    if missing:
-        raise ViewError(f"{cdl_path}: PININFO gives no direction for {', '.join(missing)}")
-    unknown = sorted(set(pininfo) - set(ports))
-    if unknown:
-        raise ViewError(f"{cdl_path}: PININFO names {', '.join(unknown)}, which are not ports of {cell}")
-    for supply in SUPPLIES:
-        if supply not in ports:
-            raise ViewError(f"{cdl_path}: {cell} has no {supply} port")
-    return [(port, pininfo[port]) for port in ports]
+        schematic = cell_schematic.read(cdl_path, cell)
+    except cell_schematic.SchematicError as error:
+        raise ViewError(str(error)) from None
+    return [(port, DIRECTIONS[schematic["directions"][port]]) for port in schematic["ports"]]
 
 
 def _format(nanometres):

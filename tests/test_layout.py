@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from knitshift import layout
+from knitshift import schematic as cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -13,14 +14,14 @@ DFF = ROOT / "cells/kn_tspc_dff_1/kn_tspc_dff_1.cdl"
 
 
 def test_schematic_of_the_dff():
-    schematic = layout.read_schematic(DFF, "kn_tspc_dff_1")
+    schematic = cdl.read(DFF, "kn_tspc_dff_1")
     assert schematic["ports"] == ["D", "CLK", "Q", "VDD", "VSS"]
     assert schematic["directions"] == {"D": "I", "CLK": "I", "Q": "O", "VDD": "B", "VSS": "B"}
     assert len(schematic["devices"]) == 11
 
 
 def test_lclayout_netlist_copy(tmp_path):
-    schematic = layout.read_schematic(DFF, "kn_tspc_dff_1")
+    schematic = cdl.read(DFF, "kn_tspc_dff_1")
     copy = tmp_path / "kn_tspc_dff_1.sp"
     layout.write_lclayout_netlist(schematic, "kn_tspc_dff_1", copy)
     devices = [line.split() for line in copy.read_text().splitlines() if line.startswith("M")]
@@ -39,13 +40,13 @@ def test_lclayout_netlist_copy(tmp_path):
     ("garbled_dff_1.cdl", "other_dff_1", "no .SUBCKT other_dff_1"),
 ])
 def test_bad_schematic(case, cell, message):
-    with pytest.raises(layout.LayoutError, match=message):
-        layout.read_schematic(CASES / case, cell)
+    with pytest.raises(cdl.SchematicError, match=message):
+        cdl.read(CASES / case, cell)
 
 
 def test_missing_schematic():
-    with pytest.raises(layout.LayoutError, match="nokit_dff_1.cdl of nokit_dff_1 not found"):
-        layout.read_schematic(ROOT / "cells/nokit_dff_1/nokit_dff_1.cdl", "nokit_dff_1")
+    with pytest.raises(cdl.SchematicError, match="nokit_dff_1.cdl of nokit_dff_1: No such file"):
+        cdl.read(ROOT / "cells/nokit_dff_1/nokit_dff_1.cdl", "nokit_dff_1")
 
 
 def _make_cells(cell, build, *extra):
@@ -62,7 +63,7 @@ def test_make_cells_without_schematic():
     shutil.rmtree(build, ignore_errors=True)
     result = _make_cells("nokit_dff_1", build)
     assert result.returncode != 0
-    assert "cells/nokit_dff_1/nokit_dff_1.cdl of nokit_dff_1 not found" in result.stderr
+    assert "cells/nokit_dff_1/nokit_dff_1.cdl of nokit_dff_1: No such file or directory" in result.stderr
     assert _empty(build / "gds")
 
 

@@ -30,7 +30,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | cell | function | layout tool | state |
 |---|---|---|---|
-| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | layout and LEF signed off in DRC, LVS, abutment and LEF; no Liberty yet |
+| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes DRC, abutment, LVS, LEF and originality in signoff; Liberty, benches and the block are open |
 
 Every other cell of the library is listed in signoff/pending until it is built. doc/datasheet.md describes each cell.
 

@@ -1,0 +1,21 @@
+# CI budget
+
+CI must end within 60 minutes on a 2-core machine, so each step is counted in core-minutes (user plus system time) and in wall time under `taskset -c 0,1`. The architecture's plan gives the budget of each step. This page records what the built parts take.
+
+## Measured share
+
+All figures below come from one set of runs on kn_tspc_dff_1 after the layout and its LEF were final. Each command ran under `/usr/bin/time` and `taskset -c 0,1` in the project's root, one after the other on an otherwise idle 8-core machine.
+
+| step | command | wall time | core-minutes | plan |
+|---|---|---|---|---|
+| layout and LEF, one cell | `make cells BUILD=build/budget` | 4.6 s | 0.08 | 0.6 a cell |
+| of which lclayout | the total duration in its log | 3.4 s | 0.06 | 16 to 26 s a flip-flop in trials |
+| extraction, one cell | `signoff extract signoff/knitshift.toml kn_tspc_dff_1` | 1.2 s | 0.02 | |
+| whole sign-off | `signoff run signoff/knitshift.toml` | 20.6 s | 0.58 | 45 |
+| whole CI on a fresh clone | `bash .ci/run` with an empty HOME | 78.4 s | 1.49 | 89 |
+
+The whole CI run includes the set-up with an empty pip cache, `make cells`, `signoff run` and pytest (71 tests at that run). In `signoff run`, DRC and the abutment check took most of the time, each between 15 and 20 s of wall time on the two cores.
+
+## Not measured yet
+
+Characterisation, the benches, the faults, the block and the upset study do not exist yet. Each issue that adds one of them measures its share in the same way and adds a row here.
