@@ -23,6 +23,8 @@ SUPPLIES = schematic_module.SUPPLIES
 # GDS2 carries only numbered cell properties.
 TOOL_PROPERTY = 1
 LCLAYOUT_VERSION = "lclayout 0.0.18"
+# Scratch layers of lclayout's n+ and p+ implants in tech/sg13g2_lclayout.py
+LCLAYOUT_IMPLANTS = [(1000, 0), (1001, 0)]
 
 
 class LayoutError(Exception):
@@ -64,9 +66,9 @@ def run_lclayout(cell, netlist, work, placement=None, seed=0):
     command = ["setarch", "x86_64", "-R", str(Path(sys.executable).parent / "lclayout"),
                "--cell", cell, "--netlist", f"{cell}.sp", "--tech", "tech.py", "--output-dir", "out"]
     if placement:
-        command += ["--placement-file", Path(placement).name]
         if Path(placement).parent.resolve() != work.resolve():
             raise LayoutError(f"placement file {placement} must lie in {work}")
+        command += ["--placement-file", Path(placement).name]
     environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "PYTHONHASHSEED": str(seed)}
     if "PDK_ROOT" in os.environ:
         environment["PDK_ROOT"] = os.environ["PDK_ROOT"]
@@ -94,7 +96,7 @@ def _um(value, dbu):
     return int(round(value / dbu))
 
 
-def post_pass(raw_gds, cell_name, schematic, template, tool, out_gds, scratch_layers=()):
+def post_pass(raw_gds, cell_name, schematic, template, tool, out_gds, tap_implants=()):
     source = kdb.Layout()
     source.read(str(raw_gds))
     if not source.has_cell(cell_name):
@@ -108,16 +110,11 @@ def post_pass(raw_gds, cell_name, schematic, template, tool, out_gds, scratch_la
     keep = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing"]
     regions = {name: _region(raw_cell, source, layer(name)).merged() for name in keep}
 
-    # remove lclayout's taps
-    implants = kdb.Region()
-    for scratch in scratch_layers:
-        if scratch != (1002, 0):
-            implants += _region(raw_cell, source, scratch)
-    if not implants.is_empty():
-        tap_contacts = regions["Cont.drawing"].inside(implants)
-        regions["Cont.drawing"] -= tap_contacts
-        tap_active = regions["Activ.drawing"].interacting(tap_contacts).not_interacting(regions["GatPoly.drawing"])
-        regions["Activ.drawing"] -= tap_active
+    # lclayout's taps
+    for implant in tap_implants:
+        if not _region(raw_cell, source, implant).is_empty():
+            raise LayoutError(f"{raw_gds}: lclayout drew well taps on {implant[0]}/{implant[1]}, "
+                              f"which the template's ties must replace")
 
     # size
     boundary = _region(raw_cell, source, layer("prBoundary.boundary")).bbox()
@@ -338,8 +335,7 @@ def build(cell, tool, build_dir, seed=0, schematic_path=None):
     if placement.is_file():
         shutil.copy(placement, work / "place.json")
     raw = run_lclayout(cell, netlist, work, work / "place.json", seed)
-    scratch = [(1000, 0), (1001, 0), (1002, 0)]
-    return post_pass(raw, cell, schematic, template, LCLAYOUT_VERSION, out_gds, scratch)
+    return post_pass(raw, cell, schematic, template, LCLAYOUT_VERSION, out_gds, LCLAYOUT_IMPLANTS)
 
 
 def main(argv=None):

@@ -23,7 +23,8 @@ def _layer(name):
 db_unit = 1e-9
 transistor_channel_width_sizing = 1
 
-# Scratch layers for lclayout's own implants and wells, removed by the post-pass.
+# Scratch layers for lclayout's own wells and implants. The post-pass copies none
+# of them and refuses a cell on which lclayout drew well taps.
 scratch_nplus = (1000, 0)
 scratch_pplus = (1001, 0)
 scratch_nwell = (1002, 0)

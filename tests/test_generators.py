@@ -16,7 +16,9 @@ def _snapshot():
     return files
 
 
-def test_make_cells_writes_only_under_build():
+def test_make_cells_writes_only_under_build_and_repeats():
+    # lclayout's routing depends on hash seeds and addresses; the build pins both,
+    # so a build in another folder gives the committed LEF byte for byte.
     build = ROOT / "build/tests-generators"
     shutil.rmtree(build, ignore_errors=True)
     before = _snapshot()
@@ -24,17 +26,7 @@ def test_make_cells_writes_only_under_build():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (build / "gds/kn_tspc_dff_1.gds").is_file()
-    assert (build / "lef/kn_tspc_dff_1.lef").is_file()
     assert _snapshot() == before
-
-
-def test_layout_is_repeatable_in_another_folder():
-    # lclayout's routing depends on hash seeds and addresses; the build pins both.
-    build = ROOT / "build/tests-generators/repeat"
-    shutil.rmtree(build, ignore_errors=True)
-    result = subprocess.run(["make", "--no-print-directory", "cells", "CELLS=kn_tspc_dff_1", f"BUILD={build}"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
     assert (build / "lef/kn_tspc_dff_1.lef").read_bytes() == (ROOT / "lef/kn_tspc_dff_1.lef").read_bytes()
 
 

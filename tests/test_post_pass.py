@@ -87,3 +87,16 @@ def test_pin_takes_the_lowest_island_in_either_order(kit_template, order):
 
 def test_pin_without_access(kit_template):
     assert layout._pin_shape(_region((900, 1700, 1060, 1860)), kdb.Region(), kit_template, 4, DBU, HEIGHT) is None
+
+
+def test_lclayout_taps_are_refused(kit_template, tmp_path):
+    raw = kdb.Layout()
+    cell = raw.create_cell("kn_tap_1")
+    cell.shapes(raw.layer(1000, 0)).insert(kdb.Box(0, 0, 400, 400))
+    cell.shapes(raw.layer(*kit_template.layer("prBoundary.boundary"))).insert(kdb.Box(0, 0, 960, 3780))
+    raw.write(str(tmp_path / "raw.gds"))
+    schematic = {"ports": ["A", "VDD", "VSS"], "directions": {}, "devices": []}
+    with pytest.raises(layout.LayoutError, match="drew well taps on 1000/0"):
+        layout.post_pass(tmp_path / "raw.gds", "kn_tap_1", schematic, kit_template, "test",
+                         tmp_path / "out.gds", layout.LCLAYOUT_IMPLANTS)
+    assert not (tmp_path / "out.gds").exists()
