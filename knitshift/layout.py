@@ -50,9 +50,9 @@ def write_lclayout_netlist(schematic, cell, out_path):
 def run_lclayout(cell, netlist, work, placement=None, seed=0):
     """Run lclayout in `work` and return its raw GDS.
 
-    lclayout's router iterates over sets keyed by string hashes and object
-    addresses, so it runs with a fixed hash seed and without address
-    randomisation, on file names relative to its folder.
+    lclayout's routing changed from run to run until both the hash seed was
+    fixed and address randomisation was switched off, so it runs that way,
+    on file names relative to its folder and in a small environment.
     """
     work = Path(work)
     out = work / "out"

@@ -17,7 +17,7 @@ def _snapshot():
 
 
 def test_make_cells_writes_only_under_build_and_repeats():
-    # lclayout's routing depends on hash seeds and addresses; the build pins both,
+    # lclayout's routing follows the hash seed and the address layout; the build pins both,
     # so a build in another folder gives the committed LEF byte for byte.
     build = ROOT / "build/tests-generators"
     shutil.rmtree(build, ignore_errors=True)
