@@ -17,6 +17,7 @@ import klayout.db as kdb
 
 from knitshift import schematic as schematic_module
 from knitshift import template as template_module
+from knitshift import views
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = schematic_module.SUPPLIES
@@ -314,9 +315,10 @@ def _access_point(piece, metal2, template, sites, dbu, height):
 
 def build(cell, tool, build_dir, seed=0, schematic_path=None):
     build_dir = Path(build_dir).resolve()
-    if build_dir != ROOT / "build" and ROOT / "build" not in build_dir.parents:
-        raise LayoutError(f"build folder {build_dir} is not under {ROOT / 'build'}")
-    out_gds = build_dir / "gds" / f"{cell}.gds"
+    try:
+        out_gds = views.build_path(build_dir / "gds" / f"{cell}.gds")
+    except views.ViewError as error:
+        raise LayoutError(str(error)) from None
     if out_gds.exists():
         out_gds.unlink()
     cdl = Path(schematic_path) if schematic_path else ROOT / "cells" / cell / f"{cell}.cdl"

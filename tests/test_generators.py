@@ -26,6 +26,7 @@ def test_make_cells_writes_only_under_build_and_repeats():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (build / "gds/kn_tspc_dff_1.gds").is_file()
+    assert (build / "lef/kn_tspc_dff_1.lef").is_file()
     assert _snapshot() == before
     assert (build / "lef/kn_tspc_dff_1.lef").read_bytes() == (ROOT / "lef/kn_tspc_dff_1.lef").read_bytes()
 

@@ -86,5 +86,5 @@ def test_unknown_tool_fails():
 
 
 def test_build_folder_outside_build(tmp_path):
-    with pytest.raises(layout.LayoutError, match="is not under"):
+    with pytest.raises(layout.LayoutError, match="generators write under .* only"):
         layout.build("kn_tspc_dff_1", "lclayout", tmp_path)
