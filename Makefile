@@ -13,7 +13,15 @@ TOOL_kn_tspc_dff_1 := lclayout
 SIGNOFF_CONFIG := signoff/knitshift.toml
 APT_PACKAGES := make util-linux
 
-.PHONY: setup cells check-cells views test clean
+.PHONY: help setup cells cells-build check-cells views test clean
+
+help:
+	@echo "make setup                     install the Debian packages and the Python package into .venv"
+	@echo "make cells CELLS=\"...\"         build each cell's GDS and LEF, then run the kit's DRC and LVS through signoff"
+	@echo "make cells-build CELLS=\"...\"   build each cell's GDS and LEF only (CI and fault builds)"
+	@echo "make check-cells               signoff's DRC, LVS, LEF and originality verdict on what was built"
+	@echo "make views                     copy the built LEF into lef/ for a commit"
+	@echo "make test                      build, run the whole sign-off, print signoff/pending and run pytest"
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
@@ -25,7 +33,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
 
-cells:
+cells: cells-build
+	signoff run $(SIGNOFF_CONFIG) --only drc,lvs -D build=$(BUILD)
+
+cells-build:
 	@for cell in $(CELLS); do \
 	  $(MAKE) --no-print-directory $(BUILD)/lef/$$cell.lef || exit 1; done
 
@@ -37,15 +48,16 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds
 	$(PYTHON) -m knitshift.views lef --cell $* --gds $< --schematic cells/$*/$*.cdl --out $@
 
 check-cells:
-	signoff run $(SIGNOFF_CONFIG) --only drc,lvs,lef,original
+	signoff run $(SIGNOFF_CONFIG) --only drc,lvs,lef,original -D build=$(BUILD)
 
 views:
 	mkdir -p lef
 	cp $(BUILD)/lef/*.lef lef/
 
-test: cells
+# CI builds without checking, because the whole sign-off below runs DRC and LVS once.
+test: cells-build
 	@status=0; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	signoff run $(SIGNOFF_CONFIG) -D build=$(BUILD) || status=1; \
 	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	$(PYTHON) -m pytest -q || status=1; \
 	exit $$status

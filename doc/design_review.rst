@@ -3,6 +3,8 @@ Design review
 
 Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
 
+Findings R16 to R18 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells.
+
 The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
 
 Findings
@@ -55,7 +57,7 @@ Findings
    * - R8. CI budget did not fit and counted work twice
      - The plan's columns already summed to 55 minutes on 8 cores, and 5 x 5 constraint tables with 12-step bisections needed 86 to 345 core-minutes. DRC, LVS and benches ran twice.
      - serious
-     - A core-minute budget for 2 cores, 3 x 3 constraint tables by a secant search of at most 6 runs, a build-only ``make cells`` in CI, and the datasheet reads signoff's values.
+     - A core-minute budget for 2 cores, 3 x 3 constraint tables by a secant search of at most 6 runs, a build-only ``make cells-build`` in CI (R16), and the datasheet reads signoff's values.
      - doc/budget.md, with the measured share of each issue.
    * - R9. Energy and leakage depend on state and time
      - On a trial TSPC the clock energy was 10.4 fJ a cycle with D = 0 and 0.004 fJ with D = 1, and leakage moved from 0.24 nA to 31 nA between 10 ns after the edge and the operating point.
@@ -76,12 +78,12 @@ Findings
      - At the slow corner and 4 GHz, a divider gave 2.03 clocks a Q rise while Q sampled read 0111 0111.
      - minor
      - The toggle bench passes only if Q sampled before each edge alternates for a fixed number of cycles.
-     - Not built yet. The toggle bench will carry it (project:bench:toggle).
+     - The schematic toggle bench in benches/sizing applies the rule, and tests/test_sizing.py feeds it sampled sequences, including the 0111 0111 of this case. The sign-off toggle bench on the extracted netlist is not built yet (project:bench:toggle).
    * - R13. A failed measure left a filler value
      - Inside a one-deck sweep a failed measure printed a filler, and ngspice still exited 0.
      - minor
      - Each point prints its index and value, and the parser fails on a missing point, a failed measure or an error line.
-     - Not built yet. The parser tests of knitshift.char will carry it (project:char).
+     - tests/test_sizing.py covers the sizing benches' parser, which fails on a missing, failed or unreadable measure and on an error line. The indexed points of a one-deck sweep belong to knitshift.char, which is not built yet, and its parser tests will carry them (project:char).
    * - R14. The router could swap flip-flop kinds
      - With MATCH_CELL_FOOTPRINT, OpenROAD saw the four flip-flops as one class and could put an NSTSPC flop where a TSPC one was meant.
      - minor
@@ -91,7 +93,22 @@ Findings
      - The retention, toggle and slope searches had no stated upper bound, so a cell that never fails had no defined result.
      - minor
      - Retention is searched up to 1 us with a coarse step and reported as "above 1 us" beyond it, as critical charge is "above 200 fC".
-     - Not built yet. The retention bench will carry it (project:bench:retention).
+     - The schematic retention bench in benches/sizing searches up to 1 us by default and reports a case that holds past its limit as above it, and tests/test_sizing.py covers the bisection beyond its range. The sign-off retention bench is not built yet (project:bench:retention).
+   * - R16. ``make cells`` did not check what it built
+     - ``make cells CELLS="kn_tspc_dff_1"`` built the GDS and LEF and stopped, so a cell with a DRC error left it green.
+     - serious
+     - ``make cells`` builds and then runs ``signoff run signoff/knitshift.toml --only drc,lvs`` on the same build folder, failing when either fails. CI calls the build-only ``make cells-build``, so DRC and LVS run once, inside the whole sign-off.
+     - tests/test_layout.py runs ``make cells`` on a copy of the project (DRC and LVS pass) and on a copy with tests/faults/metal1_area_fix_skipped.patch applied (DRC fails on M1.d and ``make cells`` exits non-zero).
+   * - R17. Inner Metal2 sat on the track over a pin
+     - In the routed block the cell's Metal2 at x 5.615 to 5.905, y 2.375 to 2.665 lay straight above the CLK pin (x 5.585 to 5.935, y 1.55 to 1.81). The router shorted a clock wire to it on its first pass and left 0.175 um to it on a flipped instance, where M2.b asks 0.21 um.
+     - serious
+     - lclayout routes Metal2 vertically only, as the kit's tech LEF does. The post-pass takes a pin's access point only where the whole vertical Metal2 track over it is free across the cell, and gives each pin a column of its own. The rebuilt kn_tspc_dff_1 has no Metal2.
+     - tests/test_post_pass.py, with the Metal2 shape of this case, a shape just inside and just outside a track, and two pins stacked in one column, and the kit DRC and LEF check of kn_tspc_dff_1 in ``signoff run``.
+   * - R18. The LEF gave no antenna figures
+     - The kit's LEF gives ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs and ours gave none, so OpenROAD's antenna check treated a long wire into D or CLK as harmless.
+     - serious
+     - The LEF writer measures the gate area on each input net and the diffusion area on each output net on the GDS and writes both as the kit does.
+     - tests/test_views.py, with a synthetic cell of hand-summed areas, a net that reaches no gate or no diffusion, and kn_tspc_dff_1 against a hand sum of W x L from its CDL.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -111,7 +128,7 @@ A second review of the plan added five cases. Their rules are in the Benches and
      - A hold that starts right after a clean store with D quiet can pass a cell whose nodes have already drifted during a long preceding level with D moving. A loss that shows only after the hold ends is missed if Q is read only during the hold.
      - serious
      - The level under test follows the opposite level held for 50 ns with the worst D change in it, and Q is checked until the next active edge.
-     - Sizing run on kn_tspc_dff_1 at slow (``benches/sizing/run.py --bench retention`` and ``--bench retention-plain``, both with ``--limit-ns 10000000``): the clock-high hold is 3.70 us with the opposite level and D changes before it, and above 10 ms with D held. Both are far above 50 ns on this cell. The sign-off bench is project:bench:retention:opposite_level.
+     - Sizing run on kn_tspc_dff_1 at slow (``benches/sizing/run.py --bench retention`` and ``--bench retention-plain``, both with ``--limit-ns 10000000``). The first holds the opposite level for 50 ns with one D change 0.5 ns after the storing edge and one 0.5 ns after the hold starts, and follows the hold with 2 ns of the other level. The second holds D and has 2 ns phases around the hold. The clock-high hold is 3.70 us with the first method and above 10 ms with the second. Both are far above 50 ns on this cell. The spread of D change times and the 50 ns following level of the rule were not run (project:bench:retention:opposite_level).
    * - 2\. Output glitch while the stored value repeats
      - When every active edge stores the same value again, the dynamic stages can pull the output node part-way before it recovers, and Q shows a pulse that no other bench judges. A light load shows it most.
      - serious

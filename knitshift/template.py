@@ -201,6 +201,11 @@ class Template:
         last = math.floor(high / self.metal1_pitch + 1e-9)
         return list(range(first, last + 1))
 
+    @property
+    def pin_track_clearance(self):
+        """Half width of the vertical Metal2 track kept free over a pin: a minimum wire and its spacing."""
+        return round(self.rules["Mn_a"] / 2 + self.rules["Mn_b"], 6)
+
     def sites_for(self, width):
         return math.ceil(width / self.site_width - 1e-9)
 
@@ -223,12 +228,48 @@ class Template:
         return False
 
 
+def widest_rail(rectangles):
+    """The widest of a supply pin's (left, bottom, right, top) rectangles, which is its rail."""
+    if not rectangles:
+        raise KitError("no rail rectangles to pick the widest from")
+    rail = max(rectangles, key=lambda rect: rect[2] - rect[0])
+
+    # An equally wide rectangle of another height would make the pick depend on the order.
+    for rect in rectangles:
+        if rect[2] - rect[0] == rail[2] - rail[0] and rect[3] - rect[1] != rail[3] - rail[1]:
+            raise KitError(f"rail is ambiguous: {rail} and {rect} are equally wide")
+    return rail
+
+
+def assign_columns(candidates):
+    """First choice of access point per pin, in pin order, that gives every pin a column of its own.
+
+    A router leaves a pin on the Metal2 track above or below it, so two pins in
+    one column would block each other. `candidates` maps each pin to its access
+    points, best first, as ((x, y), anything). Returns {pin: choice} or None.
+    """
+    pins = list(candidates)
+
+    def place(index, taken):
+        if index == len(pins):
+            return {}
+        for choice in candidates[pins[index]]:
+            column = choice[0][0]
+            if column in taken:
+                continue
+            rest = place(index + 1, taken | {column})
+            if rest is not None:
+                return {pins[index]: choice, **rest}
+        return None
+
+    return place(0, frozenset())
+
+
 def load(kit=DEFAULT_KIT, root=None):
     root = Path(root) if root else kit_root(kit)
     files = kit_files(root)
     site_width, site_height = read_site(files["stdcell_lef"])
-    rails = read_macro_pin_rects(files["stdcell_lef"], REFERENCE_CELL, "VSS")
-    rail = max(rails, key=lambda rect: rect[2] - rect[0])
+    rail = widest_rail(read_macro_pin_rects(files["stdcell_lef"], REFERENCE_CELL, "VSS"))
     rail_width = round(rail[3] - rail[1], 6)
     metal1_pitch, _ = read_routing_pitch(files["tech_lef"], "Metal1")
     metal2_pitch, _ = read_routing_pitch(files["tech_lef"], "Metal2")

@@ -4,7 +4,9 @@ The LEF abstract is read from build/gds/CELL.gds, so it can only describe what
 was drawn. Pins are the Metal1 pin shapes under each port's label, with their
 directions taken from the schematic's PININFO line. Every other Metal1 shape and
 all of Metal2 and Via1 become obstructions. The writer checks the boundary, the
-rails, the labels and the pin access before it writes anything.
+rails, the labels and the pin access, and measures the antenna areas of the
+signal pins on the net that KLayout extracts from each pin, before it writes
+anything.
 """
 
 import argparse
@@ -23,6 +25,10 @@ BUILD = PROJECT_ROOT / "build"
 DIRECTIONS = cell_schematic.DIRECTIONS
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1")
+ANTENNA_AREAS = {"INPUT": "gate", "OUTPUT": "diffusion"}
+
+# Antenna areas are written in units of 0.0001 um2, as in the kit's LEF
+AREA_UNIT = 100
 
 
 class ViewError(Exception):
@@ -83,6 +89,50 @@ class CellLayout:
             return kdb.Region()
         return kdb.Region(self.top.begin_shapes_rec(index)).merged()
 
+    def nets(self):
+        """KLayout's connectivity from Activ and GatPoly up to Metal2."""
+        extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
+        extractor.threads = 1
+
+        def make(name, key):
+            index = self._index(name)
+            if index is None:
+                return extractor.make_layer(key)
+            return extractor.make_layer(index, key)
+
+        activ = make("Activ.drawing", "activ")
+        poly = make("GatPoly.drawing", "poly")
+        cont = make("Cont.drawing", "cont")
+        metal1 = make("Metal1.drawing", "metal1")
+        via1 = make("Via1.drawing", "via1")
+        metal2 = make("Metal2.drawing", "metal2")
+
+        # Gate is GatPoly over Activ and belongs to the net of its poly. Diffusion is
+        # Activ outside GatPoly, so each source or drain is a piece of its own that
+        # joins a net only through a Cont on it.
+        gate = poly & activ
+        diffusion = activ - poly
+        extractor.register(gate, "gate")
+        extractor.register(diffusion, "diffusion")
+
+        # A Cont on both GatPoly and diffusion would join a gate to a drain
+        shorted = cont.overlapping(poly).overlapping(diffusion)
+        if not shorted.is_empty():
+            corner = shorted.bbox()
+            raise ViewError(f"{self.path}: Cont near ({_format(corner.left)}, {_format(corner.bottom)}) "
+                            f"lies on both GatPoly and Activ")
+
+        for layer in (poly, diffusion, cont, metal1, via1, metal2):
+            extractor.connect(layer)
+        for lower, upper in ((gate, poly), (poly, cont), (diffusion, cont), (cont, metal1),
+                             (metal1, via1), (via1, metal2)):
+            extractor.connect(lower, upper)
+        try:
+            extractor.extract_netlist()
+        except RuntimeError as error:
+            raise ViewError(f"{self.path}: net extraction failed ({error})") from None
+        return extractor, {"metal1": metal1, "gate": gate, "diffusion": diffusion}
+
     def labels(self, name):
         index = self._index(name)
         if index is None:
@@ -103,8 +153,37 @@ class CellLayout:
         return sorted(rectangles)
 
 
+def read_antenna(layout, ports, pin_rectangles):
+    """Gate area on each input's net and diffusion area on each output's net, in units of AREA_UNIT nm2."""
+    extractor, layers = layout.nets()
+    areas = {}
+    for name, direction in ports:
+        if name in SUPPLIES or direction not in ANTENNA_AREAS:
+            continue
+        what = ANTENNA_AREAS[direction]
+
+        # Net of the pin shapes
+        nets = {}
+        for left, bottom, right, top in pin_rectangles[name]:
+            net = extractor.probe_net(layers["metal1"], kdb.Point((left + right) // 2, (bottom + top) // 2))
+            if net is None:
+                raise ViewError(f"{layout.path}: pin {name} near ({_format(left)}, {_format(bottom)}) "
+                                f"lies on no extracted net")
+            nets[net.cluster_id] = net
+        if len(nets) != 1:
+            raise ViewError(f"{layout.path}: pin {name} lies on {len(nets)} separate nets")
+        net = next(iter(nets.values()))
+
+        area = extractor.shapes_of_net(net, layers[what], True).merged().area()
+        units = (area + AREA_UNIT // 2) // AREA_UNIT
+        if units == 0:
+            raise ViewError(f"{layout.path}: {direction.lower()} pin {name} reaches no {what}")
+        areas[name] = units
+    return areas
+
+
 def read_abstract(gds_path, cell, ports, template):
-    """Size, pin rectangles and obstructions of the cell, all in nanometres."""
+    """Size, pin rectangles and obstructions of the cell in nanometres, and its antenna areas."""
     layout = CellLayout(gds_path, cell, template)
 
     # Boundary
@@ -190,10 +269,38 @@ def read_abstract(gds_path, cell, ports, template):
         "Metal2": layout.rectangles(layout.region("Metal2.drawing"), "Metal2"),
         "Via1": layout.rectangles(layout.region("Via1.drawing"), "Via1"),
     }
-    return width, height, pin_rectangles, obstructions
+    # Metal2 track over each pin
+    clearance = round(template.pin_track_clearance * 1000)
+    metal2 = layout.region("Metal2.drawing")
+    candidates = {}
+    for name, direction in ports:
+        if name in SUPPLIES:
+            continue
+        candidates[name] = []
+        for x, y in template.pin_access_points(sites):
+            point = (round(x * 1000), round(y * 1000))
+            if not any(left <= point[0] <= right and bottom <= point[1] <= top
+                       for left, bottom, right, top in pin_rectangles[name]):
+                continue
+            track = kdb.Region(kdb.Box(point[0] - clearance, 0, point[0] + clearance, height))
+            if (metal2 & track).is_empty():
+                candidates[name].append((point, None))
+        if not candidates[name]:
+            raise ViewError(f"{gds_path}: pin {name} has no access point whose vertical Metal2 track "
+                            f"({_format(2 * clearance)} um wide) is free of Metal2 across the cell")
+    if cell_template.assign_columns(candidates) is None:
+        raise ViewError(f"{gds_path}: pins {', '.join(candidates)} cannot each have a free Metal2 track of their own")
+
+    antenna = read_antenna(layout, ports, pin_rectangles)
+    return width, height, pin_rectangles, obstructions, antenna
 
 
-def format_lef(cell, gds_name, cdl_name, site_name, size, ports, pin_rectangles, obstructions):
+def _format_area(units):
+    whole, fraction = divmod(units, 10000)
+    return f"{whole}.{fraction:04d}".rstrip("0").rstrip(".")
+
+
+def format_lef(cell, gds_name, cdl_name, site_name, size, ports, pin_rectangles, obstructions, antenna):
     width, height = size
 
     def rect(rectangle, indent):
@@ -218,6 +325,10 @@ def format_lef(cell, gds_name, cdl_name, site_name, size, ports, pin_rectangles,
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;"]
         if name in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        elif direction == "INPUT":
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_format_area(antenna[name])} LAYER Metal1 ;"]
+        elif direction == "OUTPUT":
+            lines.append(f"    ANTENNADIFFAREA {_format_area(antenna[name])} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect(rectangle, "        ") for rectangle in pin_rectangles[name]]
         lines += ["    END", f"  END {name}"]
@@ -236,9 +347,9 @@ def write_lef(cell, gds_path, cdl_path, out_path, template):
     """Check the cell and write its LEF, or raise ViewError before writing anything."""
     out = build_path(out_path)
     ports = read_ports(cdl_path, cell)
-    width, height, pin_rectangles, obstructions = read_abstract(gds_path, cell, ports, template)
+    width, height, pin_rectangles, obstructions, antenna = read_abstract(gds_path, cell, ports, template)
     text = format_lef(cell, Path(gds_path).name, Path(cdl_path).name, template.site_name,
-                      (width, height), ports, pin_rectangles, obstructions)
+                      (width, height), ports, pin_rectangles, obstructions, antenna)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
     partial.write_text(text)

@@ -1,6 +1,6 @@
 # lclayout technology file for SG13G2 core cells.
-# Every rule value, layer number, rail width and site comes from the kit's
-# files through knitshift.template; only the routing choices are set here.
+# Rule values, layer numbers, the rail width and the site come from the kit's
+# files through knitshift.template. The few values chosen here say why.
 # Wells, implants, ties and the boundary are replaced by the template post-pass.
 
 from lclayout.layout.layers import *
@@ -52,12 +52,14 @@ output_map = {
 output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 
 # Routing layers
+# Metal2 runs vertically only, as in the kit's tech LEF, so that an inner Metal2
+# wire blocks only its own column and never the track over a pin.
 routing_layers = {
     l_ndiffusion: '',
     l_pdiffusion: '',
     l_poly: 'hv',
     l_metal1: 'hv',
-    l_metal2: 'hv',
+    l_metal2: 'v',
 }
 
 # Spacing
@@ -99,22 +101,26 @@ routing_grid_pitch_x = _nm(_template.site_width)
 routing_grid_pitch_y = _nm(_template.metal1_pitch)
 grid_offset_x = 0
 grid_offset_y = 0
-grid_ys = [0] + [routing_grid_pitch_y * j for j in range(1, 9)] + [unit_cell_height]
+tracks = round(unit_cell_height / routing_grid_pitch_y)
+grid_ys = [routing_grid_pitch_y * j for j in range(tracks)] + [unit_cell_height]
 
 gate_length_nmos = _nm(_rule["Gat_a"])
 gate_length_pmos = _nm(_rule["Gat_a"])
 gate_extension = _nm(_rule["Gat_c"])
 
-# Diffusion edge to the cell's lower or upper boundary.
-transistor_offset_y = 480
+# Diffusion edge to the cell's lower or upper boundary. The NMOS must clear the
+# VSS tie's pSD by pSD.i, and lclayout sets the PMOS row the same distance down.
+transistor_offset_y = _nm(_template.reference["psd_tie"][1] + _rule["pSD_i"])
 
 power_rail_width = _nm(_template.rail_width)
 minimum_gate_width_nfet = _nm(_rule["Act_a"])
 minimum_gate_width_pfet = _nm(_rule["Act_a"])
 minimum_pin_width = _nm(_rule["M1_a"])
 
+# Poly wires are as wide as a contact. At the 0.13 um minimum, lclayout routed
+# kn_tspc_dff_1 with pin D on no access point.
 wire_width = {
-    l_poly: _nm(_rule["Gat_a"]) + 30,
+    l_poly: _nm(_rule["Cnt_a"]),
     l_metal1: _nm(_rule["M1_a"]),
     l_metal2: _nm(_rule["Mn_a"]),
 }

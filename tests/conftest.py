@@ -11,7 +11,9 @@ from knitshift.views import BUILD
 CASES = Path(__file__).parent / "cases"
 TEST_CELL = "kn_test_1"
 
-# Four sites wide, an L-shaped output pin, a VSS stub beside the rail and one via
+# Four sites wide, an L-shaped output pin, a VSS stub beside the rail and one via.
+# One poly gate crosses an N and a P diffusion, contacted from A on its pad, and
+# Y contacts both drains.
 GOOD_CELL = {
     "cell": TEST_CELL,
     "boundary": (0, 0, 1.92, 3.78),
@@ -23,8 +25,11 @@ GOOD_CELL = {
     },
     "labels": [("VSS", 0.96, 0), ("VDD", 0.96, 3.78), ("A", 0.48, 1.26), ("Y", 1.44, 2.1)],
     "metal1": [(0.9, 0, 1.1, 0.6), (0.8, 1.1, 1.1, 1.7)],
-    "metal2": [(0.7, 1.5, 1.2, 1.7)],
+    "metal2": [(0.85, 1.5, 1.07, 1.7)],
     "via1": [(0.86, 1.51, 1.04, 1.69)],
+    "activ": [(0.7, 0.4, 1.64, 0.98), (0.7, 2.2, 1.64, 3.2)],
+    "gatpoly": [(1.14, 0.3, 1.27, 3.3), (0.36, 1.2, 1.27, 1.48)],
+    "cont": [(0.4, 1.26, 0.56, 1.42), (1.36, 0.78, 1.52, 0.94), (1.36, 2.8, 1.52, 2.96)],
     "pin_only": [],
     "dbu": 0.001,
 }
@@ -61,7 +66,8 @@ def write_cell_gds(path, template, **changes):
         shapes("Metal1.pin").insert(_shape(box))
     for name, x, y in cell["labels"]:
         shapes("Metal1.text").insert(kdb.DText(name, x, y))
-    for key, layer in (("metal1", "Metal1.drawing"), ("metal2", "Metal2.drawing"), ("via1", "Via1.drawing")):
+    for key, layer in (("metal1", "Metal1.drawing"), ("metal2", "Metal2.drawing"), ("via1", "Via1.drawing"),
+                       ("activ", "Activ.drawing"), ("gatpoly", "GatPoly.drawing"), ("cont", "Cont.drawing")):
         for item in cell[key]:
             shapes(layer).insert(_shape(item))
     layout.write(str(path))

@@ -1,8 +1,10 @@
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from knitshift import layout
@@ -49,38 +51,111 @@ def test_missing_schematic():
         cdl.read(ROOT / "cells/nokit_dff_1/nokit_dff_1.cdl", "nokit_dff_1")
 
 
-def _make_cells(cell, build, *extra):
-    return subprocess.run(["make", "--no-print-directory", "cells", f"CELLS={cell}", f"BUILD={build}", *extra],
-                          cwd=ROOT, capture_output=True, text=True)
+def test_lclayout_copy_draws_every_finger_and_multiplier(tmp_path):
+    schematic = cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")
+    copy = tmp_path / "kn_fingers_1.sp"
+    layout.write_lclayout_netlist(schematic, "kn_fingers_1", copy)
+    devices = sorted(line.split() for line in copy.read_text().splitlines() if line.startswith("M"))
+    assert devices == [
+        ["MN0_1", "Y", "A", "VSS", "VSS", "nmos", "w=740n", "l=130.00n"],
+        ["MN0_2", "Y", "A", "VSS", "VSS", "nmos", "w=740n", "l=130.00n"],
+        ["MP0_1", "Y", "A", "VDD", "VDD", "pmos", "w=1120n", "l=130.00n"],
+        ["MP0_2", "Y", "A", "VDD", "VDD", "pmos", "w=1120n", "l=130.00n"],
+    ]
 
 
-def _empty(folder):
-    return not folder.exists() or not any(folder.iterdir())
+def test_fingers_off_the_size_grid_are_refused():
+    schematic = cdl.read(CASES / "off_grid_fingers_1.cdl", "off_grid_fingers_1")
+    with pytest.raises(layout.LayoutError, match="transistor MN0: w=1.0u in 3 fingers .* off the 5 nm grid"):
+        layout.lclayout_devices(schematic["devices"][0])
+
+
+@pytest.mark.parametrize("key, value", [("m", "1.5"), ("ng", "0"), ("m", "two")])
+def test_count_that_is_not_a_whole_number_is_refused(key, value):
+    device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
+    device["parameters"] = dict(device["parameters"], **{key: value})
+    with pytest.raises(layout.LayoutError, match=f"transistor MN0: {key}={value} is not a whole number"):
+        layout.lclayout_devices(device)
+
+
+def test_fingers_and_multipliers_are_drawn(kit_template):
+    build = ROOT / "build/tests-layout/fingers"
+    shutil.rmtree(build, ignore_errors=True)
+    gds = layout.build("kn_fingers_1", "lclayout", build, CASES / "kn_fingers_1.cdl")
+    drawn = kdb.Layout()
+    drawn.read(str(gds))
+    top = drawn.cell("kn_fingers_1")
+
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(drawn.layer(*kit_template.layer(name)))).merged()
+
+    nwell = region("NWell.drawing")
+    gates = region("GatPoly.drawing") & region("Activ.drawing")
+    widths = sorted(("p" if not gate.interacting(nwell).is_empty() else "n", gate.bbox().height())
+                    for gate in (kdb.Region(polygon) for polygon in gates.each()))
+    assert widths == [("n", 740), ("n", 740), ("p", 1120), ("p", 1120)]
+
+
+def _path_with(folder):
+    return f"{folder}:{os.environ['PATH']}"
+
+
+def test_missing_setarch_is_a_layout_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(layout.LayoutError, match="setarch \\(util-linux\\) is not on PATH"):
+        layout.run_lclayout("kn_tspc_dff_1", DFF, tmp_path)
+
+
+def test_refused_personality_is_a_layout_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", _path_with(CASES / "refusing_setarch"))
+    netlist = tmp_path / "kn_tspc_dff_1.sp"
+    layout.write_lclayout_netlist(cdl.read(DFF, "kn_tspc_dff_1"), "kn_tspc_dff_1", netlist)
+    with pytest.raises(layout.LayoutError, match="setarch could not switch address randomisation off "
+                                                 "for lclayout \\(setarch: failed to set personality to"):
+        layout.run_lclayout("kn_tspc_dff_1", netlist, tmp_path)
+
+
+def _make(target, cell, build, *extra, cwd=ROOT):
+    return subprocess.run(["make", "--no-print-directory", target, f"CELLS={cell}", f"BUILD={build}", *extra],
+                          cwd=cwd, capture_output=True, text=True)
+
+
+def _stale(build, cell):
+    """Put a GDS and a LEF of an earlier build in place."""
+    for path in (build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale")
 
 
 def test_make_cells_without_schematic():
     build = ROOT / "build/tests-layout/missing"
     shutil.rmtree(build, ignore_errors=True)
-    result = _make_cells("nokit_dff_1", build)
+    _stale(build, "nokit_dff_1")
+    result = _make("cells", "nokit_dff_1", build)
     assert result.returncode != 0
+    assert "layout: cannot read schematic " in result.stderr
     assert "cells/nokit_dff_1/nokit_dff_1.cdl of nokit_dff_1: No such file or directory" in result.stderr
-    assert _empty(build / "gds")
+    assert not (build / "gds/nokit_dff_1.gds").exists()
+    assert not (build / "lef/nokit_dff_1.lef").exists()
 
 
 def test_garbled_schematic_fails_the_build():
     build = ROOT / "build/tests-layout/garbled"
     shutil.rmtree(build, ignore_errors=True)
+    _stale(build, "garbled_dff_1")
     result = subprocess.run([sys.executable, "-m", "knitshift.layout", "--cell", "garbled_dff_1", "--tool", "lclayout",
                              "--schematic", str(CASES / "garbled_dff_1.cdl"), "--build", str(build)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "garbled_dff_1.cdl:4: transistor line has too few fields" in result.stderr
-    assert _empty(build / "gds")
+    assert "layout: " in result.stderr and "garbled_dff_1.cdl:4: transistor line has too few fields" in result.stderr
+    assert not (build / "gds/garbled_dff_1.gds").exists()
 
 
 def test_unknown_tool_fails():
     build = ROOT / "build/tests-layout/tool"
-    with pytest.raises(layout.LayoutError, match="layout tool nokit_tool is not available"):
+    shutil.rmtree(build, ignore_errors=True)
+    _stale(build, "kn_tspc_dff_1")
+    with pytest.raises(layout.LayoutError, match="layout tool nokit_tool is not available for kn_tspc_dff_1"):
         layout.build("kn_tspc_dff_1", "nokit_tool", build)
     assert not (build / "gds/kn_tspc_dff_1.gds").exists()
 
@@ -88,3 +163,31 @@ def test_unknown_tool_fails():
 def test_build_folder_outside_build(tmp_path):
     with pytest.raises(layout.LayoutError, match="generators write under .* only"):
         layout.build("kn_tspc_dff_1", "lclayout", tmp_path)
+
+
+def _project_copy(name):
+    """A copy of the project under build/, so that its sign-off logs leave the project's alone."""
+    copy = ROOT / "build/tests-layout" / name
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache"))
+    return copy
+
+
+def test_make_cells_runs_drc_and_lvs():
+    copy = _project_copy("cells-copy")
+    result = _make("cells", "kn_tspc_dff_1", "build", f"PYTHON={sys.executable}", cwd=copy)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
+    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF PARTIAL")
+
+
+def test_make_cells_fails_on_a_drc_error():
+    copy = _project_copy("drc-copy")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/metal1_area_fix_skipped.patch")],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    result = _make("cells", "kn_tspc_dff_1", "build", f"PYTHON={sys.executable}", cwd=copy)
+    assert result.returncode != 0
+    assert "FAIL  drc" in result.stdout and "M1.d" in result.stdout
+    assert "PASS  lvs" in result.stdout
+    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF FAIL")

@@ -14,37 +14,66 @@ def _region(*boxes):
     return region
 
 
+def _points(template, net, metal2=None, sites=4):
+    found = layout._pin_candidates(net.merged(), metal2 or kdb.Region(), template, sites, DBU, HEIGHT)
+    return [access for access, _ in found]
+
+
 def test_access_point_on_a_track(kit_template):
     piece = _region((900, 1600, 1060, 1760))
-    assert layout._access_point(piece, kdb.Region(), kit_template, 4, DBU, HEIGHT) == (960, 1680)
+    assert _points(kit_template, piece) == [(960, 1680)]
 
 
 def test_access_point_just_off_the_track(kit_template):
-    piece = _region((900, 1681, 1060, 1841))
-    assert layout._access_point(piece, kdb.Region(), kit_template, 4, DBU, HEIGHT) is None
+    assert _points(kit_template, _region((900, 1681, 1060, 1841))) == []
 
 
 def test_access_point_beside_the_lowest_track(kit_template):
-    assert layout._access_point(_region((900, 760, 1060, 840)), kdb.Region(), kit_template, 4, DBU, HEIGHT) == (960, 840)
-    assert layout._access_point(_region((900, 340, 1060, 500)), kdb.Region(), kit_template, 4, DBU, HEIGHT) is None
+    assert _points(kit_template, _region((900, 760, 1060, 840))) == [(960, 840)]
+    assert _points(kit_template, _region((900, 340, 1060, 500))) == []
 
 
-def test_access_point_needs_a_free_metal2_track(kit_template):
+def test_access_points_lowest_then_leftmost(kit_template):
+    piece = _region((400, 1600, 1500, 1760), (1380, 1600, 1540, 2560))
+    assert _points(kit_template, piece) == [(480, 1680), (960, 1680), (1440, 1680), (1440, 2100), (1440, 2520)]
+
+
+def test_metal2_anywhere_on_the_track_blocks_it(kit_template):
     piece = _region((900, 1600, 1060, 1760))
-    above = _region((860, 1900, 1060, 3000))
-    below = _region((860, 200, 1060, 1500))
-    assert layout._access_point(piece, above, kit_template, 4, DBU, HEIGHT) == (960, 1680)
-    assert layout._access_point(piece, below, kit_template, 4, DBU, HEIGHT) == (960, 1680)
-    assert layout._access_point(piece, above + below, kit_template, 4, DBU, HEIGHT) is None
+    assert _points(kit_template, piece, _region((860, 3000, 1060, 3500))) == []
+    assert _points(kit_template, piece, _region((860, 200, 1060, 500))) == []
 
 
-def test_access_point_clears_metal2_spacing(kit_template):
+def test_metal2_just_outside_and_just_inside_the_track(kit_template):
+    # the track is a 0.20 um wire with 0.21 um spacing on each side
     piece = _region((900, 1600, 1060, 1760))
-    # 0.21 um from a 0.20 um track edge
-    beside = _region((1270, 0, 1470, 3780))
-    closer = _region((1265, 0, 1465, 3780))
-    assert layout._access_point(piece, beside, kit_template, 4, DBU, HEIGHT) == (960, 1680)
-    assert layout._access_point(piece, closer, kit_template, 4, DBU, HEIGHT) is None
+    assert _points(kit_template, piece, _region((1270, 0, 1470, 3780))) == [(960, 1680)]
+    assert _points(kit_template, piece, _region((1269, 0, 1469, 3780))) == []
+    assert _points(kit_template, piece, _region((450, 0, 650, 3780))) == [(960, 1680)]
+    assert _points(kit_template, piece, _region((451, 0, 651, 3780))) == []
+
+
+def test_metal2_of_the_routed_block_finding(kit_template):
+    # the CLK island and the Metal2 above it that the routed block found
+    assert _points(kit_template, _region((5630, 1550, 5890, 1810)), _region((5615, 2375, 5905, 2665)), sites=16) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pins_stacked_in_one_column_get_their_own(kit_template, order):
+    nets = {"A": _region((900, 1200, 1060, 1320)), "B": _region((900, 2040, 1500, 2200))}
+    candidates = {port: layout._pin_candidates(net, kdb.Region(), kit_template, 4, DBU, HEIGHT)
+                  for port, net in nets.items()}
+    if order:
+        candidates = dict(reversed(list(candidates.items())))
+    pins = layout._assign_pins(candidates)
+    assert {port: access for port, (_, access) in pins.items()} == {"A": (960, 1260), "B": (1440, 2100)}
+
+
+def test_pins_with_only_one_column_between_them(kit_template):
+    nets = {"A": _region((900, 1200, 1060, 1320)), "B": _region((900, 2040, 1060, 2200))}
+    candidates = {port: layout._pin_candidates(net, kdb.Region(), kit_template, 4, DBU, HEIGHT)
+                  for port, net in nets.items()}
+    assert layout._assign_pins(candidates) is None
 
 
 def test_small_island_grows_to_the_minimum_area(kit_template):
@@ -80,13 +109,10 @@ def test_pin_takes_the_lowest_island_in_either_order(kit_template, order):
     islands = [(1380, 2020, 1540, 2180), (900, 1600, 1060, 1760)]
     if order:
         islands.reverse()
-    piece, access = layout._pin_shape(_region(*islands), kdb.Region(), kit_template, 4, DBU, HEIGHT)
+    candidates = layout._pin_candidates(_region(*islands), kdb.Region(), kit_template, 4, DBU, HEIGHT)
+    island, access = layout._assign_pins({"A": candidates})["A"]
     assert access == (960, 1680)
-    assert piece.bbox() == kdb.Box(900, 1600, 1060, 1760)
-
-
-def test_pin_without_access(kit_template):
-    assert layout._pin_shape(_region((900, 1700, 1060, 1860)), kdb.Region(), kit_template, 4, DBU, HEIGHT) is None
+    assert island.bbox() == kdb.Box(900, 1600, 1060, 1760)
 
 
 def test_lclayout_taps_are_refused(kit_template, tmp_path):
@@ -96,7 +122,9 @@ def test_lclayout_taps_are_refused(kit_template, tmp_path):
     cell.shapes(raw.layer(*kit_template.layer("prBoundary.boundary"))).insert(kdb.Box(0, 0, 960, 3780))
     raw.write(str(tmp_path / "raw.gds"))
     schematic = {"ports": ["A", "VDD", "VSS"], "directions": {}, "devices": []}
-    with pytest.raises(layout.LayoutError, match="drew well taps on 1000/0"):
+    out = tmp_path / "out.gds"
+    out.write_text("stale")
+    with pytest.raises(layout.LayoutError, match="lclayout drew well taps on 1000/0"):
         layout.post_pass(tmp_path / "raw.gds", "kn_tap_1", schematic, kit_template, "test",
-                         tmp_path / "out.gds", layout.LCLAYOUT_IMPLANTS)
-    assert not (tmp_path / "out.gds").exists()
+                         out, layout.LCLAYOUT_IMPLANTS)
+    assert out.read_text() == "stale"

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -96,3 +97,51 @@ def test_unknown_kit():
 ])
 def test_pin_access(kit_template, box, accessible):
     assert kit_template.pin_is_accessible([box], 4) is accessible
+
+
+# The kit's VSS rail of sg13g2_inv_1 and its stub, which is taller but narrower
+RAIL = (0.0, -0.22, 1.44, 0.22)
+STUB = (0.33, -0.22, 0.59, 1.21)
+
+
+@pytest.mark.parametrize("rectangles", [[RAIL, STUB], [STUB, RAIL]])
+def test_widest_rail(rectangles):
+    assert cell_template.widest_rail(rectangles) == RAIL
+
+
+@pytest.mark.parametrize("rectangles", [
+    None,
+    [],
+    [RAIL, (0.0, -0.2, 1.44, 0.2)],
+    [(0.0, -0.2, 1.44, 0.2), RAIL],
+])
+def test_widest_rail_refused(rectangles):
+    with pytest.raises(KitError):
+        cell_template.widest_rail(rectangles)
+
+
+def inverter_vss_rectangles(kit_copy, change):
+    lef = cell_template.kit_files(kit_copy)["stdcell_lef"]
+    text = lef.read_text()
+    start = text.index("MACRO sg13g2_inv_1\n")
+    start = text.index("PIN VSS", start)
+    end = text.index("END VSS", start)
+    lef.write_text(text[:start] + change(text[start:end]) + text[end:])
+
+
+def test_rail_width_with_rectangles_swapped(kit_copy):
+    rail = "RECT 0 -0.22 1.44 0.22 ;"
+    stub = "RECT 0.33 -0.22 0.59 1.21 ;"
+
+    def swap(pin):
+        assert pin.index(rail) < pin.index(stub)
+        return pin.replace(rail, "@").replace(stub, rail).replace("@", stub)
+
+    inverter_vss_rectangles(kit_copy, swap)
+    assert cell_template.load(root=kit_copy).rail_width == 0.44
+
+
+def test_rail_without_rectangles(kit_copy):
+    inverter_vss_rectangles(kit_copy, lambda pin: re.sub(r"RECT [^;]*;", "", pin))
+    with pytest.raises(KitError, match="PIN VSS of sg13g2_inv_1 has no RECT"):
+        cell_template.load(root=kit_copy)

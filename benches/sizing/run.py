@@ -2,8 +2,10 @@
 
 Each bench fills one of the ngspice decks beside this file, runs it in a run
 folder under build/sizing/CDL/CORNER/BENCH/ and reads its measures. Searches are
-bisections with a fixed count of steps. Any ngspice error, failed measure or
-missing measure stops the run with a message and a non-zero exit.
+bisections with a fixed count of steps. Any ngspice error, failed, missing or
+unreadable measure stops the run with a message and a non-zero exit. A run first
+removes the bench's earlier result and run folders, so that a failed run leaves
+no earlier figure behind.
 """
 
 import argparse
@@ -101,7 +103,8 @@ def write_deck(folder, name, corner, deck, values, measures):
     return path
 
 
-MEASURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)")
+# ngspice may follow the value with the targ and trig times.
+MEASURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
 
 
 def parse_log(text, expected, log_path):
@@ -112,7 +115,11 @@ def parse_log(text, expected, log_path):
     for line in text.splitlines():
         match = MEASURE_LINE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{log_path}: measure {match.group(1)} is not a number: "
+                                 f"{line.strip()}") from None
     missing = [name for name in expected if name not in found]
     if missing:
         raise BenchError(f"{log_path}: measures missing: {missing}")
@@ -191,10 +198,36 @@ def bisect(passes, good, bad, steps, log_scale):
     return good
 
 
-def run_folder(corner, bench, case, cdl):
-    folder = BUILD / cdl.stem / corner / bench / case
+def bench_folder(build, cdl, corner, bench):
+    return build / cdl.stem / corner / bench.replace("-", "_")
+
+
+def run_folder(corner, bench, case, cdl, build=BUILD):
+    """Empty run folder of one case, with its .spiceinit and DUT netlist."""
+    folder = bench_folder(build, cdl, corner, bench) / case
+    if folder.exists():
+        shutil.rmtree(folder)
     prepare_folder(folder, cdl)
     return folder
+
+
+def start_run(bench, corners, cdl, build=BUILD):
+    """Remove the bench's earlier result and run folders, and return the result path."""
+    out = build / cdl.stem / f"{bench}.json"
+    out.unlink(missing_ok=True)
+    out.with_name(out.name + ".partial").unlink(missing_ok=True)
+    for corner in corners:
+        folder = bench_folder(build, cdl, corner, bench)
+        if folder.exists():
+            shutil.rmtree(folder)
+    return out
+
+
+def write_result(out, cdl, results):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(json.dumps({"cdl": str(cdl), "results": results}, indent=2) + "\n")
+    os.replace(partial, out)
 
 
 # Toggle
@@ -229,8 +262,8 @@ def toggle_passes(folder, corner, frequency, counter):
     return all(levels[k] != levels[k + 1] for k in range(TOGGLE_CYCLES - 1))
 
 
-def toggle(corner, cdl):
-    folder = run_folder(corner, "toggle", "loop", cdl)
+def toggle(corner, cdl, build=BUILD):
+    folder = run_folder(corner, "toggle", "loop", cdl, build)
     counter = [0]
     fmax = bisect(lambda f: toggle_passes(folder, corner, f, counter),
                   0.5e9, 20e9, steps=10, log_scale=True)
@@ -287,13 +320,26 @@ def retention_passes(folder, corner, level, value, hold, plain, counter):
     return held and ends
 
 
-def retention(corner, cdl, plain=False, limit=1000 * NS):
+def least_hold_time(times):
+    """Least hold time of the cases, None when every case held past the search limit."""
+    times = list(times)
+    if not times:
+        raise BenchError("no retention case to pick the least hold time from")
+    # A NaN would make min() depend on the order of the cases.
+    for time in times:
+        if time is not None and not (isinstance(time, (int, float)) and time > 0):
+            raise BenchError(f"retention hold time is not a positive number: {time!r}")
+    finite = [time for time in times if time is not None]
+    return min(finite) if finite else None
+
+
+def retention(corner, cdl, plain=False, limit=1000 * NS, build=BUILD):
     bench = "retention_plain" if plain else "retention"
     jobs = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
         for level in ("low", "high"):
             for value in (0, 1):
-                folder = run_folder(corner, bench, f"{level}_q{value}", cdl)
+                folder = run_folder(corner, bench, f"{level}_q{value}", cdl, build)
                 counter = [0]
                 jobs[(level, value)] = pool.submit(
                     bisect,
@@ -306,8 +352,8 @@ def retention(corner, cdl, plain=False, limit=1000 * NS):
         times = {value: jobs[(level, value)].result() for value in (0, 1)}
         for value, time in times.items():
             result[f"{level}_q{value}_ns"] = above if time is None else round(time / NS, 2)
-        finite = [time for time in times.values() if time is not None]
-        result[f"{level}_ns"] = round(min(finite) / NS, 2) if finite else above
+        least = least_hold_time(times.values())
+        result[f"{level}_ns"] = above if least is None else round(least / NS, 2)
     return result
 
 
@@ -351,13 +397,24 @@ def glitch_run(folder, corner, value, driver):
     return round(100 * excursion / vdd, 2)
 
 
-def glitch(corner, cdl):
+def worst_glitch(excursions):
+    """Greatest excursion of the cases, in percent of VDD."""
+    excursions = list(excursions)
+    if not excursions:
+        raise BenchError("no glitch case to pick the greatest excursion from")
+    for excursion in excursions:
+        if not (isinstance(excursion, (int, float)) and math.isfinite(excursion)):
+            raise BenchError(f"glitch excursion is not a number: {excursion!r}")
+    return max(excursions)
+
+
+def glitch(corner, cdl, build=BUILD):
     result = {}
     for value in (0, 1):
-        folder = run_folder(corner, "glitch", f"q{value}", cdl)
+        folder = run_folder(corner, "glitch", f"q{value}", cdl, build)
         for driver in ("inverter", "ramp"):
             result[f"q{value}_{driver}_pct"] = glitch_run(folder, corner, value, driver)
-    result["worst_pct"] = max(result.values())
+    result["worst_pct"] = worst_glitch(result.values())
     return result
 
 
@@ -412,8 +469,8 @@ def slope_passes(folder, corner, slew, counter):
     return True
 
 
-def slope(corner, cdl):
-    folder = run_folder(corner, "slope", "pattern", cdl)
+def slope(corner, cdl, build=BUILD):
+    folder = run_folder(corner, "slope", "pattern", cdl, build)
     counter = [0]
     slew = bisect(lambda s: slope_passes(folder, corner, s, counter),
                   0.02 * NS, 10 * NS, steps=10, log_scale=True)
@@ -447,9 +504,9 @@ def late_data_run(folder, corner, offset, name):
     }, measures)
 
 
-def late_data(corner, cdl):
+def late_data(corner, cdl, build=BUILD):
     vdd = CORNERS[corner]["vdd"]
-    folder = run_folder(corner, "late_data", "fall", cdl)
+    folder = run_folder(corner, "late-data", "fall", cdl, build)
     counter = [0]
 
     def right_shortly(offset):
@@ -477,25 +534,26 @@ def late_data(corner, cdl):
 
 BENCHES = {
     "toggle": toggle,
-    "retention": lambda corner, cdl, limit: retention(corner, cdl, False, limit),
-    "retention-plain": lambda corner, cdl, limit: retention(corner, cdl, True, limit),
+    "retention": lambda corner, cdl, limit, build: retention(corner, cdl, False, limit, build),
+    "retention-plain": lambda corner, cdl, limit, build: retention(corner, cdl, True, limit, build),
     "glitch": glitch,
     "slope": slope,
     "late-data": late_data,
 }
 
 
-def main():
+def main(argv=None, build=BUILD):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bench", required=True, choices=sorted(BENCHES))
     parser.add_argument("--corner", default="all", choices=["all"] + CORNER_ORDER)
     parser.add_argument("--cdl", type=Path, default=DEFAULT_CDL)
     parser.add_argument("--limit-ns", type=float, default=1000.0,
                         help="upper end of the retention search (studies only)")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     corners = CORNER_ORDER if args.corner == "all" else [args.corner]
     cdl = args.cdl.resolve()
+    out = start_run(args.bench, corners, cdl, build)
     if not cdl.is_file():
         print(f"error: no CDL at {cdl}", file=sys.stderr)
         return 2
@@ -508,18 +566,17 @@ def main():
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
             jobs = {}
             for corner in corners:
-                bench_args = (corner, cdl)
+                bench_args = {"build": build}
                 if args.bench.startswith("retention"):
-                    bench_args += (args.limit_ns * NS,)
-                jobs[corner] = pool.submit(BENCHES[args.bench], *bench_args)
+                    bench_args["limit"] = args.limit_ns * NS
+                jobs[corner] = pool.submit(BENCHES[args.bench], corner, cdl, **bench_args)
             for corner in corners:
                 results[corner] = jobs[corner].result()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    out = BUILD / cdl.stem / f"{args.bench}.json"
-    out.write_text(json.dumps({"cdl": str(cdl), "results": results}, indent=2) + "\n")
+    write_result(out, cdl, results)
     for corner in corners:
         print(f"{args.bench} {corner}: {json.dumps(results[corner])}")
     print(f"written {out}")

@@ -11,7 +11,18 @@ make test
 
 `make setup` installs the Debian packages and the Python package `knitshift` with its pinned dependencies into `.venv`. `make test` builds the cells, runs the whole sign-off, prints the open items and runs pytest. CI runs the same two commands (`.ci/run`).
 
-The main job is `make cells`, which builds the GDS and LEF of each cell under build/. `make check-cells` shows the kit's DRC, LVS, LEF and originality verdict on what was built. `make views` copies the built LEF into lef/ for a commit; CI never runs it.
+## Building cells
+
+| target | does |
+|---|---|
+| `make cells CELLS="..."` | builds each named cell's GDS and LEF under build/, then runs the kit's DRC and LVS on them through `signoff run signoff/knitshift.toml --only drc,lvs`, and fails when either fails |
+| `make cells-build CELLS="..."` | builds only; CI and fault builds use it, because the whole sign-off runs DRC and LVS once |
+| `make check-cells` | signoff's DRC, LVS, LEF and originality verdict on what was built |
+| `make views` | copies the built LEF into lef/ for a commit; CI never runs it |
+
+`make help` lists the same targets. CELLS defaults to every drawn cell, and signoff checks every cell of signoff/knitshift.toml, so a cell left unbuilt fails there as a missing file.
+
+Each cell is laid out by lclayout 0.0.18 with our technology file (tech/sg13g2_lclayout.py) and then passed through our template post-pass (knitshift.layout). lclayout's routing changes from run to run unless both the hash seed and the address layout are fixed, so it always runs with hash seed 0 under `setarch "$(uname -m)" -R`. Other seeds route differently. The datasheet says how a device's `ng` and `m` are drawn.
 
 ## Tools
 
@@ -23,6 +34,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`.
 | KLayout, Magic, Netgen | the kit's DRC and LVS, run by signoff |
 | ngspice | simulation, run by signoff and by our benches |
 | lclayout 0.0.18 | cell placement and routing, installed by `make setup` |
+| setarch (util-linux) | runs lclayout with address randomisation off, installed by `make setup` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending with its reason. No release is made while signoff/pending holds a row.
 
@@ -30,7 +42,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | cell | function | layout tool | state |
 |---|---|---|---|
-| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes DRC, abutment, LVS, LEF and originality in signoff; Liberty, benches and the block are open |
+| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality in signoff; Liberty, benches and the block are open |
 
 Every other cell of the library is listed in signoff/pending until it is built. doc/datasheet.md describes each cell.
 

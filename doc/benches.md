@@ -44,3 +44,16 @@ The clock pins' max_transition uses the same 20% to 80% definition as CELL_clk_s
 ## Retention in the datasheet
 
 The datasheet quotes, for each clock level separately, the least retention over all corners run, and names the corner that gave it. It reads the figures from signoff's spec/values.csv. The hottest corner is not always the worst. In a trial quoted in the Design review of the architecture, finding R3, a stored low output of an NSTSPC flip-flop was lost sooner at ff, -40 C than at 125 C.
+
+## Schematic sizing benches
+
+The benches in benches/sizing size the transistors on the hand-written schematic before layout. They are not the sign-off benches above, and they depart from them in four places.
+
+| bench | sign-off rule above | sizing bench |
+|---|---|---|
+| retention | D makes its worst change at one of a set of times spread over the 50 ns of the opposite level | D changes once, 0.5 ns after the storing edge, and once 0.5 ns after the hold starts |
+| retention | a level that does not end at an active edge is followed by 50 ns of the other level | the following level lasts 2 ns |
+| toggle | Q is fed back through kn_clkinv_4, or sg13g2_inv_4 until it exists | Q is fed back through sg13g2_inv_1 |
+| glitch | the clock runs at the rate of the toggle row, and Q drives one sg13g2_inv_1 input | the clock runs at 500 MHz, and Q drives 2 fF |
+
+Their figures therefore guide the sizing and are quoted as schematic figures only.
