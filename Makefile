@@ -11,7 +11,7 @@ CELLS ?= kn_tspc_dff_1
 TOOL_kn_tspc_dff_1 := lclayout
 
 SIGNOFF_CONFIG := signoff/knitshift.toml
-APT_PACKAGES := make util-linux
+APT_PACKAGES := make util-linux patch
 
 .PHONY: help setup cells cells-build check-cells views test clean
 

@@ -35,6 +35,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`.
 | ngspice | simulation, run by signoff and by our benches |
 | lclayout 0.0.18 | cell placement and routing, installed by `make setup` |
 | setarch (util-linux) | runs lclayout with address randomisation off, installed by `make setup` |
+| patch | applies the planted test bugs of tests/faults to copies of the project, installed by `make setup` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending with its reason. No release is made while signoff/pending holds a row.
 
