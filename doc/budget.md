@@ -8,13 +8,25 @@ All figures below come from one set of runs on kn_tspc_dff_1 after the layout an
 
 | step | command | wall time | core-minutes | plan |
 |---|---|---|---|---|
-| layout and LEF, one cell | `make cells BUILD=build/budget` | 4.6 s | 0.08 | 0.6 a cell |
+| layout and LEF, one cell | `make cells-build BUILD=build/budget` (then named `make cells`) | 4.6 s | 0.08 | 0.6 a cell |
 | of which lclayout | the total duration in its log | 3.4 s | 0.06 | 16 to 26 s a flip-flop in trials |
 | extraction, one cell | `signoff extract signoff/knitshift.toml kn_tspc_dff_1` | 1.2 s | 0.02 | |
 | whole sign-off | `signoff run signoff/knitshift.toml` | 20.6 s | 0.58 | 45 |
 | whole CI on a fresh clone | `bash .ci/run` with an empty HOME | 78.4 s | 1.49 | 89 |
 
 The whole CI run includes the set-up with an empty pip cache, `make cells`, `signoff run` and pytest (71 tests at that run). In `signoff run`, DRC and the abutment check took most of the time, each between 15 and 20 s of wall time on the two cores.
+
+## After the repairs of the first review
+
+The repairs added layout, LEF and `make cells` tests, and the whole CI was measured again with `/usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI on a fresh clone | 140.0 s | 2.83 |
+| of which pytest (170 tests) | 63.8 s | |
+| of which DRC and abutment in `signoff run` | 19 s and 21 s | |
+
+pytest runs `make cells` twice on copies of the project, once clean and once with tests/faults/metal1_area_fix_skipped.patch, to show that the target fails when the kit's DRC fails (R16). These are the only DRC and LVS runs in CI outside the whole `signoff run`, and they take about 35 s of the pytest time. Besides these, pytest runs lclayout three times, on kn_fingers_1, for the repeatability check in another folder and for the antenna hand sum of kn_tspc_dff_1, about 5 s each.
 
 ## Not measured yet
 
