@@ -5,10 +5,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-CELLS ?= kn_tspc_dff_1
+CELLS ?= kn_tspc_dff_1 kn_nstspc_dff_1
 
 # Layout tool of each cell, so that a rebuild never switches silently.
 TOOL_kn_tspc_dff_1 := lclayout
+TOOL_kn_nstspc_dff_1 := lclayout
 
 SIGNOFF_CONFIG := signoff/knitshift.toml
 APT_PACKAGES := make util-linux patch

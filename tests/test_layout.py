@@ -13,6 +13,8 @@ from knitshift import schematic as cdl
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 DFF = ROOT / "cells/kn_tspc_dff_1/kn_tspc_dff_1.cdl"
+# Gat.a of the kit, the one gate length that lclayout draws
+GATE_NM = 130
 
 
 def test_schematic_of_the_dff():
@@ -25,7 +27,7 @@ def test_schematic_of_the_dff():
 def test_lclayout_netlist_copy(tmp_path):
     schematic = cdl.read(DFF, "kn_tspc_dff_1")
     copy = tmp_path / "kn_tspc_dff_1.sp"
-    layout.write_lclayout_netlist(schematic, "kn_tspc_dff_1", copy)
+    layout.write_lclayout_netlist(schematic, "kn_tspc_dff_1", copy, GATE_NM)
     devices = [line.split() for line in copy.read_text().splitlines() if line.startswith("M")]
     assert len(devices) == 11
     models = [device[5] for device in devices]
@@ -54,7 +56,7 @@ def test_missing_schematic():
 def test_lclayout_copy_draws_every_finger_and_multiplier(tmp_path):
     schematic = cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")
     copy = tmp_path / "kn_fingers_1.sp"
-    layout.write_lclayout_netlist(schematic, "kn_fingers_1", copy)
+    layout.write_lclayout_netlist(schematic, "kn_fingers_1", copy, GATE_NM)
     devices = sorted(line.split() for line in copy.read_text().splitlines() if line.startswith("M"))
     assert devices == [
         ["MN0_1", "Y", "A", "VSS", "VSS", "nmos", "w=740n", "l=130.00n"],
@@ -67,7 +69,7 @@ def test_lclayout_copy_draws_every_finger_and_multiplier(tmp_path):
 def test_fingers_off_the_size_grid_are_refused():
     schematic = cdl.read(CASES / "off_grid_fingers_1.cdl", "off_grid_fingers_1")
     with pytest.raises(layout.LayoutError, match="transistor MN0: w=1.0u in 3 fingers .* off the 5 nm grid"):
-        layout.lclayout_devices(schematic["devices"][0])
+        layout.lclayout_devices(schematic["devices"][0], GATE_NM)
 
 
 @pytest.mark.parametrize("key, value", [("m", "1.5"), ("ng", "0"), ("m", "two")])
@@ -75,7 +77,21 @@ def test_count_that_is_not_a_whole_number_is_refused(key, value):
     device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
     device["parameters"] = dict(device["parameters"], **{key: value})
     with pytest.raises(layout.LayoutError, match=f"transistor MN0: {key}={value} is not a whole number"):
-        layout.lclayout_devices(device)
+        layout.lclayout_devices(device, GATE_NM)
+
+
+@pytest.mark.parametrize("length", ["135n", "0.125u", "500n"])
+def test_gate_length_other_than_lclayouts_is_refused(length):
+    device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
+    device["parameters"] = dict(device["parameters"], l=length)
+    with pytest.raises(layout.LayoutError, match=f"transistor MN0: l={length}, but lclayout draws every gate 130 nm long"):
+        layout.lclayout_devices(device, GATE_NM)
+
+
+def test_gate_length_within_half_a_nanometre_is_drawn():
+    device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
+    device["parameters"] = dict(device["parameters"], l="0.1304u")
+    assert len(layout.lclayout_devices(device, GATE_NM)) == 2
 
 
 def test_fingers_and_multipliers_are_drawn(kit_template):
@@ -109,7 +125,7 @@ def test_missing_setarch_is_a_layout_error(tmp_path, monkeypatch):
 def test_refused_personality_is_a_layout_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", _path_with(CASES / "refusing_setarch"))
     netlist = tmp_path / "kn_tspc_dff_1.sp"
-    layout.write_lclayout_netlist(cdl.read(DFF, "kn_tspc_dff_1"), "kn_tspc_dff_1", netlist)
+    layout.write_lclayout_netlist(cdl.read(DFF, "kn_tspc_dff_1"), "kn_tspc_dff_1", netlist, GATE_NM)
     with pytest.raises(layout.LayoutError, match="setarch could not switch address randomisation off "
                                                  "for lclayout \\(setarch: failed to set personality to"):
         layout.run_lclayout("kn_tspc_dff_1", netlist, tmp_path)

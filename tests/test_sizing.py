@@ -118,21 +118,271 @@ def build(request):
 CELL_CDL = ROOT / "cells" / "kn_tspc_dff_1" / "kn_tspc_dff_1.cdl"
 
 
-# Hold limits per case in ns, None for a case that holds past the search limit
+# Retention cases
+
+ALL_CHANGES = list(sizing.CHANGE_TIMES) + [sizing.HOLD_START]
+NS = sizing.NS
+
+
+# Hold limits per stored value in ns, None for a value that holds past the search limit
 @pytest.mark.parametrize("limits, low, high", [
     ({("low", 0): 30, ("low", 1): None, ("high", 0): 60, ("high", 1): 20}, ("low", 0), ("high", 1)),
     ({("low", 0): None, ("low", 1): 30, ("high", 0): 20, ("high", 1): 60}, ("low", 1), ("high", 0)),
 ])
 def test_retention_reports_the_least_case(monkeypatch, build, limits, low, high):
-    def passes(folder, corner, level, value, hold, plain, counter):
+    def passes(folder, corner, level, value, hold, plain, change, counter):
         limit = limits[(level, value)]
         return limit is None or hold <= limit * sizing.NS
 
     monkeypatch.setattr(sizing, "retention_passes", passes)
     result = sizing.retention("fast", CELL_CDL, build=build)
-    assert result["low_ns"] == result["{}_q{}_ns".format(*low)]
-    assert result["high_ns"] == result["{}_q{}_ns".format(*high)]
+    for change in ALL_CHANGES:
+        case = sizing.case_name(change)
+        assert result["low_ns"] == result["{}_q{}_{}_ns".format(*low, case)]
+        assert result["high_ns"] == result["{}_q{}_{}_ns".format(*high, case)]
     assert 29 < result["low_ns"] <= 30 and 19 < result["high_ns"] <= 20
+
+
+def ns(value):
+    return round(value / NS, 6)
+
+
+def schedule(level, value, change, hold=200 * NS):
+    phases, d_initial, changes, window, end_time, end_value, stop = \
+        sizing.retention_schedule(level, value, hold, False, change)
+    return {
+        "phases": [(clock, ns(duration)) for clock, duration in phases],
+        "d_initial": d_initial,
+        "changes": [(ns(time), d) for time, d in changes],
+        "window": (ns(window[0]), ns(window[1])),
+        "end_time": ns(end_time),
+        "end_value": end_value,
+        "stop": ns(stop),
+    }
+
+
+def test_change_times_meet_both_edges_of_the_opposite_level():
+    assert min(sizing.CHANGE_TIMES) == pytest.approx(sizing.SETTLE)
+    assert max(sizing.CHANGE_TIMES) == pytest.approx(sizing.OPPOSITE_PHASE - sizing.SETTLE)
+    assert len(sizing.CHANGE_TIMES) >= 5
+    assert list(sizing.CHANGE_TIMES) == sorted(set(sizing.CHANGE_TIMES))
+
+
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("change", [0.5, 15, 49.5])
+def test_low_schedule_changes_d_in_the_opposite_level(value, change):
+    # stores at 6 ns, high 50 ns, low 200 ns from 56 ns, next rising edge at 256 ns
+    assert schedule("low", value, change * NS) == {
+        "phases": [(0, 2), (1, 2), (0, 2), (1, 50), (0, 200), (1, 2)],
+        "d_initial": value,
+        "changes": [(6 + change, 1 - value), (56.5, value)],
+        "window": (6.5, 256.5),
+        "end_time": 256.5,
+        "end_value": value,
+        "stop": 258,
+    }
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_low_schedule_changes_d_after_the_hold_starts(value):
+    assert schedule("low", value, sizing.HOLD_START) == {
+        "phases": [(0, 2), (1, 2), (0, 2), (1, 50), (0, 200), (1, 2)],
+        "d_initial": value,
+        "changes": [(56.5, 1 - value)],
+        "window": (6.5, 256),
+        "end_time": 256.5,
+        "end_value": 1 - value,
+        "stop": 258,
+    }
+
+
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("change", [0.5, 15, 49.5])
+def test_high_schedule_changes_d_in_the_opposite_level(value, change):
+    # low 50 ns from 4 ns, stores at 54 ns, high 200 ns, low 50 ns, next rising edge at 304 ns
+    assert schedule("high", value, change * NS) == {
+        "phases": [(0, 2), (1, 2), (0, 50), (1, 200), (0, 50), (1, 2)],
+        "d_initial": 1 - value,
+        "changes": [(4 + change, value)],
+        "window": (54.5, 304.5),
+        "end_time": 304.5,
+        "end_value": value,
+        "stop": 306,
+    }
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_high_schedule_changes_d_after_the_hold_starts(value):
+    assert schedule("high", value, sizing.HOLD_START) == {
+        "phases": [(0, 2), (1, 2), (0, 50), (1, 200), (0, 50), (1, 2)],
+        "d_initial": 1 - value,
+        "changes": [(4.5, value), (54.5, 1 - value)],
+        "window": (54.5, 304),
+        "end_time": 304.5,
+        "end_value": 1 - value,
+        "stop": 306,
+    }
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+@pytest.mark.parametrize("change", ALL_CHANGES)
+def test_every_case_checks_q_from_the_store_to_the_next_active_edge(level, change):
+    hold = 300 * NS
+    phases, _, changes, window, end_time, end_value, _ = \
+        sizing.retention_schedule(level, 1, hold, False, change)
+    edges, _ = sizing.clock_phases(phases)
+    store, end = edges[3][0], edges[5][0]
+    assert [level for _, level in edges[3:]] == [1, 0, 1]
+    assert window[0] == store + sizing.SETTLE
+    assert window[1] >= end and end_time == end + sizing.SETTLE
+    assert end_value == changes[-1][1]
+
+    # no D change comes within 0.5 ns of a clock edge
+    for time, _ in changes:
+        assert min(abs(time - edge) for edge, _ in edges) >= sizing.SETTLE * (1 - 1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    sizing.OPPOSITE_PHASE - sizing.SETTLE + 1 * sizing.PS,
+    sizing.OPPOSITE_PHASE + 1 * sizing.PS,
+    sizing.SETTLE - 1 * sizing.PS,
+    float("nan"),
+    None,
+    "15",
+])
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_change_outside_the_opposite_level_is_refused(level, change):
+    with pytest.raises(sizing.BenchError, match="not within the opposite level"):
+        sizing.retention_schedule(level, 1, 100 * NS, False, change)
+
+
+@pytest.mark.parametrize("level, phases", [
+    ("low", [(0, 2), (1, 2), (0, 2), (1, 2), (0, 200), (1, 2)]),
+    ("high", [(0, 2), (1, 2), (0, 2), (1, 200), (0, 2), (1, 2)]),
+])
+def test_plain_schedule_holds_d(level, phases):
+    found = sizing.retention_schedule(level, 1, 200 * NS, True)
+    assert [(clock, ns(duration)) for clock, duration in found[0]] == phases
+    assert found[1:3] == (1, [])
+    assert found[5] == 1
+
+
+# Q at 0.2, 0.8 VDD over the window, Q at the end check, stored and end value, pass
+@pytest.mark.parametrize("qmin, qmax, qend, level, change, value, passes", [
+    (0.8, 1.0, 1.0, "low", 15 * NS, 1, True),
+    (0.4, 1.0, 1.0, "low", 15 * NS, 1, False),
+    (0.8, 1.0, 0.0, "low", 15 * NS, 1, False),
+    (0.0, 0.2, 1.0, "high", sizing.HOLD_START, 0, True),
+    (0.0, 0.6, 1.0, "high", sizing.HOLD_START, 0, False),
+    (0.0, 0.2, 0.0, "high", sizing.HOLD_START, 0, False),
+])
+def test_retention_passes_judges_the_window_and_the_end(monkeypatch, build, qmin, qmax, qend,
+                                                        level, change, value, passes):
+    vdd = sizing.CORNERS["fast"]["vdd"]
+    window = sizing.retention_schedule(level, value, 100 * NS, False, change)[3]
+    seen = []
+
+    def simulate(folder, name, corner, deck, values, measures):
+        seen.extend(measures)
+        return {"qmin": qmin * vdd, "qmax": qmax * vdd, "qend": qend * vdd}
+
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    assert sizing.retention_passes(build, "fast", level, value, 100 * NS, False, change, [0]) \
+        is passes
+    assert f"FROM={window[0]:.6e} TO={window[1]:.6e}" in seen[0]
+
+
+def case_limits(worst, worst_ns, others_ns):
+    """Hold limits in ns of every case, the worst case at worst_ns."""
+    limits = {(level, value, change): others_ns
+              for level in ("low", "high") for value in (0, 1) for change in ALL_CHANGES}
+    limits.update({case: worst_ns for case in worst})
+    return limits
+
+
+@pytest.mark.parametrize("worst, worst_keys", [
+    ([("low", 1, 45 * NS), ("high", 0, sizing.HOLD_START)], ["low_q1_d45ns", "high_q0_dhold"]),
+    ([("low", 0, sizing.HOLD_START), ("high", 1, 0.5 * NS)], ["low_q0_dhold", "high_q1_d0.5ns"]),
+])
+@pytest.mark.parametrize("worst_ns, others_ns", [(30, 60), (60, None)])
+def test_retention_reports_the_least_over_all_cases(monkeypatch, build, worst, worst_keys,
+                                                    worst_ns, others_ns):
+    limits = case_limits(worst, worst_ns, others_ns)
+
+    def passes(folder, corner, level, value, hold, plain, change, counter):
+        limit = limits[(level, value, change)]
+        return limit is None or hold <= limit * NS
+
+    monkeypatch.setattr(sizing, "retention_passes", passes)
+    result = sizing.retention("fast", CELL_CDL, build=build)
+    assert len(result) == len(limits) + 2
+    for key, level in zip(worst_keys, ("low", "high")):
+        assert result[f"{level}_ns"] == result[f"{key}_ns"]
+        assert worst_ns - 1 < result[f"{level}_ns"] <= worst_ns
+        others = [figure for name, figure in result.items()
+                  if name.startswith(level + "_q") and name != f"{key}_ns"]
+        expected = "above 1000 ns" if others_ns is None else None
+        for figure in others:
+            if expected:
+                assert figure == expected
+            else:
+                assert worst_ns < figure <= others_ns
+
+
+def test_retention_limit_just_past_the_opposite_level(monkeypatch, build):
+    # one case holds 50.5 ns and every other one far longer
+    limits = case_limits([("high", 1, 49.5 * NS)], 50.5, None)
+
+    def passes(folder, corner, level, value, hold, plain, change, counter):
+        limit = limits[(level, value, change)]
+        return limit is None or hold <= limit * NS
+
+    monkeypatch.setattr(sizing, "retention_passes", passes)
+    result = sizing.retention("fast", CELL_CDL, build=build)
+    assert 50 < result["high_ns"] <= 50.5
+    assert result["high_q1_d49.5ns_ns"] == result["high_ns"]
+    assert result["low_ns"] == "above 1000 ns"
+
+
+def test_retention_fails_when_one_case_fails(monkeypatch, build):
+    def passes(folder, corner, level, value, hold, plain, change, counter):
+        if (level, value, change) == ("high", 0, 30 * NS):
+            raise sizing.BenchError("measures missing: ['qend']")
+        return True
+
+    monkeypatch.setattr(sizing, "retention_passes", passes)
+    with pytest.raises(sizing.BenchError, match="retention fast high_q0_d30ns: measures missing"):
+        sizing.retention("fast", CELL_CDL, build=build)
+
+
+def test_retention_reports_a_case_that_fails_at_the_shortest_hold(monkeypatch, build):
+    def passes(folder, corner, level, value, hold, plain, change, counter):
+        return (level, value, change) != ("low", 1, 49.5 * NS)
+
+    monkeypatch.setattr(sizing, "retention_passes", passes)
+    result = sizing.retention("fast", CELL_CDL, build=build)
+    assert result["low_q1_d49.5ns_ns"] == "below 1 ns"
+    assert result["low_ns"] == "below 1 ns"
+    assert result["high_ns"] == "above 1000 ns"
+
+
+@pytest.mark.parametrize("times", [(sizing.BELOW, 3e-8, None), (None, 3e-8, sizing.BELOW)])
+def test_least_hold_time_below_the_search(times):
+    assert sizing.least_hold_time(times) is sizing.BELOW
+
+
+def test_plain_retention_keeps_one_case_per_value(monkeypatch, build):
+    seen = []
+
+    def passes(folder, corner, level, value, hold, plain, change, counter):
+        seen.append((level, value, plain, change))
+        return hold <= 40 * NS
+
+    monkeypatch.setattr(sizing, "retention_passes", passes)
+    result = sizing.retention("fast", CELL_CDL, plain=True, build=build)
+    assert sorted(result) == ["high_ns", "high_q0_ns", "high_q1_ns", "low_ns", "low_q0_ns", "low_q1_ns"]
+    assert {case for case in seen} == {(level, value, True, None)
+                                       for level in ("low", "high") for value in (0, 1)}
 
 
 @pytest.mark.parametrize("excursions", [

@@ -7,7 +7,7 @@ Xclock clk clkb vdd vss sg13g2_inv_4
 Vd d 0 PWL(
 @D_PWL@
 + )
-Xdut d clk q vdd vss kn_tspc_dff_1
+Xdut d clk q vdd vss dut
 Cload q 0 @LOAD@
 
 .tran @STEP@ @STOP@ 0 @MAXSTEP@

@@ -1,0 +1,43 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches/sizing/run.py")
+sizing = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sizing)
+
+CELL = ROOT / "cells/kn_nstspc_dff_1/kn_nstspc_dff_1.cdl"
+PAPER = ROOT / "cells/kn_nstspc_dff_1/study/kn_nstspc_dff_1_paper.cdl"
+RETENTION_ROW_NS = 50
+
+
+def _retention_at_fast(cdl, name):
+    """The sizing retention bench at the fast corner, searched up to the 50 ns of the retention rows."""
+    build = ROOT / "build/tests-nstspc" / name
+    code = sizing.main(["--bench", "retention", "--corner", "fast", "--cdl", str(cdl),
+                        "--limit-ns", str(RETENTION_ROW_NS)], build=build)
+    assert code == 0
+    return json.loads((build / cdl.stem / "retention.json").read_text())["results"]["fast"]
+
+
+def _lost_within_the_row(figure):
+    return figure == "below 1 ns" or isinstance(figure, float) and figure < RETENTION_ROW_NS
+
+
+def test_paper_topology_loses_its_state_within_50_ns():
+    # The architecture predicts a loss in under 50 ns on at least one clock level.
+    result = _retention_at_fast(PAPER, "paper")
+    assert _lost_within_the_row(result["low_ns"]) or _lost_within_the_row(result["high_ns"]), result
+
+
+def test_our_change_holds_50_ns_on_both_levels():
+    result = _retention_at_fast(CELL, "cell")
+    assert result["low_ns"] == result["high_ns"] == f"above {RETENTION_ROW_NS} ns", result
+
+
+@pytest.mark.parametrize("figure, lost", [(49.9, True), (50.1, False), ("below 1 ns", True), ("above 50 ns", False)])
+def test_lost_within_the_row(figure, lost):
+    assert _lost_within_the_row(figure) is lost

@@ -47,13 +47,13 @@ The datasheet quotes, for each clock level separately, the least retention over 
 
 ## Schematic sizing benches
 
-The benches in benches/sizing size the transistors on the hand-written schematic before layout. They are not the sign-off benches above, and they depart from them in four places.
+The benches in benches/sizing size the transistors on the hand-written schematic before layout. They are not the sign-off benches above, and they depart from them in two places.
 
 | bench | sign-off rule above | sizing bench |
 |---|---|---|
-| retention | D makes its worst change at one of a set of times spread over the 50 ns of the opposite level | D changes once, 0.5 ns after the storing edge, and once 0.5 ns after the hold starts |
-| retention | a level that does not end at an active edge is followed by 50 ns of the other level | the following level lasts 2 ns |
 | toggle | Q is fed back through kn_clkinv_4, or sg13g2_inv_4 until it exists | Q is fed back through sg13g2_inv_1 |
 | glitch | the clock runs at the rate of the toggle row, and Q drives one sg13g2_inv_1 input | the clock runs at 500 MHz, and Q drives 2 fF |
 
 Their figures therefore guide the sizing and are quoted as schematic figures only.
+
+The sizing retention bench follows the retention rule above and reports the figure of every case beside the least. In the clock-low cases that change D within the opposite level, D returns to the stored value 0.5 ns after the hold starts, so that over all cases the hold sees D at both values. In the clock-high cases the storing edge ends the opposite level, so the change within that level is the one to the value that is then stored.
