@@ -5,11 +5,13 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-CELLS ?= kn_tspc_dff_1 kn_nstspc_dff_1
+CELLS ?= kn_tspc_dff_1 kn_tspc_dff_2 kn_nstspc_dff_1 kn_nstspc_dff_2
 
 # Layout tool of each cell, so that a rebuild never switches silently.
 TOOL_kn_tspc_dff_1 := lclayout
+TOOL_kn_tspc_dff_2 := lclayout
 TOOL_kn_nstspc_dff_1 := lclayout
+TOOL_kn_nstspc_dff_2 := lclayout
 
 SIGNOFF_CONFIG := signoff/knitshift.toml
 APT_PACKAGES := make util-linux patch
@@ -18,7 +20,7 @@ APT_PACKAGES := make util-linux patch
 
 help:
 	@echo "make setup                     install the Debian packages and the Python package into .venv"
-	@echo "make cells CELLS=\"...\"         build each cell's GDS and LEF, then run the kit's DRC and LVS through signoff"
+	@echo "make cells CELLS=\"...\"         build each cell's GDS and LEF, then run the kit's DRC and LVS on each through signoff"
 	@echo "make cells-build CELLS=\"...\"   build each cell's GDS and LEF only (CI and fault builds)"
 	@echo "make check-cells               signoff's DRC, LVS, LEF and originality verdict on what was built"
 	@echo "make views                     copy the built LEF into lef/ for a commit"
@@ -35,7 +37,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -e .
 
 cells: cells-build
-	signoff run $(SIGNOFF_CONFIG) --only drc,lvs -D build=$(BUILD)
+	@status=0; for cell in $(CELLS); do \
+	  signoff run signoff/cell.toml --only drc,lvs -D cell=$$cell -D build=$(BUILD) || status=1; done; \
+	exit $$status
 
 cells-build:
 	@for cell in $(CELLS); do \

@@ -97,7 +97,7 @@ Findings
    * - R16. ``make cells`` did not check what it built
      - ``make cells CELLS="kn_tspc_dff_1"`` built the GDS and LEF and stopped, so a cell with a DRC error left it green.
      - serious
-     - ``make cells`` builds and then runs ``signoff run signoff/knitshift.toml --only drc,lvs`` on the same build folder, failing when either fails. CI calls the build-only ``make cells-build``, so DRC and LVS run once, inside the whole sign-off.
+     - ``make cells`` builds and then runs the kit's DRC and LVS on each named cell through ``signoff run signoff/cell.toml --only drc,lvs -D cell=CELL`` on the same build folder, failing when either fails. signoff/cell.toml shares the views of signoff/knitshift.toml and names one cell, because ``--only`` selects checks and not cells, so a user who builds one cell is not failed by the others. CI calls the build-only ``make cells-build``, so DRC and LVS run once, inside the whole sign-off.
      - tests/test_layout.py runs ``make cells`` on a copy of the project (DRC and LVS pass) and on a copy with tests/faults/metal1_area_fix_skipped.patch applied (DRC fails on M1.d and ``make cells`` exits non-zero).
    * - R17. Inner Metal2 sat on the track over a pin
      - In the routed block the cell's Metal2 at x 5.615 to 5.905, y 2.375 to 2.665 lay straight above the CLK pin (x 5.585 to 5.935, y 1.55 to 1.81). The router shorted a clock wire to it on its first pass and left 0.175 um to it on a flipped instance, where M2.b asks 0.21 um.

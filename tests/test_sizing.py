@@ -489,3 +489,16 @@ def test_toggle_passes_only_on_alternating_samples(monkeypatch, build, levels, p
 
     monkeypatch.setattr(sizing, "simulate", simulate)
     assert sizing.toggle_passes(build, "slow", 4e9, [0]) is passes
+
+
+# The flip-flop under test
+
+def test_dut_wraps_the_cell_by_pin_name(build):
+    sizing.prepare_folder(build / "wrap", CELL_CDL)
+    lines = (build / "wrap/dut.sp").read_text().splitlines()
+    assert lines[-3:] == [".SUBCKT dut D CLK Q VDD VSS", "Xcell D CLK Q VDD VSS kn_tspc_dff_1", ".ENDS"]
+
+
+def test_dut_without_the_flip_flop_pins(build):
+    with pytest.raises(sizing.BenchError, match="kn_test_1 has no pin D, CLK, Q"):
+        sizing.prepare_folder(build / "wrap", ROOT / "tests/cases/kn_test_1.cdl")

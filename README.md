@@ -15,12 +15,12 @@ make test
 
 | target | does |
 |---|---|
-| `make cells CELLS="..."` | builds each named cell's GDS and LEF under build/, then runs the kit's DRC and LVS on them through `signoff run signoff/knitshift.toml --only drc,lvs`, and fails when either fails |
+| `make cells CELLS="..."` | builds each named cell's GDS and LEF under build/, then runs the kit's DRC and LVS on each of them through `signoff run signoff/cell.toml --only drc,lvs -D cell=CELL`, and fails when either fails |
 | `make cells-build CELLS="..."` | builds only; CI and fault builds use it, because the whole sign-off runs DRC and LVS once |
 | `make check-cells` | signoff's DRC, LVS, LEF and originality verdict on what was built |
 | `make views` | copies the built LEF into lef/ for a commit; CI never runs it |
 
-`make help` lists the same targets. CELLS defaults to every drawn cell, and signoff checks every cell of signoff/knitshift.toml, so a cell left unbuilt fails there as a missing file.
+`make help` lists the same targets, and CELLS defaults to every drawn cell. signoff/cell.toml shares the views of signoff/knitshift.toml (signoff/library.toml) and names one cell, because `signoff run --only` selects checks but not cells. The project's sign-off is always the whole `signoff run signoff/knitshift.toml`.
 
 Each cell is laid out by lclayout 0.0.18 with our technology file (tech/sg13g2_lclayout.py) and then passed through our template post-pass (knitshift.layout). lclayout's routing changes from run to run unless both the hash seed and the address layout are fixed, so it always runs with hash seed 0 under `setarch "$(uname -m)" -R`. Other seeds route differently. The datasheet says how a device's `ng` and `m` are drawn.
 
@@ -44,6 +44,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | cell | function | layout tool | state |
 |---|---|---|---|
 | kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality in signoff; Liberty, benches and the block are open |
+| kn_tspc_dff_2 | the same, double output drive | lclayout, with cells/kn_tspc_dff_2/place.json | as kn_tspc_dff_1 |
+| kn_nstspc_dff_1 | rising-edge D flip-flop, NSTSPC core with our keeper on qn | lclayout | as kn_tspc_dff_1 |
+| kn_nstspc_dff_2 | the same, double output drive | lclayout, with cells/kn_nstspc_dff_2/place.json | as kn_tspc_dff_1 |
 
 Every other cell of the library is listed in signoff/pending until it is built. doc/datasheet.md describes each cell.
 
