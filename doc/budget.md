@@ -31,3 +31,17 @@ pytest runs `make cells` twice on copies of the project, once clean and once wit
 ## Not measured yet
 
 Characterisation, the benches, the faults, the block and the upset study do not exist yet. Each issue that adds one of them measures its share in the same way and adds a row here.
+
+## After the other three central cells
+
+kn_tspc_dff_2, kn_nstspc_dff_1 and kn_nstspc_dff_2 were added, with the fault tc_cut and the retention tests of the NSTSPC cell and the paper's circuit. The figures come from a fresh clone with an empty HOME under `taskset -c 0,1`, the first row from `/usr/bin/time -f` around `bash .ci/run`, and the next two from the same command around each step, run again in that clone afterwards.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI on a fresh clone | 235.3 s | 5.53 |
+| `make cells-build`, four cells | 48.4 s | 0.81 |
+| `signoff run signoff/knitshift.toml` | 61.9 s | 1.78 |
+| of which the fault tc_cut | 29 s | |
+| pytest (243 tests), within the whole CI | 103.0 s | |
+
+lclayout took 7 s on kn_tspc_dff_1, 9 s on kn_tspc_dff_2, 9 s on kn_nstspc_dff_1 and 13 s on kn_nstspc_dff_2, read from the first and last time stamps of each cell's lclayout.log in the CI run. tests/test_nstspc.py runs the sizing retention bench at fast on two netlists, and the fault tc_cut runs it once more on a clean copy and once on the planted one.
