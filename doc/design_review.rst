@@ -33,7 +33,7 @@ Findings
      - A trial NSTSPC flip-flop kept a stored high output for 155 ns with D held but lost it in 21 to 40 ns when D changed near the falling clock edge. A trial TSPC lost its state 5 to 10 times sooner with the clock held high than held low.
      - serious
      - Both clock levels are held, for both stored values, with D changed in the other phase and just after the hold starts. Each level has a spec row, and NSTSPC sizing is done at all corners, ff first.
-     - Not built yet. The retention bench (project:bench:retention) and the test of the unchanged NSTSPC study netlist (project:nstspc:study_test) will carry it.
+     - The schematic retention bench in benches/sizing holds both levels with the D changes of doc/benches.md, and tests/test_nstspc.py runs it at fast on the unchanged NSTSPC study netlist, which loses its state, and on kn_nstspc_dff_1, which holds. The sign-off retention bench on the extracted netlist is not built yet (project:bench:retention).
    * - R4. Upset results depended on unstated strike and judging times
      - The critical charge of node x on a trial TSPC fell from above 200 fC to 3.7 fC as the strike moved from 0.5 ns to 50 ps before the edge. Node y upset when judged at the end of the phase but not after the next edge.
      - serious
@@ -128,7 +128,7 @@ A second review of the plan added five cases. Their rules are in the Benches and
      - A hold that starts right after a clean store with D quiet can pass a cell whose nodes have already drifted during a long preceding level with D moving. A loss that shows only after the hold ends is missed if Q is read only during the hold.
      - serious
      - The level under test follows the opposite level held for 50 ns with the worst D change in it, and Q is checked until the next active edge.
-     - Sizing run on kn_tspc_dff_1 at slow (``benches/sizing/run.py --bench retention`` and ``--bench retention-plain``, both with ``--limit-ns 10000000``). The first holds the opposite level for 50 ns with one D change 0.5 ns after the storing edge and one 0.5 ns after the hold starts, and follows the hold with 2 ns of the other level. The second holds D and has 2 ns phases around the hold. The clock-high hold is 3.70 us with the first method and above 10 ms with the second. Both are far above 50 ns on this cell. The spread of D change times and the 50 ns following level of the rule were not run (project:bench:retention:opposite_level).
+     - Sizing run on kn_tspc_dff_1 at slow (``benches/sizing/run.py --bench retention`` and ``--bench retention-plain``, both with ``--limit-ns 10000000``). The retention bench now follows the rule of doc/benches.md, with six D change times in the 50 ns opposite level, a change just after the hold starts, and 50 ns of clock low after a clock-high hold. The plain bench holds D and has 2 ns phases around the hold. The clock-high hold is 3.70 us with the first and above 10 ms with the second, both far above 50 ns on this cell. On the paper's NSTSPC circuit the same bench finds a loss within 10 ns (doc/datasheet.md, kn_nstspc_dff_1), which tests/test_nstspc.py checks at fast. The sign-off bench on the extracted netlist is project:bench:retention:opposite_level.
    * - 2\. Output glitch while the stored value repeats
      - When every active edge stores the same value again, the dynamic stages can pull the output node part-way before it recovers, and Q shows a pulse that no other bench judges. A light load shows it most.
      - serious
@@ -149,3 +149,83 @@ A second review of the plan added five cases. Their rules are in the Benches and
      - minor
      - The datasheet quotes the least retention over all corners run, for each clock level, and names the corner that gave it.
      - Sizing run on kn_tspc_dff_1 (``benches/sizing/run.py --bench retention --limit-ns 10000000``): the least hold is at slow for both levels (9.37 us low, 3.70 us high), and fast gives the longest. The case does not show on this cell, and the rule stands for the NSTSPC cells. The datasheet quote is project:datasheet:retention_quote.
+
+Review of the NSTSPC retention change
+-------------------------------------
+
+Before kn_nstspc_dff_1 was laid out, a reviewer who had no part in the plan was given the requirements and the plan with its keeper MK (0.30/0.13 um NMOS from qn to VSS, gate on Q) and worked failing cases against it by schematic simulation. The reviewer's scripts and decks were run in build/review and are not kept in the repository. Besides the locked corners the reviewer ran ff at 125 C and ss at -40 C, which are named where they are quoted. No case made the cell fail a locked spec row at typ, slow or fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 24 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1\. Keeper against MQ6 with tc pulled down
+     - D falling at any time from 1 ns before to 45 ns after the falling clock edge pulls tc down, and a low qn would be lost below a tc of 0.27 V (slow) to 0.48 V (ff, 125 C). The lowest tc reached was 0.57 to 0.75 V, so the least margin is 0.16 V, at ff, 125 C with a 0.5 ns falling edge.
+     - none
+     - None needed. The margin holds at every corner run.
+     - The sizing retention bench at every corner (datasheet, kn_nstspc_dff_1), and tests/test_nstspc.py at fast.
+   * - N2\. The clock-low hold ends later rather than sooner
+     - The clock-low state is an operating point of the circuit for both stored values and both D values at all five corners run, so the low-level hold has no end. The least clock-high hold is 4.72 us at slow and 108 ns at ff, 125 C, where x leaks through MP2.
+     - none
+     - None needed at the locked corners. The ff, 125 C figure is outside them.
+     - The sizing retention bench at every corner.
+   * - N3\. Stored high qn, which the keeper does not help
+     - Held at the operating point at every corner, with qn at least 1.048 V.
+     - none
+     - None needed.
+     - The sizing retention bench at every corner.
+   * - N4\. The keeper slows a rising qn
+     - CLK to Q of a captured 0 at slow rises from 149 ps in the paper's circuit to 227 ps with a 50 ps clock edge, and from 241 to 483 ps with a 2 ns edge. With Q fed back through sg13g2_inv_4 the toggle rate at slow is 2.74 GHz, against 3.05 GHz for the paper's circuit. Setup is unchanged.
+     - minor
+     - None in the circuit, because the toggle row still has 37% margin. The datasheet states the cost.
+     - The sign-off toggle bench on the extracted netlist (project:bench:toggle) and the characterisation (project:char) will measure both.
+   * - N5\. Longer hold time
+     - D must stay low 46.4 ps after the edge at fast with the keeper, against 27.3 ps without, and two cells in a shift register tolerate 25.3 ps of clock skew at fast instead of 40.4 ps.
+     - minor
+     - Hold is characterised with the following clock level held for 50 ns, and the block flow repairs hold.
+     - project:char:constraint_following_level and project:block:sta_rate.
+   * - N6\. A short clock-high pulse is undone
+     - At slow a high pulse shorter than 145 ps captures 0 over 1 and the keeper pulls qn back after the pulse ends, so Q keeps the old value. The 250 ps high level of a 2 GHz clock clears it.
+     - minor
+     - doc/benches.md now requires minimum pulse width to be judged after the level that follows the pulse.
+     - project:char, which writes min_pulse_width.
+   * - N7\. Glitch with a repeated stored value
+     - At most 1.80% of VDD at fast from the glitch bench, and 2.07% at ff, 125 C. The glitch rule asked for a 2 GHz clock and a 0.5 ns transition together, which cannot hold, because the ramp does not fit in a 250 ps phase.
+     - minor
+     - The glitch rule in doc/benches.md now runs the two clocks separately, the slow one with 1 ns flat phases.
+     - project:bench:glitch.
+   * - N8\. The bootstrap of g is small with a slow edge
+     - With a 50 ps clock edge g rises 0.12 to 0.16 V above VDD, but with the 0.5 ns edge of the slope row only 0.02 to 0.05 V. tc stays 0.30 to 0.37 V below VDD while CLK is high, so MQ6 is never fully off, as in the paper's circuit, and the cell draws 0.18 to 0.94 uA with CLK high and Q high.
+     - minor
+     - The datasheet states it. The leakage of that state is measured at signoff's own edge rate (R9).
+     - project:char and knitshift:arcs.
+   * - N9\. D changing during the falling clock ramp
+     - A D change within the falling ramp lowers the slope limit at fast from 2.039 to 2.005 ns. At ff, 125 C the limit is 0.899 ns.
+     - minor
+     - The sign-off slope rule in doc/benches.md now includes D change times within the falling ramp, and the sizing bench's single change time is listed as a departure.
+     - project:bench:slope.
+   * - N10\. Charge strikes in the clock-low level
+     - With Q low stored, the keeper holds a disturbance on qn until the next edge, so the critical charge on qn is 3.1 to 4.0 fC where the paper's circuit recovers. With Q high the keeper helps, and the least over both states rises from 0.73 to 3.05 fC at slow.
+     - minor
+     - The upset study strikes early in each level as well as in the last 200 ps.
+     - project:seu:module.
+   * - N11\. Node tc cut from MQN
+     - The toggle bench fails already at 0.5 GHz on a copy with the cut.
+     - none
+     - None needed. The fault tc_cut plants it and the retention test of the cell catches it.
+     - The fault tc_cut in signoff/knitshift.toml.
+   * - N12\. Other keepers
+     - Two keepers in series lose their margin at ff, 125 C, where their trip point meets the lowest tc of N1. A keeper whose source is on n7, so that MQ8 turns it off, gives 171 ps CLK to Q at slow but a clock slope of only 1.46 ns at fast and 0.68 ns at ff, 125 C.
+     - none
+     - Not adopted. The n7 keeper may be compared in the NSTSPC study.
+     - project:study:nstspc.
+   * - W1\. Times written with seven digits
+     - The sizing benches wrote times with seven significant digits, so at a 1 ms hold the last clock ramp and the end check fell on one time and the search failed at its own limit.
+     - minor
+     - Times are written with 13 digits, and every figure in the datasheet was made again.
+     - tests/test_sizing.py, test_ramp_after_a_10_ms_hold_keeps_its_width.

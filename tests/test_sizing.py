@@ -289,7 +289,7 @@ def test_retention_passes_judges_the_window_and_the_end(monkeypatch, build, qmin
     monkeypatch.setattr(sizing, "simulate", simulate)
     assert sizing.retention_passes(build, "fast", level, value, 100 * NS, False, change, [0]) \
         is passes
-    assert f"FROM={window[0]:.6e} TO={window[1]:.6e}" in seen[0]
+    assert f"FROM={window[0]:.12e} TO={window[1]:.12e}" in seen[0]
 
 
 def case_limits(worst, worst_ns, others_ns):
@@ -502,3 +502,25 @@ def test_dut_wraps_the_cell_by_pin_name(build):
 def test_dut_without_the_flip_flop_pins(build):
     with pytest.raises(sizing.BenchError, match="kn_test_1 has no pin D, CLK, Q"):
         sizing.prepare_folder(build / "wrap", ROOT / "tests/cases/kn_test_1.cdl")
+
+
+# Time resolution of long holds
+
+def test_ramp_after_a_10_ms_hold_keeps_its_width():
+    # With seven digits, a 50 ps ramp after 10 ms collapsed to nothing.
+    lines = sizing.pwl(0.0, [(10e-3, 1.0)]).splitlines()
+    times = [float(line.split()[1]) for line in lines]
+    assert times[2] - times[1] == pytest.approx(sizing.SOURCE_RAMP, rel=1e-3)
+
+
+def test_toggle_run_stops_between_clock_edges(monkeypatch, build):
+    seen = {}
+
+    def simulate(folder, name, corner, deck, values, measures):
+        seen.update(values)
+        return {f"q{k}": (k % 2) * 1.0 for k in range(sizing.TOGGLE_CYCLES)}
+
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    sizing.toggle_passes(build, "slow", 4e9, [0])
+    edges = (float(seen["STOP"]) - float(seen["DELAY"])) / float(seen["PERIOD"]) * 2
+    assert abs(edges - round(edges)) > 0.25

@@ -170,7 +170,7 @@ def pwl(initial, changes, ramp=SOURCE_RAMP):
         points.append((time, level))
         points.append((time + ramp, value))
         level = value
-    return "\n".join(f"+ {time:.6e} {value:.6g}" for time, value in points)
+    return "\n".join(f"+ {time:.12e} {value:.6g}" for time, value in points)
 
 
 def clock_phases(phases):
@@ -261,12 +261,14 @@ def toggle_passes(folder, corner, frequency, counter):
     delay = period / 2
     samples = [delay + k * period
                for k in range(TOGGLE_SETTLE_CYCLES, TOGGLE_SETTLE_CYCLES + TOGGLE_CYCLES)]
-    measures = [f".meas tran q{k} FIND v(q) AT={time:.6e}" for k, time in enumerate(samples)]
+    measures = [f".meas tran q{k} FIND v(q) AT={time:.12e}" for k, time in enumerate(samples)]
     counter[0] += 1
     values = simulate(folder, f"step{counter[0]:02d}", corner, "toggle.sp", {
-        "DELAY": f"{delay:.6e}", "RAMP": f"{ramp:.6e}", "WIDTH": f"{period / 2 - ramp:.6e}",
-        "PERIOD": f"{period:.6e}", "STEP": f"{period / 100:.6e}",
-        "STOP": f"{samples[-1] + period:.6e}",
+        "DELAY": f"{delay:.12e}", "RAMP": f"{ramp:.12e}", "WIDTH": f"{period / 2 - ramp:.12e}",
+        "PERIOD": f"{period:.12e}", "STEP": f"{period / 100:.12e}",
+        # Stop between clock edges: ngspice stopped with "timestep too small" when
+        # the end of the run fell on an edge of the pulse source.
+        "STOP": f"{samples[-1] + period / 4:.12e}",
     }, measures)
     levels = []
     for k in range(TOGGLE_CYCLES):
@@ -366,14 +368,14 @@ def retention_passes(folder, corner, level, value, hold, plain, change, counter)
         retention_schedule(level, value, hold, plain, change)
     clock, _, _ = inverted_clock(phases, vdd)
     measures = [
-        f".meas tran qmin MIN v(q) FROM={window[0]:.6e} TO={window[1]:.6e}",
-        f".meas tran qmax MAX v(q) FROM={window[0]:.6e} TO={window[1]:.6e}",
-        f".meas tran qend FIND v(q) AT={end_time:.6e}",
+        f".meas tran qmin MIN v(q) FROM={window[0]:.12e} TO={window[1]:.12e}",
+        f".meas tran qmax MAX v(q) FROM={window[0]:.12e} TO={window[1]:.12e}",
+        f".meas tran qend FIND v(q) AT={end_time:.12e}",
     ]
     counter[0] += 1
     values = simulate(folder, f"step{counter[0]:02d}", corner, "clocked.sp", {
         "CLKB_PWL": clock, "D_PWL": data_wave(d_initial, changes, vdd), "LOAD": LOAD,
-        "STEP": "5p", "STOP": f"{stop:.6e}", "MAXSTEP": f"{max(100 * PS, hold / 5000):.6e}",
+        "STEP": "5p", "STOP": f"{stop:.12e}", "MAXSTEP": f"{max(100 * PS, hold / 5000):.12e}",
     }, measures)
     held = values["qmin"] > vdd / 2 if value else values["qmax"] < vdd / 2
     ends = values["qend"] > vdd / 2 if end_value else values["qend"] < vdd / 2
@@ -475,12 +477,12 @@ def glitch_run(folder, corner, value, driver):
             time += duration + ramp
         stop = time
         deck = "slope.sp"
-        values["CLK_PWL"] = "\n".join(f"+ {t:.6e} {v:.6g}" for t, v in points)
-    values["STOP"] = f"{stop:.6e}"
+        values["CLK_PWL"] = "\n".join(f"+ {t:.12e} {v:.6g}" for t, v in points)
+    values["STOP"] = f"{stop:.12e}"
     start = edges[5][0]
     measures = [
-        f".meas tran qmin MIN v(q) FROM={start:.6e} TO={stop:.6e}",
-        f".meas tran qmax MAX v(q) FROM={start:.6e} TO={stop:.6e}",
+        f".meas tran qmin MIN v(q) FROM={start:.12e} TO={stop:.12e}",
+        f".meas tran qmax MAX v(q) FROM={start:.12e} TO={stop:.12e}",
     ]
     result = simulate(folder, driver, corner, deck, values, measures)
     excursion = result["qmax"] if value == 0 else vdd - result["qmin"]
@@ -543,14 +545,14 @@ def slope_passes(folder, corner, slew, counter):
         end = rises[k + 1] + ramp + SETTLE if repeated else rises[k + 1]
         end = min(end, stop)
         kind = "MIN" if stored else "MAX"
-        measures.append(f".meas tran q{k} {kind} v(q) FROM={begin:.6e} TO={end:.6e}")
+        measures.append(f".meas tran q{k} {kind} v(q) FROM={begin:.12e} TO={end:.12e}")
         checks.append((f"q{k}", stored))
 
     counter[0] += 1
-    clock = "\n".join(f"+ {t:.6e} {v:.6g}" for t, v in clock_points)
+    clock = "\n".join(f"+ {t:.12e} {v:.6g}" for t, v in clock_points)
     values = simulate(folder, f"step{counter[0]:02d}", corner, "slope.sp", {
         "CLK_PWL": clock, "D_PWL": data_wave(1 - SLOPE_PATTERN[0], d_changes, vdd),
-        "LOAD": LOAD, "STEP": "5p", "STOP": f"{stop:.6e}", "MAXSTEP": "20p",
+        "LOAD": LOAD, "STEP": "5p", "STOP": f"{stop:.12e}", "MAXSTEP": "20p",
     }, measures)
     # The first cycle only sets the state.
     for name, stored in checks[1:]:
@@ -584,13 +586,13 @@ def late_data_run(folder, corner, offset, name):
     measures = [
         f".meas tran tclk WHEN v(clk)={vdd / 2:.4f} RISE=2",
         f".meas tran tdata WHEN v(d)={vdd / 2:.4f} FALL=1",
-        f".meas tran qshort FIND v(q) AT={edge + SETTLE:.6e}",
-        f".meas tran qend FIND v(q) AT={fall:.6e}",
-        f".meas tran qmin MIN v(q) FROM={edge + SETTLE:.6e} TO={fall:.6e}",
+        f".meas tran qshort FIND v(q) AT={edge + SETTLE:.12e}",
+        f".meas tran qend FIND v(q) AT={fall:.12e}",
+        f".meas tran qmin MIN v(q) FROM={edge + SETTLE:.12e} TO={fall:.12e}",
     ]
     return simulate(folder, name, corner, "clocked.sp", {
         "CLKB_PWL": clock, "D_PWL": data_wave(0, changes, vdd), "LOAD": LOAD,
-        "STEP": "1p", "STOP": f"{stop:.6e}", "MAXSTEP": "20p",
+        "STEP": "1p", "STOP": f"{stop:.12e}", "MAXSTEP": "20p",
     }, measures)
 
 

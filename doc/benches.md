@@ -25,19 +25,19 @@ The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg
 
 ## Clock slope
 
-Both clock edges are slowed together, and D changes to the opposite value in the phase after the active edge. A transition passes when Q takes the value D had at the active edge and does not take the value from the opposite phase before the next active edge. CELL_clk_slew_ns is the largest passing transition, found by bisection at each corner.
+Both clock edges are slowed together, and D changes to the opposite value in the phase after the active edge, at a set of times that includes times within the falling ramp. A transition passes when Q takes the value D had at the active edge and does not take the value from the opposite phase before the next active edge. CELL_clk_slew_ns is the largest passing transition, found by bisection at each corner.
 
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly.
 
 ## Glitch
 
-The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, because a light load shows the largest excursion. D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles at the rate of the toggle row, once with sharp edges and once at the transition of the clock-slope row, for both stored values.
+The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, because a light load shows the largest excursion. D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges and once at the transition of the clock-slope row with flat phases of 1 ns. A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
 CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20 when the bench is added. The last two stages of each flip-flop are sized to meet it.
 
 ## Characterisation constraints
 
-Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly.
+Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended.
 
 The clock pins' max_transition uses the same 20% to 80% definition as CELL_clk_slew_ns and stays below it with margin. The delay and slew tables stop at max_transition.
 
@@ -47,12 +47,13 @@ The datasheet quotes, for each clock level separately, the least retention over 
 
 ## Schematic sizing benches
 
-The benches in benches/sizing size the transistors on the hand-written schematic before layout. They are not the sign-off benches above, and they depart from them in two places.
+The benches in benches/sizing size the transistors on the hand-written schematic before layout. They are not the sign-off benches above, and they depart from them in three places.
 
 | bench | sign-off rule above | sizing bench |
 |---|---|---|
 | toggle | Q is fed back through kn_clkinv_4, or sg13g2_inv_4 until it exists | Q is fed back through sg13g2_inv_1 |
 | glitch | the clock runs at the rate of the toggle row, and Q drives one sg13g2_inv_1 input | the clock runs at 500 MHz, and Q drives 2 fF |
+| slope | D changes at a set of times that includes times within the falling ramp | D changes once, in the middle of the flat high phase, which gave a limit 1.7% higher at fast on kn_nstspc_dff_1 in the review of its keeper |
 
 Their figures therefore guide the sizing and are quoted as schematic figures only.
 

@@ -49,7 +49,7 @@ Each row was made by `.venv/bin/python benches/sizing/run.py --bench BENCH` with
 - Glitch: Q stored at 0 with D = 0 and at 1 with D = 1, 2 fF on Q, the clock running with 1 ns phases, once through sg13g2_inv_4 and once as a straight ramp of 0.5 ns (20% to 80%) at CLK. The figure is the largest excursion of Q from its rail after the first two cycles.
 - Clock slope: a straight clock ramp at CLK, both edges equal. D takes the value to be stored in the middle of each low phase and the opposite value in the middle of each high phase, for the stored sequence 0, 1, 1, 0, 0, 1, 0. Q must hold each stored value from 0.5 ns after its rising edge until the next rising edge, and through it when the value repeats. The limit is found by bisection on a log scale from 0.02 to 10 ns in 10 steps.
 
-The retention benches stop at 1 us. Run further with `--limit-ns 10000000`, the same bench gives the least clock-low hold as 9.37 us and the least clock-high hold as 3.70 us, both at slow (typ 96.2 us and 26.9 us, fast 150 us and 39.9 us). The clock-high figure comes from the case with Q = 1 and D changed to 0, in which x floats low. With D held instead (`--bench retention-plain`), the clock-high hold is above 10 ms at every corner.
+The retention benches stop at 1 us. Run further with `--limit-ns 10000000`, the same bench gives the least clock-low hold as 9.37 us and the least clock-high hold as 3.70 us, both at slow (typ 96.2 us and 26.9 us, fast 145 us and 39.9 us). The clock-high figure comes from the case with Q = 1 and D changed to 0, in which x floats low. With D held instead (`--bench retention-plain`), the clock-high hold is above 10 ms at every corner.
 
 ### Layout
 
@@ -97,11 +97,11 @@ Three width sets were compared with the toggle, glitch and slope benches at all 
 | toggle, highest clock | at least 2 GHz | 6.67 GHz | 4.01 GHz | 10.46 GHz | 4.01 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.27% | 1.27% | 1.50% | 1.50%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.27% | 1.27% | 1.49% | 1.49%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.55 ns | 1.33 ns | 1.33 ns, fast |
 | clock slope, full ramp | | 4.95 ns | 9.25 ns | 2.22 ns | 2.22 ns, fast |
 
-The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl`. Run further with `--limit-ns 10000000` at each corner, the retention bench gives the least clock-low hold as 15.7 us and the least clock-high hold as 3.88 us, both at slow (typ 157 us and 28.2 us, fast 186 us and 41.8 us).
+The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl`. Run further with `--limit-ns 10000000` at each corner, the retention bench gives the least clock-low hold as 15.7 us and the least clock-high hold as 3.88 us, both at slow (typ 150 us and 28.2 us, fast 73.7 us and 41.8 us).
 
 ### Layout
 
@@ -128,6 +128,8 @@ The pins are those of kn_tspc_dff_1: D, CLK (rising edge active), Q, VDD and VSS
 ### Our change to the paper's circuit
 
 On sg13_lv the paper's circuit cannot hold a stored high Q while CLK is low. tc precharges to only about 0.2 V below VDD, so MQ6 conducts a little and charges the floating low qn. When D falls in the clock-low phase, x rises and MQ5 joins tc to n5, which the foot discharged in the previous high phase. tc then falls further, MQ6 turns on and qn is lost within a few nanoseconds. We therefore add MK, an NMOS from qn to VSS with its gate on Q. It holds a low qn while Q is high, and MQ6 overpowers it when qn must rise. tc still precharges to VDD minus Vtn, and g is still bootstrapped. The cell has 14 transistors against the paper's 13.
+
+The keeper has costs, found in the review of the change (design review, cases N1 to N12) by schematic runs that are not kept in the repository. It slows a rising qn, so CLK to Q of a captured 0 at slow grows from 149 ps to 227 ps with a 50 ps clock edge, and the hold time at fast from 27.3 ps to 46.4 ps. As in the paper's circuit, g is bootstrapped by only 0.02 to 0.05 V when the clock edge takes 0.5 ns, so MQ6 is never fully off while CLK is high, and the cell draws 0.18 to 0.94 uA with CLK high and Q high.
 
 The table compares the paper's circuit with three changes, each sized like the cell. Retention is the least over both stored values and all D change cases, searched up to 1 us.
 
