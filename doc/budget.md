@@ -38,10 +38,12 @@ kn_tspc_dff_2, kn_nstspc_dff_1 and kn_nstspc_dff_2 were added, with the fault tc
 
 | step | wall time | core-minutes |
 |---|---|---|
-| whole CI on a fresh clone | 235.3 s | 5.53 |
+| whole CI on a fresh clone | 277.4 s | 6.44 |
 | `make cells-build`, four cells | 48.4 s | 0.81 |
 | `signoff run signoff/knitshift.toml` | 61.9 s | 1.78 |
-| of which the fault tc_cut | 29 s | |
-| pytest (243 tests), within the whole CI | 103.0 s | |
+| of which the fault tc_cut | 35 s | |
+| pytest (245 tests), within the whole CI | 119.9 s | |
+
+The whole CI row is the run on the final commit of this change. The two step rows come from the run before it, after which the sizing benches were set to a tighter ngspice tolerance and full time resolution, which made the retention tests of the NSTSPC cells and the fault slower.
 
 lclayout took 7 s on kn_tspc_dff_1, 9 s on kn_tspc_dff_2, 9 s on kn_nstspc_dff_1 and 13 s on kn_nstspc_dff_2, read from the first and last time stamps of each cell's lclayout.log in the CI run. tests/test_nstspc.py runs the sizing retention bench at fast on two netlists, and the fault tc_cut runs it once more on a clean copy and once on the planted one.
