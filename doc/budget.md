@@ -44,6 +44,6 @@ kn_tspc_dff_2, kn_nstspc_dff_1 and kn_nstspc_dff_2 were added, with the fault tc
 | of which the fault tc_cut | 35 s | |
 | pytest (245 tests), within the whole CI | 119.9 s | |
 
-The whole CI row is the run on the final commit of this change. The two step rows come from the run before it, after which the sizing benches were set to a tighter ngspice tolerance and full time resolution, which made the retention tests of the NSTSPC cells and the fault slower.
+The whole CI row is the run on the last commit of this change that touched code or configuration. The two step rows come from the run before it, after which the sizing benches were set to a tighter ngspice tolerance and full time resolution, which made the retention tests of the NSTSPC cells and the fault slower.
 
 lclayout took 7 s on kn_tspc_dff_1, 9 s on kn_tspc_dff_2, 9 s on kn_nstspc_dff_1 and 13 s on kn_nstspc_dff_2, read from the first and last time stamps of each cell's lclayout.log in the CI run. tests/test_nstspc.py runs the sizing retention bench at fast on two netlists, and the fault tc_cut runs it once more on a clean copy and once on the planted one.
