@@ -10,7 +10,6 @@ the template's, adds the Metal1 pins and writes build/gds/CELL.gds.
 import argparse
 import os
 import platform
-import re
 import shutil
 import subprocess
 import sys
@@ -32,17 +31,11 @@ LCLAYOUT_IMPLANTS = [(1000, 0), (1001, 0)]
 # lclayout's routing follows the hash seed even with address randomisation off
 # (seeds 1 and 2 route differently), so every build uses this one.
 LCLAYOUT_SEED = 0
-SIZE_UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 SIZE_GRID_NM = 5
 
 
 class LayoutError(Exception):
     """The schematic, the layout tool or the post-pass cannot give a cell."""
-
-
-def _metres(value):
-    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([munp]?)", value)
-    return float(match.group(1)) * SIZE_UNITS[match.group(2)]
 
 
 def _count(device, key):
@@ -64,13 +57,13 @@ def lclayout_devices(device, gate_length_nm):
     which lclayout places with shared diffusion where the nets allow. lclayout
     draws every gate at the technology file's one length, so any other l is refused.
     """
-    length_nm = _metres(device["parameters"]["l"]) * 1e9
+    length_nm = device["sizes"]["l"] * 1e9
     if abs(length_nm - gate_length_nm) > 0.5:
         raise LayoutError(f"transistor {device['name']}: l={device['parameters']['l']}, but lclayout draws "
                           f"every gate {gate_length_nm:g} nm long")
     multiplier = _count(device, "m")
     fingers = _count(device, "ng")
-    width_nm = _metres(device["parameters"]["w"]) * 1e9
+    width_nm = device["sizes"]["w"] * 1e9
     finger_nm = width_nm / fingers
     if abs(finger_nm / SIZE_GRID_NM - round(finger_nm / SIZE_GRID_NM)) > 1e-6:
         raise LayoutError(f"transistor {device['name']}: w={device['parameters']['w']} in {fingers} fingers "
@@ -348,7 +341,6 @@ def _labels(cell, layout, layer):
 
 def _pin_candidates(net, metal2, template, sites, dbu, height):
     """Access points of a net whose whole vertical Metal2 track is free, lowest then leftmost, with their islands."""
-    clearance = _um(template.pin_track_clearance, dbu)
     found = []
     for piece in net.each():
         for j in template.pin_tracks:
@@ -357,8 +349,7 @@ def _pin_candidates(net, metal2, template, sites, dbu, height):
                 y = _um(template.metal1_pitch * j, dbu)
                 if not piece.inside(kdb.Point(x, y)):
                     continue
-                track = kdb.Region(kdb.Box(x - clearance, 0, x + clearance, height))
-                if (metal2 & track).is_empty():
+                if views.metal2_track_is_free(metal2, template, x, height, dbu):
                     found.append(((x, y), kdb.Region(piece)))
     return sorted(found, key=lambda item: (item[0][1], item[0][0]))
 

@@ -6,6 +6,7 @@ from pathlib import Path
 KIT_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SIZE_UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 class SchematicError(Exception):
@@ -95,9 +96,14 @@ def _read_device(words, path, number):
         if not equals:
             raise SchematicError(f"{path}:{number}: cannot read parameter {item!r}")
         parameters[key.lower()] = value
+    sizes = {}
     for key in ("w", "l"):
         if key not in parameters:
             raise SchematicError(f"{path}:{number}: transistor {name} has no {key}")
-        if not re.fullmatch(r"[0-9.]+(?:[eE][-+]?\d+)?[munp]?", parameters[key]):
+        match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)(?:[eE]([-+]?\d+))?([munp]?)", parameters[key])
+        if not match:
             raise SchematicError(f"{path}:{number}: cannot read size {parameters[key]!r}")
-    return {"name": name, "nets": (drain, gate, source, bulk), "model": model, "parameters": parameters}
+        mantissa, exponent, unit = match.groups()
+        sizes[key] = float(mantissa) * 10 ** int(exponent or 0) * SIZE_UNITS[unit]
+    return {"name": name, "nets": (drain, gate, source, bulk), "model": model, "parameters": parameters,
+            "sizes": sizes}

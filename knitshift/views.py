@@ -43,6 +43,12 @@ def build_path(path):
     return resolved
 
 
+def metal2_track_is_free(metal2, template, x, height, dbu=0.001):
+    """True when no Metal2 shape comes within a minimum wire and its spacing of the column at x."""
+    clearance = round(template.pin_track_clearance / dbu)
+    return (metal2 & kdb.Region(kdb.Box(x - clearance, 0, x + clearance, height))).is_empty()
+
+
 def read_ports(cdl_path, cell):
     """Ports of the cell's subcircuit in order, each with its LEF direction."""
     try:
@@ -282,8 +288,7 @@ def read_abstract(gds_path, cell, ports, template):
             if not any(left <= point[0] <= right and bottom <= point[1] <= top
                        for left, bottom, right, top in pin_rectangles[name]):
                 continue
-            track = kdb.Region(kdb.Box(point[0] - clearance, 0, point[0] + clearance, height))
-            if (metal2 & track).is_empty():
+            if metal2_track_is_free(metal2, template, point[0], height):
                 candidates[name].append((point, None))
         if not candidates[name]:
             raise ViewError(f"{gds_path}: pin {name} has no access point whose vertical Metal2 track "

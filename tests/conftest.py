@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import shutil
 from pathlib import Path
@@ -9,6 +10,12 @@ from knitshift import template as cell_template
 from knitshift.views import BUILD
 
 CASES = Path(__file__).parent / "cases"
+
+# The sizing benches are a script, not a module of the package.
+_sizing_spec = importlib.util.spec_from_file_location("sizing_run", BUILD.parent / "benches/sizing/run.py")
+sizing = importlib.util.module_from_spec(_sizing_spec)
+_sizing_spec.loader.exec_module(sizing)
+
 TEST_CELL = "kn_test_1"
 
 # Four sites wide, an L-shaped output pin, a VSS stub beside the rail and one via.

@@ -48,6 +48,21 @@ def test_bad_schematic(case, cell, message):
         cdl.read(CASES / case, cell)
 
 
+@pytest.mark.parametrize("size, metres", [("420.00n", 420e-9), ("1.48u", 1.48e-6), ("4.2e-7", 4.2e-7), (".13u", 0.13e-6)])
+def test_sizes_are_read_in_metres(tmp_path, size, metres):
+    case = tmp_path / "kn_fingers_1.cdl"
+    case.write_text((CASES / "kn_fingers_1.cdl").read_text().replace("w=1.48u", f"w={size}"))
+    assert cdl.read(case, "kn_fingers_1")["devices"][0]["sizes"]["w"] == pytest.approx(metres)
+
+
+@pytest.mark.parametrize("size", ["1.2.3u", "1.48x", "u", "1e-u"])
+def test_garbled_size_is_refused(tmp_path, size):
+    case = tmp_path / "kn_fingers_1.cdl"
+    case.write_text((CASES / "kn_fingers_1.cdl").read_text().replace("w=1.48u", f"w={size}"))
+    with pytest.raises(cdl.SchematicError, match=f"cannot read size '{size}'"):
+        cdl.read(case, "kn_fingers_1")
+
+
 def test_missing_schematic():
     with pytest.raises(cdl.SchematicError, match="nokit_dff_1.cdl of nokit_dff_1: No such file"):
         cdl.read(ROOT / "cells/nokit_dff_1/nokit_dff_1.cdl", "nokit_dff_1")
@@ -80,18 +95,21 @@ def test_count_that_is_not_a_whole_number_is_refused(key, value):
         layout.lclayout_devices(device, GATE_NM)
 
 
+def _first_device_with_length(folder, length):
+    case = folder / "kn_fingers_1.cdl"
+    case.write_text((CASES / "kn_fingers_1.cdl").read_text().replace("l=130.00n ng=2", f"l={length} ng=2"))
+    return cdl.read(case, "kn_fingers_1")["devices"][0]
+
+
 @pytest.mark.parametrize("length", ["135n", "0.125u", "500n"])
-def test_gate_length_other_than_lclayouts_is_refused(length):
-    device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
-    device["parameters"] = dict(device["parameters"], l=length)
+def test_gate_length_other_than_lclayouts_is_refused(tmp_path, length):
+    device = _first_device_with_length(tmp_path, length)
     with pytest.raises(layout.LayoutError, match=f"transistor MN0: l={length}, but lclayout draws every gate 130 nm long"):
         layout.lclayout_devices(device, GATE_NM)
 
 
-def test_gate_length_within_half_a_nanometre_is_drawn():
-    device = dict(cdl.read(CASES / "kn_fingers_1.cdl", "kn_fingers_1")["devices"][0])
-    device["parameters"] = dict(device["parameters"], l="0.1304u")
-    assert len(layout.lclayout_devices(device, GATE_NM)) == 2
+def test_gate_length_within_half_a_nanometre_is_drawn(tmp_path):
+    assert len(layout.lclayout_devices(_first_device_with_length(tmp_path, "0.1304u"), GATE_NM)) == 2
 
 
 def test_fingers_and_multipliers_are_drawn(kit_template):

@@ -1,14 +1,11 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-_spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches/sizing/run.py")
-sizing = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(sizing)
+from conftest import sizing
 
+ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells/kn_nstspc_dff_1/kn_nstspc_dff_1.cdl"
 PAPER = ROOT / "cells/kn_nstspc_dff_1/study/kn_nstspc_dff_1_paper.cdl"
 RETENTION_ROW_NS = 50

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import re
 import shutil
@@ -6,10 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
-_spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches/sizing/run.py")
-sizing = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(sizing)
 
 
 def test_parse_log_reads_every_measure():
