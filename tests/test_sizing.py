@@ -1,6 +1,8 @@
 import json
 import re
 import shutil
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -8,37 +10,6 @@ import pytest
 from conftest import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def test_parse_log_reads_every_measure():
-    text = "tq0                 =  1.250000e-09\ncount = 16\n"
-    assert sizing.parse_log(text, ["tq0", "count"], "bench.log") == {"tq0": 1.25e-09, "count": 16.0}
-
-
-def test_parse_log_missing_measure():
-    with pytest.raises(sizing.BenchError, match="measures missing: \\['count'\\]"):
-        sizing.parse_log("tq0 = 1e-9\n", ["tq0", "count"], "bench.log")
-
-
-@pytest.mark.parametrize("line", ["Error: no such vector q", "measure tq0 failed!"])
-def test_parse_log_error_line(line):
-    with pytest.raises(sizing.BenchError, match="ngspice reports"):
-        sizing.parse_log(f"tq0 = 1e-9\n{line}\n", ["tq0"], "bench.log")
-
-
-def test_parse_log_reads_a_value_before_targ_and_trig():
-    text = "tq0                 =  1.250000e-09 targ=  2.000000e-09 trig=  7.500000e-10\n"
-    assert sizing.parse_log(text, ["tq0"], "bench.log") == {"tq0": 1.25e-09}
-
-
-def test_parse_log_value_with_trailing_letters():
-    with pytest.raises(sizing.BenchError, match="measures missing"):
-        sizing.parse_log("tq0 = 1e-9abc\n", ["tq0"], "bench.log")
-
-
-def test_parse_log_garbled_value():
-    with pytest.raises(sizing.BenchError, match="measures missing"):
-        sizing.parse_log("tq0 = not-a-number\n", ["tq0"], "bench.log")
 
 
 @pytest.mark.parametrize("limit", [49.9, 50.1])
@@ -54,19 +25,6 @@ def test_bisect_fails_at_the_passing_end():
 
 def test_bisect_beyond_the_range():
     assert sizing.bisect(lambda value: True, 1.0, 1000.0, 10, True) is None
-
-
-@pytest.mark.parametrize("line", ["tq0 = -", "tq0 = 1.2.3"])
-def test_parse_log_unreadable_value(line):
-    with pytest.raises(sizing.BenchError) as error:
-        sizing.parse_log(f"{line}\n", ["tq0"], "bench.log")
-    assert "measure tq0 is not a number" in str(error.value)
-    assert "bench.log" in str(error.value)
-    assert line in str(error.value)
-
-
-def test_parse_log_negative_exponent_value():
-    assert sizing.parse_log("tq0 = -1.5e-10\n", ["tq0"], "bench.log") == {"tq0": -1.5e-10}
 
 
 # Picks over the cases
@@ -276,7 +234,7 @@ def test_plain_schedule_holds_d(level, phases):
 ])
 def test_retention_passes_judges_the_window_and_the_end(monkeypatch, build, qmin, qmax, qend,
                                                         level, change, value, passes):
-    vdd = sizing.CORNERS["fast"]["vdd"]
+    vdd = sizing.CORNERS["fast"].vdd
     window = sizing.retention_schedule(level, value, 100 * NS, False, change)[3]
     seen = []
 
@@ -345,11 +303,11 @@ def test_retention_limit_just_past_the_opposite_level(monkeypatch, build):
 def test_retention_fails_when_one_case_fails(monkeypatch, build):
     def passes(folder, corner, level, value, hold, plain, change, counter):
         if (level, value, change) == ("high", 0, 30 * NS):
-            raise sizing.BenchError("measures missing: ['qend']")
+            raise sizing.BenchError("step03.log: missing from the log: qend")
         return True
 
     monkeypatch.setattr(sizing, "retention_passes", passes)
-    with pytest.raises(sizing.BenchError, match="retention fast high_q0_d30ns: measures missing"):
+    with pytest.raises(sizing.BenchError, match="retention fast high_q0_d30ns: step03.log: missing from the log: qend"):
         sizing.retention("fast", CELL_CDL, build=build)
 
 
@@ -479,7 +437,7 @@ def test_result_written_only_when_every_corner_passes(monkeypatch, build):
     ([0, 1] * 7 + [0, 0.5], False),
 ])
 def test_toggle_passes_only_on_alternating_samples(monkeypatch, build, levels, passes):
-    vdd = sizing.CORNERS["slow"]["vdd"]
+    vdd = sizing.CORNERS["slow"].vdd
 
     def simulate(folder, name, corner, deck, values, measures):
         assert len(measures) == sizing.TOGGLE_CYCLES == len(levels)
@@ -522,3 +480,89 @@ def test_toggle_run_stops_between_clock_edges(monkeypatch, build):
     sizing.toggle_passes(build, "slow", 4e9, [0])
     edges = (float(seen["STOP"]) - float(seen["DELAY"])) / float(seen["PERIOD"]) * 2
     assert abs(edges - round(edges)) > 0.25
+
+
+# The shared ngspice runner
+
+TOGGLE_VALUES = {"DELAY": "1e-10", "RAMP": "1e-11", "WIDTH": "1e-10", "PERIOD": "2e-10",
+                 "STEP": "1e-12", "STOP": "1e-9"}
+TOGGLE_MEASURES = [".meas tran q0 FIND v(q) AT=5e-10", ".meas tran q1 FIND v(q) AT=7e-10"]
+
+
+# The figures the bench used before it read its corners from the specification
+@pytest.mark.parametrize("corner, section, lines", [
+    ("typ", "mos_tt", [".temp 25", ".param vdd=1.2"]),
+    ("slow", "mos_ss", [".temp 125", ".param vdd=1.08"]),
+    ("fast", "mos_ff", [".temp -40", ".param vdd=1.32"]),
+])
+def test_deck_takes_its_corner_from_the_runner(corner, section, lines):
+    deck = sizing.deck_text("step01", corner, "toggle.sp", TOGGLE_VALUES, TOGGLE_MEASURES).splitlines()
+    assert deck[1].endswith(f"/cornerMOSlv.lib {section}")
+    assert deck[2:4] == lines
+    assert f".include {sizing.spice.stdcell_netlist()}" in deck
+    assert ".include dut.sp" in deck
+    assert ".options gmin=1e-15 reltol=1e-4" in deck
+    assert deck[-3:] == TOGGLE_MEASURES + [".end"]
+
+
+def test_simulate_hands_the_deck_to_the_runner(monkeypatch, build):
+    seen = {}
+
+    def run(folder, name, deck, expected):
+        seen.update(folder=folder, name=name, deck=deck, expected=expected)
+        return {"q0": 0.0, "q1": 1.2}
+
+    monkeypatch.setattr(sizing.spice, "run", run)
+    measures = [".meas tran Q0 FIND v(q) AT=5e-10", TOGGLE_MEASURES[1]]
+    values = sizing.simulate(build, "step01", "typ", "toggle.sp", TOGGLE_VALUES, measures)
+    assert values == {"q0": 0.0, "q1": 1.2}
+    assert seen["folder"] == build and seen["name"] == "step01"
+    assert seen["expected"] == ["q0", "q1"]
+    assert seen["deck"] == sizing.deck_text("step01", "typ", "toggle.sp", TOGGLE_VALUES, measures)
+
+
+def test_simulate_reports_a_runner_failure_as_a_bench_error(monkeypatch, build):
+    def run(folder, name, deck, expected):
+        raise sizing.spice.SimulationError(f"{folder / name}.log: missing from the log: q1")
+
+    monkeypatch.setattr(sizing.spice, "run", run)
+    with pytest.raises(sizing.BenchError, match=r"step01.log: missing from the log: q1$"):
+        sizing.simulate(build, "step01", "typ", "toggle.sp", TOGGLE_VALUES, TOGGLE_MEASURES)
+
+
+def test_ngspice_slots_are_the_workers():
+    slots = sizing.spice.workers()
+    taken = 0
+    while taken <= slots and sizing.ngspice_slots.acquire(blocking=False):
+        taken += 1
+    for _ in range(taken):
+        sizing.ngspice_slots.release()
+    assert taken == slots
+
+
+def test_simulate_runs_as_many_decks_at_once_as_there_are_workers(monkeypatch, build):
+    slots = sizing.spice.workers()
+    together = threading.Barrier(slots, timeout=120)
+    lock = threading.Lock()
+    state = {"running": 0, "most": 0, "calls": 0}
+
+    # The first runs wait for each other, so they can only pass if all slots are open.
+    def run(folder, name, deck, expected):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+            state["calls"] += 1
+            first = state["calls"] <= slots
+        if first:
+            together.wait()
+        with lock:
+            state["running"] -= 1
+        return {name: 1.0 for name in expected}
+
+    monkeypatch.setattr(sizing.spice, "run", run)
+    with ThreadPoolExecutor(max_workers=slots + 4) as pool:
+        jobs = [pool.submit(sizing.simulate, build, f"step{k:02d}", "typ", "toggle.sp",
+                            TOGGLE_VALUES, TOGGLE_MEASURES) for k in range(slots + 4)]
+        for job in jobs:
+            job.result()
+    assert state["most"] == slots

@@ -1,8 +1,5 @@
-.lib cornerMOSlv.lib @LIB@
 .include @STDCELL@
 .include @DUT@
-.temp @TEMP@
-.param vdd=@VDD@
 * Lower gmin than the default 1e-12 S, which is comparable to leakage at -40 C.
 * Tighter reltol than the default 1e-3, because with the default ngspice stopped
 * with "timestep too small" at the storing clock edge in some retention cases of

@@ -1,0 +1,151 @@
+"""ngspice runs shared by the benches and the characteriser.
+
+Each deck runs in a folder of its own with one ngspice thread. A deck names every
+measure after its point, as in tq_3 for the fourth point, and the parser requires
+every expected name exactly once. A log with an error line or a failed measure is
+refused, because ngspice goes on after a failed measure and still exits 0.
+"""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+LIMITS = PROJECT_ROOT / "signoff" / "knitshift.limits.toml"
+
+ERROR_LINE = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
+
+# ngspice may follow the value with the targ and trig times.
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
+
+
+class SimulationError(Exception):
+    """A deck could not be written or run, or its log does not hold every expected value."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification, by name, in the order it gives them."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners from {limits}: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimulationError(f"{limits}: corner {entry!r} is incomplete: {error}") from None
+        if not (math.isfinite(corner.vdd) and corner.vdd > 0 and math.isfinite(corner.temp)):
+            raise SimulationError(f"{limits}: corner {corner.name} has vdd {corner.vdd} and temp {corner.temp}")
+        if corner.name in found:
+            raise SimulationError(f"{limits}: corner {corner.name} is given twice")
+        found[corner.name] = corner
+    if not found:
+        raise SimulationError(f"{limits} names no corner")
+    return found
+
+
+def corner(name, limits=LIMITS):
+    known = corners(limits)
+    if name not in known:
+        raise SimulationError(f"unknown corner {name!r}: the corners are {', '.join(known)}")
+    return known[name]
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {pdk_root}")
+    return kit
+
+
+def header(corner, includes=()):
+    """Model section, temperature and vdd, in the form of signoff's own decks."""
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
+    lines += [f'.include "{path}"' for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def stdcell_netlist():
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def prepare(folder):
+    """Empty run folder with the kit's start-up file, one thread and full precision."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = spiceinit.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the kit's ngspice start-up file: {error}") from None
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
+def workers():
+    """Worker count: the cores this process may use, as nproc gives them."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def parse(text, expected, log_path):
+    """Values of the expected measures, each printed exactly once, from an ngspice log."""
+    expected = [name.lower() for name in expected]
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise SimulationError(f"{log_path}: ngspice reports: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in expected:
+            continue
+        if name in found:
+            raise SimulationError(f"{log_path}: {name} is printed twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{log_path}: {name} is not a number: {line.strip()}") from None
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SimulationError(f"{log_path}: missing from the log: {', '.join(missing)}")
+    return {name: found[name] for name in expected}
+
+
+def run(folder, name, deck, expected):
+    """Run one deck in a prepared folder and return its expected values by name."""
+    folder = Path(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    try:
+        # Without stdbuf a message on stderr can land in the middle of a printed number.
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=env,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot start stdbuf and ngspice: {error}") from None
+    log_path = folder / f"{name}.log"
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{log_path}: ngspice exit {result.returncode}")
+    return parse(result.stdout, [item.lower() for item in expected], log_path)

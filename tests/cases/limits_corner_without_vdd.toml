@@ -1,0 +1,7 @@
+# Specification whose only corner gives no vdd.
+kind = "cells"
+
+[[corner]]
+name = "typ"
+process = "tt"
+temp = 25

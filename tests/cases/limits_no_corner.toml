@@ -1,0 +1,3 @@
+# Specification without a corner.
+kind = "cells"
+kit = "ihp-sg13g2"
