@@ -13,23 +13,26 @@ TOOL_kn_tspc_dff_2 := lclayout
 TOOL_kn_nstspc_dff_1 := lclayout
 TOOL_kn_nstspc_dff_2 := lclayout
 
+CORNERS := typ slow fast
+
 SIGNOFF_CONFIG := signoff/knitshift.toml
 APT_PACKAGES := make util-linux patch
 
-.PHONY: help setup cells cells-build check-cells views test clean
+.PHONY: help setup cells cells-build check-cells lib views test clean
 
 help:
 	@echo "make setup                     install the Debian packages and the Python package into .venv"
 	@echo "make cells CELLS=\"...\"         build each cell's GDS and LEF, then run the kit's DRC and LVS on each through signoff"
 	@echo "make cells-build CELLS=\"...\"   build each cell's GDS and LEF only (CI and fault builds)"
 	@echo "make check-cells               signoff's DRC, LVS, LEF and originality verdict on what was built"
-	@echo "make views                     copy the built LEF into lef/ for a commit"
+	@echo "make lib CELLS=\"...\"           extract and characterise each cell at every corner into $(BUILD)/liberty, and write its Verilog model"
+	@echo "make views                     copy the built LEF, Liberty and Verilog into lef/, liberty/ and verilog/ for a commit"
 	@echo "make test                      build, run the whole sign-off, print signoff/pending and run pytest"
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y --no-install-recommends $$missing; fi
-	@for tool in signoff klayout ngspice magic netgen; do \
+	@for tool in signoff klayout ngspice magic netgen iverilog; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -52,15 +55,27 @@ $(BUILD)/gds/%.gds: FORCE
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds
 	$(PYTHON) -m knitshift.views lef --cell $* --gds $< --schematic cells/$*/$*.cdl --out $@
 
+# Characterisation writes under build/ here; the command as a user types it writes liberty/.
+lib: cells-build
+	@for cell in $(CELLS); do \
+	  for corner in $(CORNERS); do \
+	    $(PYTHON) -m knitshift.char --cell $$cell --corner $$corner --out $(BUILD)/liberty --build $(BUILD) || exit 1; \
+	  done; \
+	  $(PYTHON) -m knitshift.views verilog --cell $$cell --liberty $(BUILD)/liberty/$${cell}__typ.lib \
+	    --out $(BUILD)/verilog/$$cell.v || exit 1; \
+	done
+
 check-cells:
 	signoff run $(SIGNOFF_CONFIG) --only drc,lvs,lef,original -D build=$(BUILD)
 
 views:
-	mkdir -p lef
+	mkdir -p lef liberty verilog
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/liberty/*.lib liberty/
+	cp $(BUILD)/verilog/*.v verilog/
 
-# CI builds without checking, because the whole sign-off below runs DRC and LVS once.
-test: cells-build
+# CI builds and characterises without checking, because the whole sign-off below runs DRC and LVS once.
+test: lib
 	@status=0; \
 	signoff run $(SIGNOFF_CONFIG) -D build=$(BUILD) || status=1; \
 	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \

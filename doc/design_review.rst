@@ -3,7 +3,7 @@ Design review
 
 Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
 
-Findings R16 to R18 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells.
+Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells.
 
 The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
 
@@ -23,7 +23,7 @@ Findings
      - A schematic change leaves lef/ and liberty/ stale. Because CI's generators rewrote those folders in the checkout, the rebuilt check compared each file with itself or found no build/ copy, and the stale views landed.
      - serious
      - Generators write only under build/. ``make views`` copies into the committed folders, and CI never runs it. A failed characterisation removes its output and exits non-zero.
-     - The ``[[rebuilt]]`` entry for lef/ in signoff/knitshift.toml, and tests/test_generators.py, which checks that the generators do not write lef/. The Liberty and Verilog entries come with those views (project:views:liberty, project:views:verilog).
+     - The ``[[rebuilt]]`` entries for lef/, liberty/ and verilog/ in signoff/knitshift.toml, tests/test_generators.py, which checks that the generators do not write lef/, and tests/test_char.py, where a failed characterisation removes its Liberty and figures.
    * - R2. The block could not start
      - Generated Verilog models start at X, so a divider without reset never ticks. In silicon the LFSR can power up all zero and lock, and the checker's flag sets on its first bits.
      - serious
@@ -48,7 +48,7 @@ Findings
      - At ff with a 1.6 ns clock fall, a trial TSPC flip-flop took a D change from the high phase at the falling edge. No check drove D in that phase under a slow clock.
      - serious
      - A clock-slope bench and spec row for every clocked cell. Liberty's max_transition stays below it and the block's clock nets keep the same limit.
-     - Not built yet. The slope bench (project:bench:slope) and the rows CELL_clock_slope will carry it, with max_transition from characterisation (project:char) and the block flow (project:block:build).
+     - max_transition on CLK is half of the schematic slope figure, and the delay tables stop there (liberty/*.lib, tests/test_char.py on the limit). The sign-off slope bench (project:bench:slope), the rows CELL_clock_slope and the block flow (project:block:build) are not built yet, and project:char:clock_slew_definition stands for the limit's source.
    * - R7. Template assumed gates on the site pitch
      - The contacted gate pitch is 0.51 um, so lclayout at a 0.48 um column failed, and on Metal1 and poly alone it could not route the TSPC flip-flop. Only six Metal1 tracks clear the rails.
      - serious
@@ -63,7 +63,7 @@ Findings
      - On a trial TSPC the clock energy was 10.4 fJ a cycle with D = 0 and 0.004 fJ with D = 1, and leakage moved from 0.24 nA to 31 nA between 10 ns after the edge and the operating point.
      - serious
      - Clock power is given per D state with ``when``. Each leakage state is measured by the method and at the time of signoff's own deck.
-     - Not built yet. knitshift.char and the arcs check of signoff will carry it (project:char, knitshift:arcs).
+     - knitshift.char gives clock power per D state and eight leakage states by the operating point seeded 2 ns after the last edge, and signoff's arcs check compares energy and leakage at every corner in ``signoff run``.
    * - R10. lclayout crashes with klayout 0.30 and misreads device types
      - lclayout 0.0.18 crashed in fill_all_notches with klayout 0.30.12, and it read sg13_lv_nmos as a PMOS from its first letter.
      - minor
@@ -73,7 +73,7 @@ Findings
      - A trial TSPC had constraints of both signs, from +25 ps to -81 ps, so a bracket from 0 could not find them and 30% short of 0 is 0.
      - minor
      - Brackets of plus and minus 500 ps, and tests with both signs.
-     - Not built yet. The tests of knitshift.char will carry it (project:char).
+     - tests/test_char.py searches limits on both sides of zero and just past each end of the bracket. The brackets also grow by half of each ramp (the Characterisation rules), and signoff's arcs check simulates each table point at its value and 30% short of it.
    * - R12. Counting Q edges passed a broken divider
      - At the slow corner and 4 GHz, a divider gave 2.03 clocks a Q rise while Q sampled read 0111 0111.
      - minor
@@ -83,7 +83,7 @@ Findings
      - Inside a one-deck sweep a failed measure printed a filler, and ngspice still exited 0.
      - minor
      - Each point prints its index and value, and the parser fails on a missing point, a failed measure or an error line.
-     - tests/test_sizing.py covers the sizing benches' parser, which fails on a missing, failed or unreadable measure and on an error line. The indexed points of a one-deck sweep belong to knitshift.char, which is not built yet, and its parser tests will carry them (project:char).
+     - tests/test_spice.py covers the one parser of the benches and the characteriser, which fails on a missing, repeated, failed or unreadable measure and on an error line. knitshift.char writes each point to a file of its own and fails on a point that is missing, short, garbled or ends early (tests/test_char.py).
    * - R14. The router could swap flip-flop kinds
      - With MATCH_CELL_FOOTPRINT, OpenROAD saw the four flip-flops as one class and could put an NSTSPC flop where a TSPC one was meant.
      - minor
@@ -109,6 +109,11 @@ Findings
      - serious
      - The LEF writer measures the gate area on each input net and the diffusion area on each output net on the GDS and writes both as the kit does.
      - tests/test_views.py, with a synthetic cell of hand-summed areas, a net that reaches no gate or no diffusion, and kn_tspc_dff_1 against a hand sum of W x L from its CDL.
+   * - R19. The characterisation command wrote where its user does not look
+     - ``python -m knitshift.char --cell kn_nstspc_dff_1 --corner typ`` was expected to write liberty/kn_nstspc_dff_1__typ.lib, but the plan sent every generator to build/.
+     - minor
+     - The command as typed writes liberty/. The Makefile and CI pass ``--out build/liberty``, so the rebuilt check still compares the committed file with a fresh one.
+     - tests/test_char.py::test_ci_path_run_leaves_liberty_untouched, and the ``[[rebuilt]]`` entry for liberty/ in ``signoff run``.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -202,8 +207,8 @@ Before kn_nstspc_dff_1 was laid out, a reviewer who had no part in the plan was 
    * - N8\. The bootstrap of g is small with a slow edge
      - With a 50 ps clock edge g rises 0.12 to 0.16 V above VDD, but with the 0.5 ns edge of the slope row only 0.02 to 0.05 V. tc stays 0.30 to 0.37 V below VDD while CLK is high, so MQ6 is never fully off, as in the paper's circuit, and the cell draws 0.18 to 0.94 uA with CLK high and Q high.
      - minor
-     - The datasheet states it. The leakage of that state is measured at signoff's own edge rate (R9).
-     - project:char and knitshift:arcs.
+     - The datasheet states it. The leakage of that state is measured by the method and at the time of signoff's own deck (R9).
+     - The leakage items of the arcs check in ``signoff run``.
    * - N9\. D changing during the falling clock ramp
      - A D change within the falling ramp lowers the slope limit at fast from 2.039 to 2.005 ns. At ff, 125 C the limit is 0.899 ns.
      - minor
@@ -229,3 +234,88 @@ Before kn_nstspc_dff_1 was laid out, a reviewer who had no part in the plan was 
      - minor
      - Times are written with 13 digits, and every figure in the datasheet was made again.
      - tests/test_sizing.py, test_ramp_after_a_10_ms_hold_keeps_its_width.
+
+Review of the characterisation plan
+-----------------------------------
+
+Before the characterisation landed, a reviewer who had no part in it was given the requirements of the characterisation issue and the method as written in the Characterisation rules, and worked failing cases against it. The reviewer ran small ngspice decks on the extracted netlists in build/review-char, which are not kept in the repository, and read the first Liberty files and their run folders. Cases C1, C3, C4, C5 and C8 were shown by such runs, the others by reasoning on the project's own outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1\. Leakage at the operating point
+     - kn_tspc_dff_1 at typ gives 7.30 uW for CLK&D&Q at the operating point, where a transient reads 123 pW 3 ns after the edge and 124 pW at 99 ns. Node y floats at 0.70 V in the operating point, so the pull-up of qn fights the N latch.
+     - serious
+     - Liberty keeps the method of signoff's own leakage deck, as R9 requires and as the arcs check compares. The figures file gives each state's transient supply power at the same time beside it, and the datasheet quotes both and says why they differ.
+     - The leakage items of the arcs check in ``signoff run``, and the datasheet's characterisation section.
+   * - C2\. Two methods among the leakage states
+     - At typ the operating point loses the stored value in four of the eight states of kn_tspc_dff_1, whose Liberty figures then come from the transient.
+     - minor
+     - None. signoff compares no state that its operating point loses and says so in a note, and in those states the transient is the only figure of the stored state.
+     - The note of the arcs check in ``signoff run``.
+   * - C3\. Push-out read at the 10 ps step
+     - In the run that the reviewer read, setup for a rising D of kn_tspc_dff_1 at typ, both slews 23.5 ps, was 0.976 ps. A deck at a 2 ps step gives 11.25% push-out there, over the 10% of the rule.
+     - minor
+     - Not fixed. The search keeps R8's 10 ps step, and signoff's arcs check passes the tables. The miss is listed as project:char:push_out_resolution.
+     - project:char:push_out_resolution.
+   * - C4\. Disturbance 30% short
+     - The low pulse width of kn_tspc_dff_1 at typ is written as 100 ps. At 70 ps Q is still right after the following level, with 227% push-out, so a check that judged only Q could not pass any value.
+     - none
+     - None needed. signoff judges a disturbance by push-out as well, and passes the pulse and constraint items at every corner.
+     - The pulse, setup and hold items of the arcs check in ``signoff run``.
+   * - C5\. Push-out that is not monotonic in the offset
+     - Hold for a falling D of kn_tspc_dff_2 at slow, both slews 40.1 ps, has 1.4% push-out at -60 ps, 11.1% at +10 to +20 ps and 6.8% at +50 ps, because the D edge couples into the still switching output. The first search stopped on it.
+     - serious
+     - The constraint is the least offset above which every run passed, and a pass below a failure no longer counts. The bump counts as a hold failure, because the rule judges push-out.
+     - tests/test_char.py, test_search_takes_no_pass_below_a_fail and test_search_with_a_pass_island_finds_the_limit_above_it.
+   * - C6\. Clock energy with D = 1
+     - With D = 1 the clock's rise and fall energies of kn_tspc_dff_1 at typ are -1.42 and +1.43 fJ, so their sum is 0.006 fJ and changes sign over the slews.
+     - minor
+     - None. Each edge's figure is measured, and the cycle's energy is small because no node switches. The arcs check passes the clock energy at every corner.
+     - The energy items of the arcs check in ``signoff run``.
+   * - C7\. Characterisation over its budget line
+     - Deck times in the run folders summed to about 60 core-minutes for the four cells at three corners, where the architecture's line is 25 core-minutes for ten cells.
+     - serious
+     - Measured under ``taskset -c 0,1`` for each cell and corner and recorded in doc/budget.md. CI must still end within 60 minutes on two cores.
+     - doc/budget.md and the CI run of this change.
+   * - C8\. The widest slew gap
+     - CLK to Q of kn_tspc_dff_1 at typ, 1 fF, is 259.1 ps at a 1.029 ns clock slew, where a straight line between 0.588 and 1.47 ns gives 243.1 ps (-6.2%).
+     - minor
+     - A clock slew at 70% of max_transition, so the delay tables are 6 x 6.
+     - The delay items of the arcs check in ``signoff run``.
+   * - C9\. Run folders left from an earlier run
+     - A search that ended after five runs left the sixth run's folder of an earlier characterisation beside it.
+     - minor
+     - Each characterisation empties build/char/CELL__CORNER first, and the figures file records every run of each search.
+     - knitshift.char, characterise().
+
+Findings of the first sign-off of the Liberty
+---------------------------------------------
+
+The first whole ``signoff run`` on the Liberty of all four central cells failed four items of the arcs check. Each changed knitshift.char as stated, and the Liberty was made again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1\. Pulse width of one stored value only
+     - The high pulse width of kn_nstspc_dff_2 was searched storing a 1 only. signoff found that the cell still fails at 123.8 ps at slow (clock slew 40.1 ps, table 117.5 ps) and at 48.37 ps at fast (17 ps, table 45.79 ps) when the pulse stores a 0 over a stored 1.
+     - serious
+     - Both pulse widths are searched for each stored value, and Liberty takes the greater.
+     - tests/test_char.py, test_widest_pulse_takes_the_greater_in_either_order, and the pulse items of the arcs check in ``signoff run``.
+   * - S2\. Energy of an edge that moves Q
+     - Q's internal power was the edge's energy less the clock's own energy for the same D, while the clock's power carried ``when`` "!D" and "D" only. For kn_nstspc_dff_1 at fast, signoff measured 26.71 fJ for a rise and a fall of Q and Liberty gave 8.009 fJ, and 14.28 against 36.18 fJ for kn_nstspc_dff_2.
+     - serious
+     - The clock's power is given for the states in which Q keeps its value, ``when`` "!D&!Q" and "D&Q", and Q's power is the whole energy of the edge that moves it, so that no edge is counted twice and none is left out. The static power that each energy is taken beyond is read after the edge, because before it the NSTSPC cells still drew microamperes with CLK low and Q high. All twelve energies of Q then agree with signoff's within 3%, 27.41 against 26.71 fJ for kn_nstspc_dff_1 at fast.
+     - tests/test_char.py, test_liberty_text_reads_back_with_its_tables_in_place, and the energy items of the arcs check in ``signoff run``.

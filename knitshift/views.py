@@ -7,15 +7,21 @@ all of Metal2 and Via1 become obstructions. The writer checks the boundary, the
 rails, the labels and the pin access, and measures the antenna areas of the
 signal pins on the net that KLayout extracts from each pin, before it writes
 anything.
+
+The Verilog model is read from the cell's typical Liberty. Its register, output
+functions, path delays and timing checks follow the Liberty's ff group, pin
+functions and tables, so that the model can only describe what was characterised.
 """
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
+from knitshift import liberty
 from knitshift import schematic as cell_schematic
 from knitshift import template as cell_template
 
@@ -362,6 +368,400 @@ def write_lef(cell, gds_path, cdl_path, out_path, template):
     return out
 
 
+# Verilog model
+
+SPECIFY_SLEW_NS = 0.05
+SPECIFY_LOAD_PF = 0.005
+
+# Value of each table variable at the specify point
+SPECIFY_POINT = {
+    "input_net_transition": SPECIFY_SLEW_NS,
+    "total_output_net_capacitance": SPECIFY_LOAD_PF,
+    "constrained_pin_transition": SPECIFY_SLEW_NS,
+    "related_pin_transition": SPECIFY_SLEW_NS,
+}
+
+# Groups that carry no logic or timing for the model
+IGNORED_CELL_GROUPS = {"leakage_power", "pg_pin"}
+IGNORED_PIN_GROUPS = {"internal_power"}
+
+OUTPUT_ARCS = {"rising_edge": "posedge", "falling_edge": "negedge", "combinational": None}
+CONSTRAINTS = {
+    "setup_rising": ("setup", "posedge"),
+    "hold_rising": ("hold", "posedge"),
+    "setup_falling": ("setup", "negedge"),
+    "hold_falling": ("hold", "negedge"),
+}
+CONSTRAINT_EDGES = (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
+FF_ATTRIBUTES = {"next_state", "clocked_on"}
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_FUNCTION_TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|\S")
+
+# Liberty operators from the loosest to the tightest binding, with their Verilog operator
+_FUNCTION_LEVELS = ({"+": "|", "|": "|"}, {"*": "&", "&": "&"}, {"^": "^"})
+
+
+def translate_function(text, names, context):
+    """Verilog expression of a Liberty function, bracketed so that Liberty's precedence holds.
+
+    Liberty inverts first, then applies XOR, then AND, then OR, whereas Verilog binds &
+    tighter than ^, so every binary operation is written in brackets. names maps each
+    Liberty name that the function may use to its Verilog name.
+    """
+    tokens = _FUNCTION_TOKEN.findall(str(text))
+    position = 0
+
+    def fail(reason):
+        raise ViewError(f"{context}: cannot translate function {text!r}: {reason}")
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        if token is None:
+            fail("it ends early")
+        position += 1
+        return token
+
+    def binary(level):
+        if level == len(_FUNCTION_LEVELS):
+            return unary()
+        operators = _FUNCTION_LEVELS[level]
+        expression = binary(level + 1)
+        while peek() in operators:
+            operator = operators[take()]
+            expression = f"({expression} {operator} {binary(level + 1)})"
+        return expression
+
+    def unary():
+        token = take()
+        if token == "!":
+            return f"~{unary()}"
+        if token == "(":
+            expression = binary(0)
+            if peek() != ")":
+                fail("a bracket is not closed")
+            take()
+            return expression
+        if IDENTIFIER.fullmatch(token):
+            if token not in names:
+                fail(f"{token} is not one of {', '.join(names)}")
+            return names[token]
+        fail(f"{'constant' if token.isdigit() else 'operator'} {token!r} is not translated")
+
+    expression = binary(0)
+    token = peek()
+    if token is not None:
+        if token == "(" or token == "!" or IDENTIFIER.fullmatch(token):
+            fail("juxtaposition (AND written as a space) is not translated")
+        if token == ")":
+            fail("a closing bracket has no opening one")
+        fail(f"operator {token!r} is not translated")
+    return expression
+
+
+def _specify_value(lookup_table, context):
+    """The table at the specify point, written so that it lies within the table's values."""
+    coordinates = []
+    for variable in lookup_table.variables:
+        if variable not in SPECIFY_POINT:
+            raise ViewError(f"{lookup_table.where}: {context}: table variable {variable} has no specify point")
+        coordinates.append(SPECIFY_POINT[variable])
+    value = liberty.interpolate(lookup_table, *coordinates)
+
+    # Six significant figures could round a corner value past the table's range
+    low, high = lookup_table.value_range()
+    text = f"{value:.6g}"
+    if float(text) < low:
+        text = repr(low)
+    elif float(text) > high:
+        text = repr(high)
+    return text
+
+
+def _delay(lookup_table, context):
+    text = _specify_value(lookup_table, context)
+    if float(text) < 0:
+        raise ViewError(f"{lookup_table.where}: {context}: {lookup_table.kind} is {text} ns at the specify point, "
+                        f"below zero")
+    return text
+
+
+def _related_pins(timing, inputs):
+    related = str(timing.attribute("related_pin", "")).split()
+    if not related:
+        raise ViewError(f"{timing.where}: {liberty.describe(timing)} has no related_pin")
+    for name in related:
+        if name not in inputs:
+            raise ViewError(f"{timing.where}: {liberty.describe(timing)} is related to {name}, "
+                            f"which is not an input pin")
+    return related
+
+
+def _read_flip_flop(cell, inputs, pin_names):
+    """Clock pin, clock edge, state names and next-state function of the cell's ff group, or None."""
+    groups = cell.children("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise ViewError(f"{groups[1].where}: cell {cell.name} has more than one ff group")
+    group = groups[0]
+    if len(group.arguments) != 2 or not all(IDENTIFIER.fullmatch(name) for name in group.arguments):
+        raise ViewError(f"{group.where}: {group.title()} does not name two state variables")
+    for name in group.arguments:
+        if name in pin_names:
+            raise ViewError(f"{group.where}: state variable {name} has the name of a pin")
+    unknown = sorted(set(group.attributes) - FF_ATTRIBUTES)
+    if unknown:
+        raise ViewError(f"{group.where}: {group.title()} has {', '.join(unknown)}, but the model carries only "
+                        f"next_state and clocked_on (no reset or preset)")
+    if group.complex_attributes or group.groups:
+        raise ViewError(f"{group.where}: {group.title()} has entries other than next_state and clocked_on")
+
+    clocked_on = str(group.attribute("clocked_on"))
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", clocked_on)
+    if not match or match.group(2) not in inputs:
+        raise ViewError(f"{group.where}: clocked_on {clocked_on!r} is not one input pin or its inverse")
+    return {
+        "clock": match.group(2),
+        "edge": "negedge" if match.group(1) else "posedge",
+        "state": group.arguments,
+        "next_state": str(group.attribute("next_state")),
+        "where": group.where,
+    }
+
+
+def _read_pins(cell):
+    """Input and output pin names in Liberty order."""
+    inputs, outputs = [], []
+    for pin in liberty.pins(cell):
+        if len(pin.arguments) != 1 or not IDENTIFIER.fullmatch(pin.name):
+            raise ViewError(f"{pin.where}: {pin.title()} is not one pin with a Verilog name")
+        direction = pin.attribute("direction")
+        if direction == "input":
+            inputs.append(pin.name)
+        elif direction == "output":
+            outputs.append(pin.name)
+        else:
+            raise ViewError(f"{pin.where}: pin {pin.name} has direction {direction}, not input or output")
+        for group in pin.groups:
+            if group.kind not in {"timing"} | IGNORED_PIN_GROUPS:
+                raise ViewError(f"{group.where}: pin {pin.name} has a {group.kind} group, "
+                                f"which the model cannot carry")
+    if not outputs:
+        raise ViewError(f"{cell.where}: cell {cell.name} has no output pin")
+    if len(set(inputs + outputs)) != len(inputs) + len(outputs):
+        raise ViewError(f"{cell.where}: cell {cell.name} names a pin twice")
+    return inputs, outputs
+
+
+def _clocked(flip_flop):
+    if not flip_flop:
+        return "nothing"
+    return f"{'!' if flip_flop['edge'] == 'negedge' else ''}{flip_flop['clock']}"
+
+
+def _read_paths(cell, inputs, outputs, flip_flop):
+    """Path delays of the output pins, each with its clock edge or its condition."""
+    input_names = {name: name for name in inputs}
+    paths = []
+    for name in outputs:
+        for timing in liberty.pin(cell, name).children("timing"):
+            kind = liberty.timing_type(timing)
+            context = liberty.describe(timing)
+            if kind not in OUTPUT_ARCS:
+                raise ViewError(f"{timing.where}: {context}: the model has no {kind} arc")
+            edge = OUTPUT_ARCS[kind]
+            condition = None
+            if "when" in timing.attributes:
+                if edge:
+                    raise ViewError(f"{timing.where}: {context}: a condition on a clock arc is not modelled")
+                condition = translate_function(timing.attribute("when"), input_names,
+                                               f"{timing.where}: when of {context}")
+            rise = _delay(liberty.table(timing, "cell_rise"), context)
+            fall = _delay(liberty.table(timing, "cell_fall"), context)
+            for related in _related_pins(timing, inputs):
+                if edge and (not flip_flop or (related, edge) != (flip_flop["clock"], flip_flop["edge"])):
+                    raise ViewError(f"{timing.where}: {context}, but the ff is clocked on {_clocked(flip_flop)}")
+                paths.append({"edge": edge, "related": related, "output": name, "condition": condition,
+                              "rise": rise, "fall": fall, "where": timing.where})
+
+    # An unconditional arc beside conditional ones of the same pins is the ifnone path
+    for path in paths:
+        key = (path["related"], path["output"], path["edge"])
+        same = [other for other in paths if (other["related"], other["output"], other["edge"]) == key]
+        if sum(other["condition"] == path["condition"] for other in same) > 1:
+            raise ViewError(f"{path['where']}: arc from {path['related']} to {path['output']} is given twice")
+        path["ifnone"] = path["condition"] is None and len(same) > 1
+    return paths
+
+
+def _read_checks(cell, inputs, flip_flop):
+    """Setup and hold checks (clock edge, clock, data edge, data, setup, hold) and pulse widths."""
+    found = {}
+    widths = []
+    for name in inputs:
+        for timing in liberty.pin(cell, name).children("timing"):
+            kind = liberty.timing_type(timing)
+            context = liberty.describe(timing)
+            if "when" in timing.attributes:
+                raise ViewError(f"{timing.where}: {context}: a condition on a timing check is not modelled")
+            if kind == "min_pulse_width":
+                tables = [(table_kind, edge) for table_kind, edge in CONSTRAINT_EDGES if timing.children(table_kind)]
+                if not tables:
+                    raise ViewError(f"{timing.where}: {context} has no rise_constraint or fall_constraint table")
+                for table_kind, edge in tables:
+                    widths.append((edge, name, _delay(liberty.table(timing, table_kind), context)))
+                continue
+            if kind not in CONSTRAINTS:
+                raise ViewError(f"{timing.where}: {context}: the model has no {kind} check")
+            check, edge = CONSTRAINTS[kind]
+            for related in _related_pins(timing, inputs):
+                if not flip_flop or (related, edge) != (flip_flop["clock"], flip_flop["edge"]):
+                    raise ViewError(f"{timing.where}: {context}, but the ff is clocked on {_clocked(flip_flop)}")
+                entry = found.setdefault((edge, related, name), {})
+                if check in entry:
+                    raise ViewError(f"{timing.where}: {context} is given twice")
+                values = {data_edge: _specify_value(liberty.table(timing, table_kind), context)
+                          for table_kind, data_edge in CONSTRAINT_EDGES}
+                entry[check] = (values, timing.where)
+
+    checks = []
+    for (edge, clock, data), entry in found.items():
+        for check, other in (("setup", "hold"), ("hold", "setup")):
+            if check in entry and other not in entry:
+                raise ViewError(f"{entry[check][1]}: pin {data} has {check} but no {other} against {clock}")
+        setup, hold = entry["setup"][0], entry["hold"][0]
+        for _, data_edge in CONSTRAINT_EDGES:
+            checks.append((edge, clock, data_edge, data, setup[data_edge], hold[data_edge]))
+    return checks, widths
+
+
+def read_model(liberty_path, cell_name):
+    """Ports, state, functions, path delays and timing checks of a cell from its Liberty."""
+    library = liberty.read(liberty_path)
+    cell = liberty.cell(library, cell_name)
+    if not IDENTIFIER.fullmatch(cell_name):
+        raise ViewError(f"{cell.where}: cell name {cell_name} is not a Verilog identifier")
+    for group in cell.groups:
+        if group.kind not in {"pin", "ff"} | IGNORED_CELL_GROUPS:
+            raise ViewError(f"{group.where}: cell {cell_name} has a {group.kind} group, which the model cannot carry")
+
+    inputs, outputs = _read_pins(cell)
+    flip_flop = _read_flip_flop(cell, inputs, set(inputs + outputs))
+    state = flip_flop["state"] if flip_flop else []
+
+    # Output functions
+    functions = {}
+    function_names = {name: name for name in inputs + list(state)}
+    for name in outputs:
+        pin = liberty.pin(cell, name)
+        if "function" not in pin.attributes:
+            raise ViewError(f"{pin.where}: output pin {name} has no function")
+        functions[name] = translate_function(pin.attribute("function"), function_names, f"{pin.where}: pin {name}")
+
+    paths = _read_paths(cell, inputs, outputs, flip_flop)
+    checks, widths = _read_checks(cell, inputs, flip_flop)
+
+    # Setup and hold checks delay their clock and data pins, which the register must then use
+    delayed = {}
+    for _, clock, _, data, _, _ in checks:
+        for name in (clock, data):
+            delayed[name] = f"delayed_{name}"
+    for name in delayed.values():
+        if name in inputs + outputs + list(state):
+            raise ViewError(f"{cell.where}: cell {cell_name} uses the name {name}, which the model needs")
+
+    if flip_flop:
+        context = f"{flip_flop['where']}: next_state"
+        flip_flop["next_state"] = {
+            "delayed": translate_function(flip_flop["next_state"], {name: delayed.get(name, name) for name in inputs},
+                                          context),
+            "data": translate_function(flip_flop["next_state"], {name: name for name in inputs}, context),
+        }
+    return {
+        "cell": cell_name,
+        "inputs": inputs,
+        "outputs": outputs,
+        "flip_flop": flip_flop,
+        "functions": functions,
+        "delayed": delayed,
+        "paths": paths,
+        "checks": checks,
+        "widths": widths,
+    }
+
+
+def format_verilog(model, liberty_name):
+    flip_flop = model["flip_flop"]
+    delayed = model["delayed"]
+    ports = model["inputs"] + model["outputs"]
+    lines = [
+        f"// Generated by `python -m knitshift.views verilog` from {liberty_name}. Do not edit.",
+        f"// Path delays and timing checks are its tables at {SPECIFY_SLEW_NS} ns input slew "
+        f"and {SPECIFY_LOAD_PF} pF load.",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {model['cell']} ({', '.join(ports)});",
+    ]
+    lines += [f"  input {name};" for name in model["inputs"]]
+    lines += [f"  output {name};" for name in model["outputs"]]
+
+    # The register has no initial value, so it starts at X as the cell does at power-up
+    if flip_flop:
+        stored, inverted = flip_flop["state"]
+        used = any(re.search(rf"\b{inverted}\b", function) for function in model["functions"].values())
+        clock = delayed.get(flip_flop["clock"], flip_flop["clock"])
+        lines += ["", f"  reg {stored};"]
+        if used:
+            lines.append(f"  wire {inverted};")
+        if delayed:
+            lines.append(f"  wire {', '.join(delayed.values())};")
+        lines += ["", f"  always @({flip_flop['edge']} {clock})",
+                  f"    {stored} <= {flip_flop['next_state']['delayed']};"]
+        if used:
+            lines.append(f"  assign {inverted} = ~{stored};")
+
+    lines.append("")
+    lines += [f"  assign {name} = {model['functions'][name]};" for name in model["outputs"]]
+
+    specify = []
+    for path in model["paths"]:
+        if path["edge"]:
+            source = f"{path['edge']} {path['related']} => ({path['output']} : {flip_flop['next_state']['data']})"
+        else:
+            source = f"{path['related']} => {path['output']}"
+        prefix = "ifnone " if path["ifnone"] else f"if ({path['condition']}) " if path["condition"] else ""
+        specify.append(f"    {prefix}({source}) = ({path['rise']}, {path['fall']});")
+    for edge, clock, data_edge, data, setup, hold in model["checks"]:
+        specify.append(f"    $setuphold ({edge} {clock}, {data_edge} {data}, {setup}, {hold}, , , , "
+                       f"{delayed[clock]}, {delayed[data]});")
+    for edge, name, width in model["widths"]:
+        specify.append(f"    $width ({edge} {name}, {width});")
+    if specify:
+        lines += ["", "  specify"] + specify + ["  endspecify"]
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def write_verilog(cell, liberty_path, out_path):
+    """Write the cell's Verilog model from its Liberty, or raise before writing anything."""
+    out = build_path(out_path)
+    try:
+        model = read_model(liberty_path, cell)
+    except liberty.LibertyError as error:
+        raise ViewError(str(error)) from None
+    text = format_verilog(model, Path(liberty_path).name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, out)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m knitshift.views")
     views = parser.add_subparsers(dest="view", required=True)
@@ -371,6 +771,10 @@ def main(argv=None):
     lef.add_argument("--schematic", required=True)
     lef.add_argument("--out", required=True)
     lef.add_argument("--kit", default=cell_template.DEFAULT_KIT)
+    verilog = views.add_parser("verilog", help="write the Verilog model of a cell from its typical Liberty")
+    verilog.add_argument("--cell", required=True)
+    verilog.add_argument("--liberty", required=True)
+    verilog.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
@@ -379,10 +783,13 @@ def main(argv=None):
         print(f"views: {error}", file=sys.stderr)
         return 1
     try:
-        template = cell_template.load(args.kit)
-        write_lef(args.cell, args.gds, args.schematic, out, template)
+        if args.view == "verilog":
+            write_verilog(args.cell, args.liberty, out)
+        else:
+            template = cell_template.load(args.kit)
+            write_lef(args.cell, args.gds, args.schematic, out, template)
     except (ViewError, cell_template.KitError) as error:
-        # Remove a LEF of an earlier run, so that it cannot pass for this one
+        # Remove a view of an earlier run, so that it cannot pass for this one
         out.unlink(missing_ok=True)
         print(f"views: {error}", file=sys.stderr)
         return 1

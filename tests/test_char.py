@@ -1,0 +1,420 @@
+import math
+import re
+import shutil
+
+import pytest
+
+from knitshift import char, liberty, spice
+from knitshift.views import BUILD
+
+NS, PS, PF = char.NS, char.PS, char.PF
+PROJECT = BUILD.parent
+
+
+@pytest.fixture
+def folder(request):
+    """A fresh folder under build/tests-char for this test."""
+    path = BUILD / "tests-char" / re.sub(r"[^\w.-]+", "_", request.node.name)
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
+
+
+# Search
+
+def knee_model(knee, scale=250 * PS * PS, reference=100 * PS):
+    """Push-out 1 + scale / (offset - knee) / reference above the knee, a wrong Q below it."""
+    def result(offset):
+        if offset <= knee:
+            return {"passes": False, "right": False, "push_out": None}
+        push_out = 1 + scale / (offset - knee) / reference
+        return {"passes": push_out <= char.PUSH_OUT, "right": True, "push_out": push_out}
+    return result
+
+
+def limit_of(knee, scale=250 * PS * PS, reference=100 * PS):
+    return knee + scale / reference / (char.PUSH_OUT - 1)
+
+
+def search(model, low=-500 * PS, high=500 * PS, first=0.0):
+    found = char.Search("test point", low, high, first)
+    for _ in range(char.SEARCH_RUNS):
+        if found.converged():
+            break
+        for offset in found.next_offsets():
+            found.record(offset, model(offset))
+    return found.result()
+
+
+@pytest.mark.parametrize("knee", [-300 * PS, -60 * PS, -3 * PS, 0.0, 17 * PS, 120 * PS, 400 * PS])
+def test_search_finds_the_push_out_limit_on_both_sides_of_zero(knee):
+    model = knee_model(knee)
+    value = search(model)
+    limit = limit_of(knee)
+    assert model(value)["passes"]
+    near = model(value)["push_out"] >= char.PUSH_OUT - char.NEAR_LIMIT
+    assert limit <= value and (near or value - limit <= max(char.RESOLUTION, char.TOLERANCE * abs(value)))
+
+
+def test_search_refuses_a_limit_just_past_the_passing_end():
+    # The limit lies 1 ps beyond the bracket's passing end.
+    knee = 501 * PS - 25 * PS
+    with pytest.raises(char.CharError, match="fails at 500 ps, the passing end of the bracket"):
+        search(knee_model(knee))
+
+
+def test_search_refuses_a_limit_just_past_the_failing_end():
+    knee = -501 * PS - 25 * PS
+    with pytest.raises(char.CharError, match="passes at -500 ps, the failing end of the bracket"):
+        search(knee_model(knee))
+
+
+def test_search_limit_just_inside_each_end_is_found():
+    assert search(knee_model(499 * PS - 25 * PS)) <= 500 * PS
+    assert search(knee_model(-499 * PS - 25 * PS)) >= -500 * PS
+
+
+def test_search_takes_no_pass_below_a_fail():
+    # kn_tspc_dff_2 at slow passed hold for a falling D at -46.7 ps and failed at 0 ps.
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+    found.record(-47 * PS, {"passes": True, "right": True, "push_out": 1.05})
+    found.record(0.0, {"passes": False, "right": True, "push_out": 1.3})
+    assert found.passing() is None and not found.converged()
+    found.record(40 * PS, {"passes": True, "right": True, "push_out": 1.02})
+    assert found.passing() == 40 * PS and found.failing() == 0.0
+
+
+def test_search_with_a_pass_island_finds_the_limit_above_it():
+    model = knee_model(20 * PS)
+
+    def island(offset):
+        if -60 * PS <= offset <= -30 * PS:
+            return {"passes": True, "right": True, "push_out": 1.02}
+        return model(offset)
+    value = search(island)
+    assert value >= limit_of(20 * PS) and island(value)["passes"]
+
+
+def test_search_takes_the_least_pass_and_greatest_fail_in_either_order():
+    samples = [(40 * PS, True), (20 * PS, True), (-10 * PS, False), (5 * PS, False)]
+    for order in (samples, samples[::-1]):
+        found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+        for offset, passes in order:
+            found.record(offset, {"passes": passes, "right": passes, "push_out": 1.0 if passes else None})
+        assert found.passing() == 20 * PS
+        assert found.failing() == 5 * PS
+
+
+def test_search_left_undecided_is_an_error():
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+    found.record(100 * PS, {"passes": True, "right": True, "push_out": 1.0})
+    found.record(-100 * PS, {"passes": False, "right": False, "push_out": None})
+    with pytest.raises(char.CharError, match="undecided"):
+        found.result()
+
+
+# Wave measurements
+
+def test_crossing_interpolates_and_keeps_its_sense():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.0, 1.0, 0.0, 1.0]
+    assert char.crossing(times, values, 0.25, 0.0, True) == pytest.approx(1.25)
+    assert char.crossing(times, values, 0.25, 0.0, False) == pytest.approx(2.75)
+    assert char.crossing(times, values, 0.25, 2.0, True) == pytest.approx(3.25)
+    assert char.crossing(times, values, 2.0, 0.0, True) is None
+
+
+def test_integral_of_a_window_inside_the_samples():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 2.0]
+    # 2t from 0.5 to 1 gives 0.75, and 2 from 1 to 1.5 gives 1.0.
+    assert char.integral(times, values, 0.5, 1.5) == pytest.approx(1.75)
+
+
+def test_output_edge_measures_delay_and_twenty_to_eighty_transition():
+    vdd = 1.0
+    times = [k * PS for k in range(0, 201)]
+    q = [min(max((time - 100 * PS) / (50 * PS), 0.0), 1.0) for time in times]
+    waves = {"time": times, "v(q0)": q}
+    edge = char.output_edge(waves, 0, vdd, 90 * PS, True)
+    assert edge["delay"] == pytest.approx(35 * PS)
+    assert edge["slew"] == pytest.approx(30 * PS)
+    assert char.output_edge(waves, 0, vdd, 90 * PS, False) is None
+
+
+def test_pulse_shorter_than_its_ramp_is_a_triangle_of_the_right_width():
+    wave = char.Wave(1.0)
+    middle = wave.pulse(1 * NS, 0.1 * NS, 0.3 * NS)
+    times = [time for time, _ in wave.points]
+    values = [value for _, value in wave.points]
+    rise = char.crossing(times, values, 0.5, 0.0, True)
+    fall = char.crossing(times, values, 0.5, 0.0, False)
+    assert rise == pytest.approx(middle)
+    assert fall - rise == pytest.approx(0.1 * NS)
+    assert max(values) < 1.0
+
+
+def test_tick_lists_stay_short_and_cover_the_windows():
+    lists = char.tick_lists([(1 * NS, 6 * NS), (5 * NS, 7 * NS)], 10 * NS)
+    assert len(lists) == char.TICK_SOURCES
+    corners = []
+    for values in lists:
+        numbers = [float(word) for word in values.split()]
+        assert len(numbers) <= 2 * (char.TICKS_PER_SOURCE + 2)
+        corners += numbers[2:-2:2]
+    assert min(corners) == pytest.approx(1 * NS)
+    assert max(corners) >= 7 * NS
+    gaps = [b - a for a, b in zip(sorted(corners), sorted(corners)[1:])]
+    assert max(gaps) <= char.EDGE_STEP * 1.0001
+
+
+def test_tick_lists_refuse_more_windows_than_sources():
+    with pytest.raises(char.CharError, match="tick sources"):
+        char.tick_lists([(0.0, 100 * NS)], 200 * NS)
+
+
+# Decks and their output
+
+def test_read_waves_refuses_garbled_and_short_files(folder):
+    path = folder / "point_0.txt"
+    path.write_text(" time i(vvdd) v(q0)\n" + "".join(f"{k}e-12 1e-6 0.5\n" for k in range(20)))
+    assert len(char.read_waves(path, 1)["time"]) == 20
+
+    path.write_text(" time i(vvdd) v(q0)\n" + "".join(f"{k}e-12 1e-6 0.5\n" for k in range(20)) + "1e-9 x 0.5\n")
+    with pytest.raises(char.CharError, match="not a row of numbers"):
+        char.read_waves(path, 1)
+
+    path.write_text(" time i(vvdd) v(q0)\n" + "".join(f"{k}e-12 1e-6\n" for k in range(20)))
+    with pytest.raises(char.CharError, match="values under"):
+        char.read_waves(path, 1)
+
+    path.write_text(" time i(vvdd) v(q0)\n" + "".join(f"{k}e-12 nan 0.5\n" for k in range(20)))
+    with pytest.raises(char.CharError, match="not finite"):
+        char.read_waves(path, 1)
+
+    path.write_text(" time i(vvdd) v(q0)\n1e-12 1e-6 0.5\n")
+    with pytest.raises(char.CharError, match="time points"):
+        char.read_waves(path, 1)
+
+    path.write_text(" time i(vvdd)\n" + "".join(f"{k}e-12 1e-6\n" for k in range(20)))
+    with pytest.raises(char.CharError, match=r"no column v\(q0\)"):
+        char.read_waves(path, 1)
+
+    with pytest.raises(char.CharError, match="was not written"):
+        char.read_waves(folder / "point_1.txt", 1)
+
+
+def small_cell():
+    return {"name": "kn_tspc_dff_1", "clock": "CLK", "data": "D", "output": "Q"}
+
+
+def test_run_deck_fails_on_a_point_that_ngspice_did_not_finish(folder):
+    netlist = PROJECT / "build" / "extracted" / "kn_tspc_dff_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make lib first")
+    corner = spice.corner("typ")
+    deck = char.Deck(small_cell(), corner, netlist, ["D", "CLK", "Q", "VDD", "VSS"], 1)
+    clock, data = char.Wave(corner.vdd), char.Wave(corner.vdd)
+    clock.edge(1 * NS, 50 * PS)
+    deck.add([(clock, data, 1 * PF / 1000)], 2 * NS, [(0.9 * NS, 1.5 * NS)], max_step=0.1 * NS)
+    waves = char.run_deck(deck, folder / "good", "good")
+    assert waves[0]["time"][-1] >= 2 * NS * (1 - 1e-6)
+
+    # A tran that ngspice cannot parse leaves the point unwritten.
+    broken = char.Deck(small_cell(), corner, netlist, ["D", "CLK", "Q", "VDD", "VSS"], 1)
+    broken.add([(clock, data, 1 * PF / 1000)], 2 * NS, [], max_step=0.1 * NS)
+    text = broken.text("broken")
+    broken.text = lambda name: text.replace("tran ", "tran garbled ")
+    with pytest.raises(char.CharError):
+        char.run_deck(broken, folder / "broken", "broken")
+
+
+def test_deck_refuses_a_port_the_bench_cannot_drive():
+    corner = spice.corner("typ")
+    deck = char.Deck(small_cell(), corner, "cell.spice", ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], 1)
+    with pytest.raises(char.CharError, match="RESET_B"):
+        deck.text("deck")
+
+
+# Cell settings
+
+def test_read_cell_refuses_unknown_cells_and_bad_settings(folder):
+    with pytest.raises(char.CharError, match="unknown cell 'nocell'"):
+        char.read_cell("nocell")
+
+    root = folder / "project"
+    (root / "cells" / "kn_example_1").mkdir(parents=True)
+    settings = root / "cells" / "kn_example_1" / "char.toml"
+    good = ('clock = "CLK"\nedge = "rising"\ndata = "D"\noutput = "Q"\n'
+            'loads_pf = [0.001, 0.004, 0.012, 0.03, 0.07]\n[clock_slope_ns]\ntyp = 2.0\n')
+    settings.write_text(good)
+    cell = char.read_cell("kn_example_1", root)
+    assert char.clock_limit(cell, spice.corner("typ")) == pytest.approx(1.0 * NS)
+    with pytest.raises(char.CharError, match="no figure for slow"):
+        char.clock_limit(cell, spice.corner("slow"))
+
+    settings.write_text(good.replace("0.001, 0.004", "0.004, 0.001"))
+    with pytest.raises(char.CharError, match="five rising positive loads"):
+        char.read_cell("kn_example_1", root)
+    settings.write_text(good.replace('edge = "rising"', 'edge = "falling"'))
+    with pytest.raises(char.CharError, match="only rising"):
+        char.read_cell("kn_example_1", root)
+    settings.write_text(good.replace('output = "Q"\n', ""))
+    with pytest.raises(char.CharError, match="output is missing"):
+        char.read_cell("kn_example_1", root)
+    settings.write_text(good + "[[garbled\n")
+    with pytest.raises(char.CharError):
+        char.read_cell("kn_example_1", root)
+
+
+def test_clock_limit_keeps_half_the_slope_figure_and_stops_at_the_kit_slew():
+    corner = spice.corner("fast")
+    cell = {"path": "char.toml", "clock_slope_ns": {"fast": 1.25}}
+    assert char.clock_limit(cell, corner) == pytest.approx(0.625 * NS)
+    cell["clock_slope_ns"]["fast"] = 10
+    assert char.clock_limit(cell, corner) == pytest.approx(char.KIT_LARGEST_SLEW)
+
+
+def test_extracted_netlist_without_a_layout_fails(folder):
+    with pytest.raises(char.CharError, match="no layout at"):
+        char.extracted_netlist("kn_tspc_dff_1", folder, "build")
+
+
+# Liberty and the command
+
+def synthetic_figures():
+    """Figures of a small made-up run, with unequal values so that rows and columns can be told apart."""
+    corner = spice.corner("typ")
+    slews = [0.02 * NS, 0.1 * NS, 0.3 * NS, 0.6 * NS, 1.0 * NS]
+    loads = [0.001 * PF, 0.01 * PF, 0.03 * PF, 0.07 * PF, 0.15 * PF]
+    constraint_slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
+
+    def grid(base, row_step, column_step, rows, columns):
+        return [[base + row * row_step + column * column_step for column in range(columns)] for row in range(rows)]
+
+    delay = {name: grid(base, 10 * PS, 1 * PS, 5, 5) for name, base in
+             (("cell_rise", 100 * PS), ("cell_fall", 120 * PS), ("rise_transition", 30 * PS),
+              ("fall_transition", 25 * PS))}
+    delay["rise_energy"] = grid(5e-15, 1e-16, 1e-17, 5, 5)
+    delay["fall_energy"] = grid(4e-15, 1e-16, 1e-17, 5, 5)
+    power = {level: {"rise_energy": [1e-15 * (level + 1)] * 5, "fall_energy": [2e-15] * 5,
+                     "rise_charge": [3.6e-15] * 5, "fall_charge": [3.6e-15] * 5} for level in (0, 1)}
+    constraints = {name: grid(value, 5 * PS, 1 * PS, 3, 3) for name, value in
+                   (("setup_rise", 10 * PS), ("setup_fall", -40 * PS), ("hold_rise", 20 * PS),
+                    ("hold_fall", -5 * PS))}
+    constraints["pulse_high_q1"] = [[60 * PS, 80 * PS, 300 * PS]]
+    constraints["pulse_high_q0"] = [[65 * PS, 75 * PS, 310 * PS]]
+    constraints["pulse_low_q1"] = [[70 * PS, 90 * PS, 320 * PS]]
+    constraints["pulse_low_q0"] = [[70 * PS, 95 * PS, 300 * PS]]
+    states = [{"clock": c, "data": d, "stored": q, "power_w": (1 + c + 2 * d + 4 * q) * 1e-10,
+               "method": "operating point"} for c, d, q in char.LEAKAGE_STATES]
+    return {"cell": {"name": "kn_example_1", "clock": "CLK", "data": "D", "output": "Q", "area_um2": 29.0304},
+            "corner": corner, "clock_limit": 1.0 * NS, "clock_slews": slews, "constraint_slews": constraint_slews,
+            "loads": loads, "delay": delay, "clock_power": power, "data_power": power, "leakage": states,
+            "constraints": constraints}
+
+
+def test_liberty_text_reads_back_with_its_tables_in_place(folder):
+    path = folder / "kn_example_1__typ.lib"
+    path.write_text(char.liberty_text(synthetic_figures()))
+    library = liberty.read(path)
+    cell = liberty.cell(library, "kn_example_1")
+    arc = liberty.timings(liberty.pin(cell, "Q"), "rising_edge")[0]
+    rise = liberty.table(arc, "cell_rise")
+    assert rise.index_1 == pytest.approx([0.02, 0.1, 0.3, 0.6, 1.0])
+    assert rise.values[1][2] == pytest.approx(0.112)
+    setup = liberty.table(liberty.timings(liberty.pin(cell, "D"), "setup_rising")[0], "fall_constraint")
+    assert setup.values[2][0] == pytest.approx(-0.03)
+    width = liberty.table(liberty.timings(liberty.pin(cell, "CLK"), "min_pulse_width")[0], "rise_constraint")
+    assert width.values[0] == pytest.approx([0.065, 0.08, 0.31])
+    text = path.read_text()
+    assert text.startswith("/* Generated by python -m knitshift.char")
+    assert 'when : "CLK&D&Q";' in text
+    assert 'when : "D&Q";' in text and 'when : "!D&!Q";' in text
+    assert "max_transition : 1;" in text
+
+
+def write_fake_run(monkeypatch, error=None):
+    def fake(cell, corner, out, root, build, progress=print):
+        if error:
+            raise error
+        figures = synthetic_figures()
+        figures["cell"]["name"] = cell
+        return figures
+    monkeypatch.setattr(char, "characterise", fake)
+
+
+def test_ci_path_run_leaves_liberty_untouched(folder, monkeypatch):
+    root = folder / "project"
+    (root / "liberty").mkdir(parents=True)
+    committed = root / "liberty" / "kn_example_1__typ.lib"
+    committed.write_text("committed\n")
+    write_fake_run(monkeypatch)
+
+    assert char.main(["--cell", "kn_example_1", "--corner", "typ", "--out", "build/liberty"], root=root) == 0
+    assert committed.read_text() == "committed\n"
+    assert (root / "build" / "liberty" / "kn_example_1__typ.lib").is_file()
+    assert (root / "build" / "char" / "kn_example_1__typ.json").is_file()
+
+    # As a user types it, the command writes liberty/.
+    assert char.main(["--cell", "kn_example_1", "--corner", "typ"], root=root) == 0
+    assert committed.read_text().startswith("/* Generated by python -m knitshift.char")
+
+
+@pytest.mark.parametrize("error", [char.CharError("garbled ngspice log"),
+                                   spice.SimulationError("unknown corner 'nocorner'")])
+def test_failed_run_leaves_no_liberty_and_says_why(folder, monkeypatch, capsys, error):
+    root = folder / "project"
+    stale = root / "build" / "liberty" / "kn_example_1__typ.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale\n")
+    record = root / "build" / "char" / "kn_example_1__typ.json"
+    record.parent.mkdir(parents=True)
+    record.write_text("{}\n")
+    write_fake_run(monkeypatch, error)
+
+    assert char.main(["--cell", "kn_example_1", "--corner", "typ", "--out", "build/liberty"], root=root) == 1
+    assert not stale.exists() and not record.exists()
+    assert str(error) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cell", "nocell", "--corner", "typ"], "unknown cell 'nocell'"),
+    (["--cell", "kn_tspc_dff_1", "--corner", "nocorner"], "unknown corner 'nocorner'"),
+])
+def test_unknown_cell_or_corner_fails_before_any_simulation(folder, capsys, arguments, message):
+    out = folder / "liberty"
+    assert char.main(arguments + ["--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_missing_layout_fails_with_no_liberty(folder, capsys):
+    root = folder / "project"
+    shutil.copytree(PROJECT / "cells" / "kn_tspc_dff_1", root / "cells" / "kn_tspc_dff_1")
+    shutil.copytree(PROJECT / "signoff", root / "signoff")
+    (root / "build" / "lef").mkdir(parents=True)
+    shutil.copy(PROJECT / "lef" / "kn_tspc_dff_1.lef", root / "build" / "lef")
+    assert char.main(["--cell", "kn_tspc_dff_1", "--corner", "typ", "--out", "build/liberty"], root=root) == 1
+    assert "no layout at" in capsys.readouterr().err
+    assert not (root / "build" / "liberty" / "kn_tspc_dff_1__typ.lib").exists()
+
+
+def test_energy_less_the_static_power_after_the_edge_by_hand():
+    # 4 uA in the old state, a 10 fC pulse at the edge and 1 uA in the new state, at 1 V.
+    times = [0.0, 1 * NS, 1.5 * NS, 2 * NS, 3 * NS]
+    current = [-4e-6, -4e-6, -1e-6 - 20e-6, -1e-6, -1e-6]
+    waves = {"time": times, "i(vvdd)": current}
+    # From 1 to 3 ns the supply gives 0.5 ns of the ramp from 4 to 21 uA, 0.5 ns of the
+    # ramp from 21 to 1 uA and 1 ns of 1 uA, less 2 ns of the 1 uA that stays.
+    total = (4 + 21) / 2 * 0.5e-15 + (21 + 1) / 2 * 0.5e-15 + 1 * 1e-15
+    assert char.supply_energy(waves, 1.0, 1 * NS, 3 * NS) == pytest.approx(total - 1e-6 * 2 * NS)
+    assert math.isclose(char.supply_energy(waves, 1.0, 2 * NS, 3 * NS), 0.0, abs_tol=1e-24)
+
+
+def test_widest_pulse_takes_the_greater_in_either_order():
+    first, second = [[60 * PS, 90 * PS]], [[70 * PS, 80 * PS]]
+    assert char.widest_pulse(first, second) == [[70 * PS, 90 * PS]]
+    assert char.widest_pulse(second, first) == [[70 * PS, 90 * PS]]
+    with pytest.raises(char.CharError, match="differ in length"):
+        char.widest_pulse(first, [[70 * PS]])

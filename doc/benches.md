@@ -35,9 +35,34 @@ The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothi
 
 CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20 when the bench is added. The last two stages of each flip-flop are sized to meet it.
 
-## Characterisation constraints
+## Characterisation
 
-Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended.
+`python -m knitshift.char --cell CELL --corner CORNER` characterises one flip-flop at one corner on build/extracted/CELL.spice, the netlist of `signoff extract`, with the kit's MOS models of the corner and the tolerances of signoff's own decks (Gear integration, reltol 1e-3, trtol 0.15, chgtol 1e-16, abstol 1.2 nA), with gmin lowered to 1e-15 S. Each table is one ngspice deck with one transient a point, and every transient writes its waveforms with wrdata. The figures are read from those files, so that a capture that fails inside a search is a measured outcome and not a failed measure. A point whose file is missing, short, garbled or ends early stops the run, and so does any ngspice error. The cell's settings are in cells/CELL/char.toml.
+
+| Liberty group | table | method |
+|---|---|---|
+| CLK to Q delay and transition | 6 clock slews x 6 loads | Q is stored low, D rises 2 ns before the measured edge and falls 1 ns after the clock falls, so one transient gives both Q edges |
+| Q internal power | as the delay | energy from VDD over the clock edge that moves Q, less the static power of the new state over the same time and less C x VDD squared on a rising Q |
+| CLK internal power, `when` "!D&!Q" and "D&Q" | 6 clock slews | the clock toggles with D held, so Q equals D, and the fifth rising and fourth falling edges are measured |
+| D internal power, `when` "!CLK" and "CLK" | 6 D slews | D toggles with the clock held, after an edge has stored the first D |
+| pin capacitance | one figure a pin | charge from the pin's source over each edge divided by VDD, the mean over both levels of the other input and every slew |
+| setup and hold, D rising and falling | 3 x 3 | the search below |
+| minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
+| leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck |
+
+The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's clock-slope figure at that corner, and at most the kit's largest slew of 2.5074 ns. The clock-slope figures are those of the schematic sizing bench until the sign-off slope bench exists. The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
+
+The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
+
+Where the operating point loses the stored value, because a floating node settles elsewhere, the leakage of that state is the transient's mean supply power over the 0.5 ns before the operating point would be taken. Where the operating point keeps the value, a floating node that it moves to the middle of the supply shows as crossover current, as it does in signoff's deck.
+
+### Setup, hold and pulse width
+
+Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns and CLK to Q is at most 10% over the reference, whose D changed long before the edge or long after it. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended. The load is the table's least.
+
+The offset of D from the clock, both at 50%, is searched for each point. Every run of the search is one deck holding all the points of a table that are still open, and a point takes at most six runs. The first run holds the reference and three offsets around zero (100 ps for a pulse width). While only passes or only failures are known, each run steps out by one, four and twelve times the first spacing. Once both are known, each run tries the secant estimate on 1 / (push-out - 1), aimed at 9.5%, with a close offset each side of it and the middle of the bracket, or the quarters of the bracket when the secant has too few points or the last run fell on one side. A point is found when a passing offset has at least 8% push-out, or when the passing and the failing offsets lie within 2 ps or 5% of each other, and the least passing offset is written. A point still open after six runs stops the characterisation. The time step is at most 10 ps from the first edge of a run to 0.8 ns after the last, by breakpoints that the run checks in its waves.
+
+The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 
 The clock pins' max_transition uses the same 20% to 80% definition as CELL_clk_slew_ns and stays below it with margin. The delay and slew tables stop at max_transition.
 

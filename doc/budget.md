@@ -47,3 +47,25 @@ kn_tspc_dff_2, kn_nstspc_dff_1 and kn_nstspc_dff_2 were added, with the fault tc
 The whole CI row is the run on the last commit of this change that touched code or configuration. The two step rows come from the run before it, after which the sizing benches were set to a tighter ngspice tolerance and full time resolution, which made the retention tests of the NSTSPC cells and the fault slower.
 
 lclayout took 7 s on kn_tspc_dff_1, 9 s on kn_tspc_dff_2, 9 s on kn_nstspc_dff_1 and 13 s on kn_nstspc_dff_2, read from the first and last time stamps of each cell's lclayout.log in the CI run. tests/test_nstspc.py runs the sizing retention bench at fast on two netlists, and the fault tc_cut runs it once more on a clean copy and once on the planted one.
+
+## Characterisation of the four central cells
+
+`make lib` runs `python -m knitshift.char` once for each cell and corner. Each of these runs was measured alone under `/usr/bin/time` and `taskset -c 0,1`, in a copy of the project with the layouts of this change, one after the other with the other six cores of the 8-core machine busy with other runs. Extraction by `signoff extract` is inside the first corner of each cell, and the Verilog model, which `make lib` writes in well under a second, is not.
+
+| cell | corner | wall time | core-minutes |
+|---|---|---|---|
+| kn_tspc_dff_1 | typ | 105 s | 3.47 |
+| kn_tspc_dff_1 | slow | 128 s | 4.22 |
+| kn_tspc_dff_1 | fast | 98 s | 3.19 |
+| kn_tspc_dff_2 | typ | 134 s | 4.29 |
+| kn_tspc_dff_2 | slow | 141 s | 4.52 |
+| kn_tspc_dff_2 | fast | 107 s | 3.54 |
+| kn_nstspc_dff_1 | typ | 138 s | 4.47 |
+| kn_nstspc_dff_1 | slow | 153 s | 5.08 |
+| kn_nstspc_dff_1 | fast | 126 s | 4.15 |
+| kn_nstspc_dff_2 | typ | 168 s | 5.45 |
+| kn_nstspc_dff_2 | slow | 151 s | 4.96 |
+| kn_nstspc_dff_2 | fast | 138 s | 4.51 |
+| all twelve | | 26.5 min | 51.9 |
+
+This is about four core-minutes a flip-flop and corner, four times the architecture's estimate of one. The constraint searches take most of it: four setup and hold tables of nine points and four pulse-width tables of three, each point searched for up to six runs of two to four copies of the cell with the 50 ns following level. The four cells at three corners already take twice the architecture's line of 25 core-minutes for ten cells. CI still ends within 60 minutes on two cores (the row below), but kn_tspc_dffn_1 and the two slices would add about 40 core-minutes more at this rate, so a cheaper search is needed before they are characterised. The measurement was made before the last change to knitshift.char, which reads the static power after each edge instead of before it and changes no simulation.
