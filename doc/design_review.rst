@@ -282,8 +282,8 @@ Before the characterisation landed, a reviewer who had no part in it was given t
    * - C7\. Characterisation over its budget line
      - Deck times in the run folders summed to about 60 core-minutes for the four cells at three corners, where the architecture's line is 25 core-minutes for ten cells.
      - serious
-     - Measured under ``taskset -c 0,1`` for each cell and corner and recorded in doc/budget.md. CI must still end within 60 minutes on two cores.
-     - doc/budget.md and the CI run of this change.
+     - Not fixed. The searches were made cheaper (two copies a run after the first, short steps only around the measured edge), and the rest is measured under ``taskset -c 0,1`` for each cell and corner and recorded in doc/budget.md: 51.9 core-minutes for the four cells. CI still ends within 60 minutes on two cores.
+     - doc/budget.md, the CI run of this change, and project:char:budget, which stands for the overrun.
    * - C8\. The widest slew gap
      - CLK to Q of kn_tspc_dff_1 at typ, 1 fF, is 259.1 ps at a 1.029 ns clock slew, where a straight line between 0.588 and 1.47 ns gives 243.1 ps (-6.2%).
      - minor

@@ -418,3 +418,17 @@ def test_widest_pulse_takes_the_greater_in_either_order():
     assert char.widest_pulse(second, first) == [[70 * PS, 90 * PS]]
     with pytest.raises(char.CharError, match="differ in length"):
         char.widest_pulse(first, [[70 * PS]])
+
+
+def test_netlist_that_cannot_be_extracted_fails_with_no_liberty(folder, capsys):
+    root = folder / "project"
+    for part in ("cells", "signoff", "lef"):
+        shutil.copytree(PROJECT / part, root / part)
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "gds" / "kn_tspc_dff_1.gds").write_text("not a layout\n")
+    (root / "build" / "lef").mkdir(parents=True)
+    shutil.copy(PROJECT / "lef" / "kn_tspc_dff_1.lef", root / "build" / "lef")
+    assert char.main(["--cell", "kn_tspc_dff_1", "--corner", "typ", "--out", "build/liberty"], root=root) == 1
+    assert "signoff extract failed for kn_tspc_dff_1" in capsys.readouterr().err
+    assert not (root / "build" / "liberty" / "kn_tspc_dff_1__typ.lib").exists()
+    assert not (root / "build" / "extracted" / "kn_tspc_dff_1.spice").exists()

@@ -69,3 +69,14 @@ lclayout took 7 s on kn_tspc_dff_1, 9 s on kn_tspc_dff_2, 9 s on kn_nstspc_dff_1
 | all twelve | | 26.5 min | 51.9 |
 
 This is about four core-minutes a flip-flop and corner, four times the architecture's estimate of one. The constraint searches take most of it: four setup and hold tables of nine points and four pulse-width tables of three, each point searched for up to six runs of two to four copies of the cell with the 50 ns following level. The four cells at three corners already take twice the architecture's line of 25 core-minutes for ten cells. CI still ends within 60 minutes on two cores (the row below), but kn_tspc_dffn_1 and the two slices would add about 40 core-minutes more at this rate, so a cheaper search is needed before they are characterised. The measurement was made before the last change to knitshift.char, which reads the static power after each edge instead of before it and changes no simulation.
+
+The whole CI was measured on a fresh clone of commit 9a18218 with an empty HOME, by `/usr/bin/time` around `taskset -c 2,3 bash .ci/run` with two other cores of the machine busy.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI on a fresh clone | 1612 s | 50.0 |
+| of which pytest (423 tests) | 104 s | |
+| of which the arcs check in `signoff run` | 56 s | |
+| of which the faults in `signoff run` | 59 s | |
+
+The commit after it added one test and changed only documents and signoff/pending.
