@@ -95,10 +95,14 @@ def make_cell(tmp_path, kit_template):
     return make
 
 
-@pytest.fixture
-def build_folder(request):
-    """A fresh folder under build/tests-views for this test."""
-    folder = BUILD / "tests-views" / re.sub(r"[^\w.-]+", "_", request.node.name)
+def fresh_folder(request, group):
+    """An empty folder build/GROUP/TEST for the running test."""
+    folder = BUILD / group / re.sub(r"[^\w.-]+", "_", request.node.name)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     return folder
+
+
+@pytest.fixture
+def build_folder(request):
+    return fresh_folder(request, "tests-views")

@@ -1,11 +1,12 @@
 import math
-import re
 import shutil
 
 import pytest
 
+from conftest import fresh_folder
 from knitshift import char, liberty, spice
 from knitshift.views import BUILD
+
 
 NS, PS, PF = char.NS, char.PS, char.PF
 PROJECT = BUILD.parent
@@ -13,11 +14,7 @@ PROJECT = BUILD.parent
 
 @pytest.fixture
 def folder(request):
-    """A fresh folder under build/tests-char for this test."""
-    path = BUILD / "tests-char" / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
+    return fresh_folder(request, "tests-char")
 
 
 # Search

@@ -3,9 +3,8 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, fresh_folder
 from knitshift import compare, liberty
-from knitshift.views import BUILD
 
 OURS = CASES / "kn_compare_dff_1.lib"
 OUR_CELL = "kn_compare_dff_1"
@@ -22,11 +21,7 @@ CONDITIONS = {"slow": ("1.08", "125"), "fast": ("1.32", "-40")}
 
 @pytest.fixture
 def folder(request):
-    """A fresh folder under build/tests-compare for this test."""
-    path = BUILD / "tests-compare" / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
+    return fresh_folder(request, "tests-compare")
 
 
 def variant(folder, case, old, new, name=None):

@@ -1,13 +1,11 @@
 import json
-import re
-import shutil
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import sizing
+from conftest import fresh_folder, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,11 +62,7 @@ def test_worst_glitch_bad_cases(excursions):
 
 @pytest.fixture
 def build(request):
-    """A fresh folder under build/tests-sizing for this test."""
-    folder = ROOT / "build" / "tests-sizing" / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(request, "tests-sizing")
 
 
 CELL_CDL = ROOT / "cells" / "kn_tspc_dff_1" / "kn_tspc_dff_1.cdl"

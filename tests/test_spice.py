@@ -1,13 +1,13 @@
 import os
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import fresh_folder
 from knitshift import spice
+
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,11 +15,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture
 def build(request):
-    """A fresh folder under build/tests-runner for this test."""
-    folder = ROOT / "build" / "tests-runner" / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
+    return fresh_folder(request, "tests-runner")
 
 
 # Measure values

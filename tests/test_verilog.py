@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, fresh_folder
 from knitshift import liberty
 from knitshift import template as cell_template
 from knitshift import views
@@ -17,11 +17,7 @@ COMBINATIONAL = CASES / "kn_example_comb.lib"
 
 @pytest.fixture
 def folder(request):
-    """A fresh folder under build/tests-verilog for this test."""
-    path = views.BUILD / "tests-verilog" / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
+    return fresh_folder(request, "tests-verilog")
 
 
 def generate(cell, liberty_path, out):
