@@ -27,7 +27,7 @@ help:
 	@echo "make check-cells               signoff's DRC, LVS, LEF and originality verdict on what was built"
 	@echo "make lib CELLS=\"...\"           extract and characterise each cell at every corner into $(BUILD)/liberty, and write its Verilog model"
 	@echo "make views                     copy the built LEF, Liberty and Verilog into lef/, liberty/ and verilog/ for a commit"
-	@echo "make test                      build, run the whole sign-off, print signoff/pending and run pytest"
+	@echo "make test                      build and characterise, run the whole sign-off, print signoff/pending and run pytest"
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
