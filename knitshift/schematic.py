@@ -107,3 +107,13 @@ def _read_device(words, path, number):
         sizes[key] = float(mantissa) * 10 ** int(exponent or 0) * SIZE_UNITS[unit]
     return {"name": name, "nets": (drain, gate, source, bulk), "model": model, "parameters": parameters,
             "sizes": sizes}
+
+
+def ngspice_lines(cdl_path):
+    """The CDL's lines for ngspice, which needs X instances for the kit's subcircuit devices."""
+    path = Path(cdl_path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SchematicError(f"cannot read schematic {path}: {error.strerror}") from None
+    return ["X" + line if line[:1] in ("M", "m") else line for line in text.splitlines()]

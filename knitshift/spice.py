@@ -17,6 +17,11 @@ from pathlib import Path
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 LIMITS = PROJECT_ROOT / "signoff" / "knitshift.limits.toml"
 
+# The tolerances of signoff's own arcs decks, with a lower gmin. Gear at reltol 1e-3 or
+# 1e-4 and the default trtol stopped with "timestep too small" on node c of
+# kn_nstspc_dff_2 in constraint searches at fast and at slow.
+OPTIONS = ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9 gmin=1e-15"
+
 ERROR_LINE = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
 
 # ngspice may follow the value with the targ and trig times.

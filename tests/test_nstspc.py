@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import sizing
+from conftest import fresh_folder, sizing
+from knitshift import bench, schematic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells/kn_nstspc_dff_1/kn_nstspc_dff_1.cdl"
@@ -28,6 +29,19 @@ def test_paper_topology_loses_its_state_within_50_ns():
     # The architecture predicts a loss in under 50 ns on at least one clock level.
     result = _retention_at_fast(PAPER, "paper")
     assert _lost_within_the_row(result["low_ns"]) or _lost_within_the_row(result["high_ns"]), result
+
+
+def test_sign_off_bench_finds_the_paper_topology_losing_its_state(request):
+    # The sign-off retention bench on the study netlist, searched up to the 50 ns of the rows.
+    folder = fresh_folder(request, "tests-nstspc")
+    netlist = folder / "paper.spice"
+    netlist.write_text("\n".join(schematic.ngspice_lines(PAPER)) + "\n")
+    header = folder / "header.spice"
+    header.write_text(spice.header(spice.corner("fast")))
+    setup = bench.setup_from(netlist, header, folder / "bench")
+    times = bench.retention_times(setup, [PAPER.stem], limit=RETENTION_ROW_NS * 1e-9)
+    lost = [time is bench.BELOW or time is not None and time < RETENTION_ROW_NS * 1e-9 for time in times.values()]
+    assert any(lost), times
 
 
 def test_our_change_holds_50_ns_on_both_levels():

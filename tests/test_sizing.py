@@ -6,58 +6,12 @@ from pathlib import Path
 import pytest
 
 from conftest import fresh_folder, sizing
+from knitshift import bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("limit", [49.9, 50.1])
-def test_bisect_brackets_the_limit(limit):
-    found = sizing.bisect(lambda value: value <= limit, 1.0, 1000.0, 20, True)
-    assert found <= limit < found * 1.01
-
-
-def test_bisect_fails_at_the_passing_end():
-    with pytest.raises(sizing.BenchError, match="fails already"):
-        sizing.bisect(lambda value: False, 1.0, 1000.0, 10, True)
-
-
-def test_bisect_beyond_the_range():
-    assert sizing.bisect(lambda value: True, 1.0, 1000.0, 10, True) is None
-
-
-# Picks over the cases
-
-@pytest.mark.parametrize("times, least", [
-    ((3e-8, 5e-8), 3e-8),
-    ((5e-8, 3e-8), 3e-8),
-    ((None, 4e-8), 4e-8),
-    ((4e-8, None), 4e-8),
-    ((None, None), None),
-])
-def test_least_hold_time(times, least):
-    assert sizing.least_hold_time(times) == least
-
-
-@pytest.mark.parametrize("times", [(), (float("nan"), 3e-8), (3e-8, float("nan")), (3e-8, "3e-8"), (0.0, 3e-8)])
-def test_least_hold_time_bad_cases(times):
-    with pytest.raises(sizing.BenchError):
-        sizing.least_hold_time(times)
-
-
-@pytest.mark.parametrize("excursions, worst", [
-    ((2.5, 7.0), 7.0),
-    ((7.0, 2.5), 7.0),
-    ((-0.1, -0.3), -0.1),
-    ((-0.3, -0.1), -0.1),
-])
-def test_worst_glitch(excursions, worst):
-    assert sizing.worst_glitch(excursions) == worst
-
-
-@pytest.mark.parametrize("excursions", [(), (float("nan"), 2.5), (2.5, float("nan")), (2.5, None)])
-def test_worst_glitch_bad_cases(excursions):
-    with pytest.raises(sizing.BenchError):
-        sizing.worst_glitch(excursions)
+# The searches and picks shared with the sign-off benches are tested in tests/test_bench.py.
 
 
 @pytest.fixture
@@ -113,7 +67,7 @@ def schedule(level, value, change, hold=200 * NS):
 
 def test_change_times_meet_both_edges_of_the_opposite_level():
     assert min(sizing.CHANGE_TIMES) == pytest.approx(sizing.SETTLE)
-    assert max(sizing.CHANGE_TIMES) == pytest.approx(sizing.OPPOSITE_PHASE - sizing.SETTLE)
+    assert max(sizing.CHANGE_TIMES) == pytest.approx(bench.OPPOSITE_PHASE - sizing.SETTLE)
     assert len(sizing.CHANGE_TIMES) >= 5
     assert list(sizing.CHANGE_TIMES) == sorted(set(sizing.CHANGE_TIMES))
 
@@ -193,8 +147,8 @@ def test_every_case_checks_q_from_the_store_to_the_next_active_edge(level, chang
 
 
 @pytest.mark.parametrize("change", [
-    sizing.OPPOSITE_PHASE - sizing.SETTLE + 1 * sizing.PS,
-    sizing.OPPOSITE_PHASE + 1 * sizing.PS,
+    bench.OPPOSITE_PHASE - sizing.SETTLE + 1 * sizing.PS,
+    bench.OPPOSITE_PHASE + 1 * sizing.PS,
     sizing.SETTLE - 1 * sizing.PS,
     float("nan"),
     None,
@@ -460,7 +414,7 @@ def test_ramp_after_a_10_ms_hold_keeps_its_width():
     # With seven digits, a 50 ps ramp after 10 ms collapsed to nothing.
     lines = sizing.pwl(0.0, [(10e-3, 1.0)]).splitlines()
     times = [float(line.split()[1]) for line in lines]
-    assert times[2] - times[1] == pytest.approx(sizing.SOURCE_RAMP, rel=1e-3)
+    assert times[2] - times[1] == pytest.approx(bench.SOURCE_RAMP, rel=1e-3)
 
 
 def test_toggle_run_stops_between_clock_edges(monkeypatch, build):

@@ -1,0 +1,695 @@
+"""Sign-off benches of the flip-flops: retention, toggle, clock slope and glitch.
+
+signoff runs `python -m knitshift.bench BENCH` once for each corner as a [[bench]]
+command. The bench simulates every flip-flop of $SIGNOFF_NETLIST with
+$SIGNOFF_HEADER and prints one figure a cell as CELL_FIGURE = VALUE. A failed
+simulation, a missing or garbled value, or a search that fails at its passing end
+stops the bench with exit 1 before any figure is printed. The methods are those of
+doc/benches.md, and the schematic sizing benches share the schedules and searches.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from knitshift import spice
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+
+NS = 1e-9
+PS = 1e-12
+
+SOURCE_RAMP = 50 * PS
+SETTLE = 0.5 * NS
+SHORT_PHASE = 2 * NS
+OPPOSITE_PHASE = 50 * NS
+SHORTEST_HOLD = 1 * NS
+LONGEST_HOLD = 1000 * NS
+
+FLIP_FLOP_PINS = {"D", "CLK", "Q", "VDD", "VSS"}
+INVERTER_PINS = {"A", "Y", "VDD", "VSS"}
+CLOCK_INVERTER = "sg13g2_inv_4"
+LOAD_INVERTER = "sg13g2_inv_1"
+
+
+class BenchError(Exception):
+    pass
+
+
+class Stopped(BenchError):
+    """A search ended because another search of the bench failed."""
+
+
+# Waveforms
+
+def pwl(initial, changes, ramp=SOURCE_RAMP):
+    """PWL continuation lines for a source starting at initial, stepping at the given times."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        if value == level:
+            continue
+        if time <= points[-1][0]:
+            raise BenchError(f"waveform steps out of order at {time:.3e} s")
+        points.append((time, level))
+        points.append((time + ramp, value))
+        level = value
+    return "\n".join(f"+ {time:.12e} {value:.6g}" for time, value in points)
+
+
+def clock_phases(phases):
+    """Edge times of a clock given as (level, duration) phases, starting at 0."""
+    edges = []
+    time = 0.0
+    for level, duration in phases:
+        edges.append((time, level))
+        time += duration
+    return edges, time
+
+
+def data_wave(initial, changes, vdd):
+    return pwl(initial * vdd, [(time, value * vdd) for time, value in changes])
+
+
+# Searches
+
+class FailsAtStart(BenchError):
+    """The search fails already at its passing end."""
+
+
+def bisect(passes, good, bad, steps, log_scale):
+    """Last passing value between good and bad; None if bad passes too."""
+    if not passes(good):
+        raise FailsAtStart(f"fails already at the passing end of the search ({good:.4g})")
+    if passes(bad):
+        return None
+    for _ in range(steps):
+        middle = math.sqrt(good * bad) if log_scale else (good + bad) / 2
+        if passes(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+# Retention schedule
+
+# Changes 0.5 ns after the opposite level starts and 0.5 ns before it ends meet both
+# clock edges, and the others spread over the 50 ns between them.
+CHANGE_TIMES = tuple(time * NS for time in (0.5, 5, 15, 30, 45, 49.5))
+HOLD_START = "hold"
+
+# A case that loses its state even in the shortest hold of the search
+BELOW = "below"
+
+
+def case_name(change):
+    return "dhold" if change == HOLD_START else f"d{change / NS:g}ns"
+
+
+def retention_schedule(level, value, hold, plain, change=None):
+    """Clock phases, D changes, check window, end check time and expected end value.
+
+    The full method holds the opposite level for 50 ns before the hold, and the
+    clock-high hold is followed by 50 ns of the low level. Change is the time after
+    the opposite level starts at which D changes, or HOLD_START for a change to the
+    opposite value 0.5 ns after the hold starts. The plain method holds one level
+    with D held.
+    """
+    other = 1 - value
+    if plain:
+        if level == "low":
+            phases = [(0, SHORT_PHASE), (1, SHORT_PHASE), (0, SHORT_PHASE),
+                      (1, SHORT_PHASE), (0, hold), (1, SHORT_PHASE)]
+        else:
+            phases = [(0, SHORT_PHASE), (1, SHORT_PHASE), (0, SHORT_PHASE),
+                      (1, hold), (0, SHORT_PHASE), (1, SHORT_PHASE)]
+        edges, stop = clock_phases(phases)
+        store, end = edges[3][0], edges[5][0]
+        return phases, value, [], (store + SETTLE, end + SETTLE), end + SETTLE, value, stop
+
+    if change != HOLD_START and not (
+            isinstance(change, (int, float)) and SETTLE <= change <= OPPOSITE_PHASE - SETTLE):
+        raise BenchError(f"D change time {change!r} is not within the opposite level "
+                         f"({SETTLE / NS:g} to {(OPPOSITE_PHASE - SETTLE) / NS:g} ns)")
+
+    # In the low hold the storing edge starts the opposite level. D changes to the
+    # opposite value within that level and returns 0.5 ns after the hold starts, so
+    # that over all cases the hold sees D at both values.
+    if level == "low":
+        phases = [(0, SHORT_PHASE), (1, SHORT_PHASE), (0, SHORT_PHASE),
+                  (1, OPPOSITE_PHASE), (0, hold), (1, SHORT_PHASE)]
+        edges, stop = clock_phases(phases)
+        store, start, end = edges[3][0], edges[4][0], edges[5][0]
+        d_initial = value
+        if change == HOLD_START:
+            changes = [(start + SETTLE, other)]
+        else:
+            changes = [(store + change, other), (start + SETTLE, value)]
+
+    # In the high hold the storing edge ends the opposite level. The cell holds the
+    # opposite value through that level, and D changes to the value to be stored.
+    else:
+        phases = [(0, SHORT_PHASE), (1, SHORT_PHASE), (0, OPPOSITE_PHASE),
+                  (1, hold), (0, OPPOSITE_PHASE), (1, SHORT_PHASE)]
+        edges, stop = clock_phases(phases)
+        before, store, end = edges[2][0], edges[3][0], edges[5][0]
+        d_initial = other
+        if change == HOLD_START:
+            changes = [(before + SETTLE, value), (store + SETTLE, other)]
+        else:
+            changes = [(before + change, value)]
+
+    # Q must keep the stored value until the next active edge and then take D.
+    end_value = changes[-1][1]
+    window = (store + SETTLE, end + SETTLE if end_value == value else end)
+    return phases, d_initial, changes, window, end + SETTLE, end_value, stop
+
+
+def least_hold_time(times):
+    """Least hold time of the cases: BELOW if any case is, None when every case held past the search limit."""
+    times = list(times)
+    if not times:
+        raise BenchError("no retention case to pick the least hold time from")
+    # A NaN would make min() depend on the order of the cases.
+    for time in times:
+        if time is not None and time is not BELOW and not (isinstance(time, (int, float)) and time > 0):
+            raise BenchError(f"retention hold time is not a positive number: {time!r}")
+    if any(time is BELOW for time in times):
+        return BELOW
+    finite = [time for time in times if time is not None]
+    return min(finite) if finite else None
+
+
+def worst_glitch(excursions):
+    """Greatest excursion of the cases, in percent of VDD."""
+    excursions = list(excursions)
+    if not excursions:
+        raise BenchError("no glitch case to pick the greatest excursion from")
+    for excursion in excursions:
+        if not (isinstance(excursion, (int, float)) and math.isfinite(excursion)):
+            raise BenchError(f"glitch excursion is not a number: {excursion!r}")
+    return max(excursions)
+
+
+# Netlist and decks
+
+@dataclass(frozen=True)
+class Setup:
+    """What every deck of one bench run shares."""
+    netlist: Path
+    header: Path
+    vdd: float
+    folder: Path
+    pins: dict
+
+
+def subcircuits(netlist):
+    """Pins of every subcircuit of a netlist, by name."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            if words[1] in found:
+                raise BenchError(f"{netlist}: subcircuit {words[1]} is given twice")
+            found[words[1]] = words[2:]
+    if not found:
+        raise BenchError(f"{netlist}: no subcircuit")
+    return found
+
+
+def flip_flops(pins):
+    """Names of the flip-flops among the subcircuits; any cell the benches do not know is refused."""
+    cells = []
+    for name, ports in pins.items():
+        if sorted(ports) == sorted(FLIP_FLOP_PINS):
+            cells.append(name)
+        elif name in (CLOCK_INVERTER, LOAD_INVERTER) and sorted(ports) == sorted(INVERTER_PINS):
+            continue
+        else:
+            raise BenchError(f"subcircuit {name} with pins {' '.join(ports)} is neither a flip-flop "
+                             f"with {', '.join(sorted(FLIP_FLOP_PINS))} nor a kit inverter of the benches")
+    if not cells:
+        raise BenchError("the netlist holds no flip-flop")
+    return sorted(cells)
+
+
+def header_vdd(header):
+    """The supply of the corner, from the header's .param vdd line."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the header: {error}") from None
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{header}: needs exactly one '.param vdd=' line, found {len(found)}")
+    try:
+        vdd = float(found[0])
+    except ValueError:
+        raise BenchError(f"{header}: vdd {found[0]!r} is not a number") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise BenchError(f"{header}: vdd {vdd} is not a positive supply")
+    return vdd
+
+
+def instance(setup, name, cell, nets):
+    """An X line for a cell, its pins joined to the given nets by pin name."""
+    if cell not in setup.pins:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    return f"{name} {' '.join(nets[pin] for pin in setup.pins[cell])} {cell}"
+
+
+def deck(setup, title, body, stop, step, maxstep, measures):
+    return "\n".join([
+        f"* Generated by knitshift.bench: {title}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        spice.OPTIONS,
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        *body,
+        f".tran {step:.6e} {stop:.12e} 0 {maxstep:.6e}",
+        *measures,
+        ".end",
+    ]) + "\n"
+
+
+ngspice_slots = threading.Semaphore(spice.workers())
+stopping = threading.Event()
+
+
+class Runner:
+    """Numbered runs of one search in its own folder."""
+
+    def __init__(self, setup, path):
+        self.setup = setup
+        self.folder = Path(path)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        try:
+            spice.prepare(self.folder)
+        except spice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        self.count = 0
+
+    def __call__(self, title, body, stop, step, maxstep, measures):
+        if stopping.is_set():
+            raise Stopped("stopped, because another search of the bench failed")
+        self.count += 1
+        text = deck(self.setup, title, body, stop, step, maxstep, measures)
+        expected = [line.split()[2] for line in measures]
+        with ngspice_slots:
+            try:
+                return spice.run(self.folder, f"run{self.count:02d}", text, expected)
+            except spice.SimulationError as error:
+                raise BenchError(str(error)) from None
+
+
+def flip_flop(setup, cell, load=None):
+    lines = [instance(setup, "Xdut", cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "vss"})]
+    if load:
+        lines.append(instance(setup, "Xload", load, {"A": "q", "Y": "qb", "VDD": "vdd", "VSS": "vss"}))
+    return lines
+
+
+def source(name, net, points):
+    return [f"{name} {net} 0 PWL(", points, "+ )"]
+
+
+def clock_source(phases, vdd):
+    """A straight clock at CLK from (level, duration) phases, with its edges and stop time."""
+    edges, stop = clock_phases(phases)
+    points = pwl(edges[0][1] * vdd, [(time, level * vdd) for time, level in edges[1:]])
+    return source("Vclk", "clk", points), edges, stop
+
+
+# Retention
+
+def retention_passes(run, cell, level, value, hold, change):
+    vdd = run.setup.vdd
+    phases, d_initial, changes, window, end_time, end_value, stop = \
+        retention_schedule(level, value, hold, False, change)
+    clock, _, _ = clock_source(phases, vdd)
+    body = clock + source("Vd", "d", data_wave(d_initial, changes, vdd)) + flip_flop(run.setup, cell)
+    measures = [
+        f".meas tran qmin MIN v(q) FROM={window[0]:.12e} TO={window[1]:.12e}",
+        f".meas tran qmax MAX v(q) FROM={window[0]:.12e} TO={window[1]:.12e}",
+        f".meas tran qend FIND v(q) AT={end_time:.12e}",
+    ]
+    # Leakage moves the floating nodes slowly, so the step may grow with the hold.
+    values = run(f"retention of {cell}, clock {level}, Q = {value}, {case_name(change)}, hold {hold:.4e} s",
+                 body, stop, 5 * PS, max(100 * PS, hold / 1000), measures)
+    held = values["qmin"] > vdd / 2 if value else values["qmax"] < vdd / 2
+    ends = values["qend"] > vdd / 2 if end_value else values["qend"] < vdd / 2
+    return held and ends
+
+
+RETENTION_STEPS = 10
+
+
+def retention_case(setup, cell, level, value, change, limit=LONGEST_HOLD):
+    """Longest hold of one case: None when it holds up to the limit, BELOW when it fails the shortest."""
+    run = Runner(setup, setup.folder / cell / f"{level}_q{value}_{case_name(change)}")
+    outcomes = {}
+
+    def passes(hold):
+        if hold not in outcomes:
+            outcomes[hold] = retention_passes(run, cell, level, value, hold, change)
+        return outcomes[hold]
+
+    # Try the limit first, because most cases hold past it and the search then ends.
+    if passes(limit):
+        return None
+    try:
+        return bisect(passes, SHORTEST_HOLD, limit, RETENTION_STEPS, True)
+    except FailsAtStart:
+        return BELOW
+
+
+RETENTION_CASES = [(level, value, change) for level in ("low", "high") for value in (0, 1)
+                   for change in CHANGE_TIMES + (HOLD_START,)]
+
+
+def retention_times(setup, cells, limit=LONGEST_HOLD):
+    """Least hold of each cell and clock level over both stored values and every D case."""
+    jobs = [(cell,) + case for cell in cells for case in RETENTION_CASES]
+    times = parallel(lambda job: retention_case(setup, *job, limit=limit), jobs)
+    return {(cell, level): least_hold_time(time for job, time in zip(jobs, times)
+                                           if job[0] == cell and job[1] == level)
+            for cell in cells for level in ("low", "high")}
+
+
+def retention(setup, cells, limit=LONGEST_HOLD):
+    """CELL_low_ns and CELL_high_ns in ns, the limit where every case holds up to it."""
+    def case(job):
+        time = retention_case(setup, *job, limit=limit)
+        if time is BELOW:
+            cell, level, value, change = job
+            raise BenchError(f"{cell} loses Q = {value} with the clock {level} within "
+                             f"{SHORTEST_HOLD / NS:g} ns, the shortest hold of the search ({case_name(change)})")
+        return time
+
+    jobs = [(cell,) + case for cell in cells for case in RETENTION_CASES]
+    times = parallel(case, jobs)
+    figures = {}
+    for cell in cells:
+        for level in ("low", "high"):
+            least = least_hold_time(time for job, time in zip(jobs, times) if job[0] == cell and job[1] == level)
+            figures[f"{cell}_{level}_ns"] = limit / NS if least is None else least / NS
+    return figures
+
+
+# Toggle
+
+TOGGLE_SETTLE_CYCLES = 4
+TOGGLE_CYCLES = 16
+TOGGLE_LOWEST = 1e9
+TOGGLE_HIGHEST = 20e9
+TOGGLE_STEPS = 8
+
+
+def inverted_clock(setup, period, ramp):
+    """Source of the clock inverter, whose falling edges are the rising edges at CLK."""
+    return [f"Vclkb clkb 0 PULSE({{vdd}} 0 {period / 2:.12e} {ramp:.12e} {ramp:.12e} "
+            f"{period / 2 - ramp:.12e} {period:.12e})",
+            instance(setup, "Xclock", CLOCK_INVERTER, {"A": "clkb", "Y": "clk", "VDD": "vdd", "VSS": "vss"})]
+
+
+def divides_by_two(samples, vdd):
+    """Q sampled before each active edge is within 20% of a rail and alternates."""
+    levels = []
+    for q in samples:
+        if q > 0.8 * vdd:
+            levels.append(1)
+        elif q < 0.2 * vdd:
+            levels.append(0)
+        else:
+            return False
+    return all(levels[k] != levels[k + 1] for k in range(len(levels) - 1))
+
+
+def toggle_passes(run, cell, frequency):
+    vdd = run.setup.vdd
+    period = 1 / frequency
+    samples = [period / 2 + k * period
+               for k in range(TOGGLE_SETTLE_CYCLES, TOGGLE_SETTLE_CYCLES + TOGGLE_CYCLES)]
+    body = inverted_clock(run.setup, period, period / 10) + flip_flop(run.setup, cell) + [
+        instance(run.setup, "Xfeedback", CLOCK_INVERTER, {"A": "q", "Y": "d", "VDD": "vdd", "VSS": "vss"})]
+    measures = [f".meas tran q{k} FIND v(q) AT={time:.12e}" for k, time in enumerate(samples)]
+    # Stop between clock edges: ngspice stopped with "timestep too small" when
+    # the end of the run fell on an edge of the pulse source.
+    values = run(f"toggle of {cell} at {frequency:.6e} Hz", body, samples[-1] + period / 4,
+                 period / 50, period / 50, measures)
+    return divides_by_two([values[f"q{k}"] for k in range(TOGGLE_CYCLES)], vdd)
+
+
+def toggle_cell(setup, cell):
+    run = Runner(setup, setup.folder / cell / "toggle")
+    try:
+        fmax = bisect(lambda frequency: toggle_passes(run, cell, frequency),
+                      TOGGLE_LOWEST, TOGGLE_HIGHEST, TOGGLE_STEPS, True)
+    except FailsAtStart:
+        raise BenchError(f"{cell} does not divide by two even at {TOGGLE_LOWEST / 1e9:g} GHz") from None
+    return TOGGLE_HIGHEST if fmax is None else fmax
+
+
+def toggle(setup, cells):
+    rates = parallel(lambda cell: toggle_cell(setup, cell), cells)
+    return {f"{cell}_fmax_ghz": rate / 1e9 for cell, rate in zip(cells, rates)}
+
+
+# Clock slope
+
+# Stored values: the first cycle sets the state, and each D change time below
+# then meets both stored values, once after a repeated value.
+SLOPE_PATTERN = [0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1]
+SLOPE_FLAT = 2 * NS
+# Times of the D change in the phase after the active edge: in the flat high
+# level as fractions of it, and within the falling ramp as fractions of the ramp.
+SLOPE_HIGH_FRACTIONS = (0.1, 0.5, 0.9)
+SLOPE_RAMP_FRACTIONS = (0.25, 0.5, 0.75)
+SLOPE_LEAST = 0.02 * NS
+SLOPE_GREATEST = 10 * NS
+SLOPE_STEPS = 8
+SLEW_PER_RAMP = 0.6
+
+
+def slope_change(k, ramp):
+    """Time of the D change after the end of the k-th rising ramp."""
+    choices = [fraction * SLOPE_FLAT for fraction in SLOPE_HIGH_FRACTIONS]
+    choices += [SLOPE_FLAT + fraction * ramp for fraction in SLOPE_RAMP_FRACTIONS]
+    return choices[(k - 1) % len(choices)]
+
+
+def slope_schedule(slew):
+    """Clock points, D changes and the window of each stored value after the first."""
+    ramp = slew / SLEW_PER_RAMP
+    clock = [(0.0, 0)]
+    changes = []
+    rises = []
+    time = 0.0
+    for k, stored in enumerate(SLOPE_PATTERN):
+        changes.append((time + SLOPE_FLAT / 2, stored))
+        time += SLOPE_FLAT
+        rises.append(time)
+        clock += [(time, 0), (time + ramp, 1)]
+        if k:
+            changes.append((time + ramp + slope_change(k, ramp), 1 - stored))
+        else:
+            changes.append((time + ramp + SLOPE_FLAT / 2, 1 - stored))
+        time += ramp + SLOPE_FLAT
+        clock += [(time, 1), (time + ramp, 0)]
+        time += ramp
+    stop = time + SLOPE_FLAT
+    rises.append(stop)
+
+    windows = []
+    for k, stored in enumerate(SLOPE_PATTERN):
+        if k == 0:
+            continue
+        begin = rises[k] + ramp + SETTLE
+        repeated = k + 1 < len(SLOPE_PATTERN) and SLOPE_PATTERN[k + 1] == stored
+        end = min(rises[k + 1] + ramp + SETTLE if repeated else rises[k + 1], stop)
+        windows.append((k, stored, begin, end))
+    return clock, changes, windows, stop
+
+
+def slope_passes(run, cell, slew):
+    """Q holds each stored value until the next rising edge, although D changes in the high phase."""
+    vdd = run.setup.vdd
+    clock, changes, windows, stop = slope_schedule(slew)
+    clock_points = "\n".join(f"+ {time:.12e} {level * vdd:.6g}" for time, level in clock)
+    body = (source("Vclk", "clk", clock_points)
+            + source("Vd", "d", data_wave(1 - SLOPE_PATTERN[0], changes, vdd)) + flip_flop(run.setup, cell))
+    measures = [f".meas tran q{k} {'MIN' if stored else 'MAX'} v(q) FROM={begin:.12e} TO={end:.12e}"
+                for k, stored, begin, end in windows]
+    ramp = slew / SLEW_PER_RAMP
+    values = run(f"clock slope of {cell} at {slew:.6e} s", body, stop, 5 * PS, max(20 * PS, ramp / 200),
+                 measures)
+    return all((values[f"q{k}"] > vdd / 2) == bool(stored) for k, stored, _, _ in windows)
+
+
+def slope_cell(setup, cell):
+    run = Runner(setup, setup.folder / cell / "slope")
+    try:
+        slew = bisect(lambda slew: slope_passes(run, cell, slew), SLOPE_LEAST, SLOPE_GREATEST, SLOPE_STEPS, True)
+    except FailsAtStart:
+        raise BenchError(f"{cell} captures wrongly even with a {SLOPE_LEAST / NS:g} ns clock slew") from None
+    return SLOPE_GREATEST if slew is None else slew
+
+
+def slope(setup, cells):
+    slews = parallel(lambda cell: slope_cell(setup, cell), cells)
+    return {f"{cell}_clk_slew_ns": slew / NS for cell, slew in zip(cells, slews)}
+
+
+# Glitch
+
+GLITCH_CYCLES = 10
+GLITCH_SKIPPED_CYCLES = 2
+GLITCH_FLAT = 1 * NS
+LIMITS = PROJECT_ROOT / "signoff" / "knitshift.limits.toml"
+
+
+def row_limit(cell, row, limits=LIMITS):
+    """The minimum of one spec row of a cell in the locked limits."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the spec rows from {limits}: {error}") from None
+    found = [entry.get("min") for entry in data.get("spec", []) if entry.get("name") == f"{cell}_{row}"]
+    if len(found) != 1 or not isinstance(found[0], (int, float)) or not found[0] > 0:
+        raise BenchError(f"{limits}: no single positive minimum for the row {cell}_{row}")
+    return float(found[0])
+
+
+def glitch_run(run, cell, value, sharp, rate, slew):
+    """Largest excursion of Q from its stored value in percent of VDD, D held at it."""
+    vdd = run.setup.vdd
+    if sharp:
+        period = 1 / rate
+        body = inverted_clock(run.setup, period, period / 10)
+        start = GLITCH_SKIPPED_CYCLES * period + period / 2
+        stop = GLITCH_CYCLES * period + period / 4
+        step = period / 100
+    else:
+        ramp = slew / SLEW_PER_RAMP
+        points = [(0.0, 0.0)]
+        time = 0.0
+        for _ in range(GLITCH_CYCLES):
+            time += GLITCH_FLAT
+            points += [(time, 0.0), (time + ramp, vdd)]
+            time += ramp + GLITCH_FLAT
+            points += [(time, vdd), (time + ramp, 0.0)]
+            time += ramp
+        start = GLITCH_SKIPPED_CYCLES * 2 * (GLITCH_FLAT + ramp)
+        stop = time + GLITCH_FLAT
+        body = source("Vclk", "clk", "\n".join(f"+ {t:.12e} {v:.6g}" for t, v in points))
+        step = 5 * PS
+    body += [f"Vd d 0 {value * vdd:.6g}"] + flip_flop(run.setup, cell, load=LOAD_INVERTER)
+    measures = [f".meas tran qmin MIN v(q) FROM={start:.12e} TO={stop:.12e}",
+                f".meas tran qmax MAX v(q) FROM={start:.12e} TO={stop:.12e}"]
+    edges = "sharp edges" if sharp else "slow edges"
+    values = run(f"glitch of {cell}, Q = {value}, {edges}", body, stop, step, 10 * PS, measures)
+    excursion = values["qmax"] if value == 0 else vdd - values["qmin"]
+    return 100 * excursion / vdd
+
+
+def glitch_cell(setup, cell, limits=LIMITS):
+    rate = row_limit(cell, "toggle", limits) * 1e9
+    slew = row_limit(cell, "clock_slope", limits) * NS
+    run = Runner(setup, setup.folder / cell / "glitch")
+    return worst_glitch(glitch_run(run, cell, value, sharp, rate, slew)
+                        for value in (0, 1) for sharp in (True, False))
+
+
+def glitch(setup, cells):
+    excursions = parallel(lambda cell: glitch_cell(setup, cell), cells)
+    return {f"{cell}_excursion_pct": excursion for cell, excursion in zip(cells, excursions)}
+
+
+# Command
+
+BENCHES = {"retention": retention, "toggle": toggle, "slope": slope, "glitch": glitch}
+
+
+def parallel(work, jobs):
+    """Results of work on each job, in order; the first error stops the other jobs."""
+    jobs = list(jobs)
+
+    def guarded(job):
+        try:
+            return work(job)
+        except BaseException:
+            stopping.set()
+            raise
+
+    stopping.clear()
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = [pool.submit(guarded, job) for job in jobs]
+        errors = [future.exception() for future in futures]
+    # Report the error that stopped the others, not one of the stops.
+    failures = [error for error in errors if error and not isinstance(error, Stopped)]
+    failures += [error for error in errors if isinstance(error, Stopped)]
+    if failures:
+        raise failures[0]
+    return [future.result() for future in futures]
+
+
+def setup_from(netlist, header, folder):
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    pins = subcircuits(netlist)
+    return Setup(Path(netlist).resolve(), Path(header).resolve(), header_vdd(header), Path(folder).resolve(), pins)
+
+
+def figure_lines(figures):
+    lines = []
+    for name, value in figures.items():
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise BenchError(f"{name} is not a positive number: {value!r}")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="cells to simulate (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models, temperature and vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    for option in ("netlist", "header", "folder"):
+        if not getattr(args, option):
+            print(f"error: no --{option} and no $SIGNOFF_{option.upper().replace('FOLDER', 'DIR')}",
+                  file=sys.stderr)
+            return 2
+
+    try:
+        setup = setup_from(args.netlist, args.header, Path(args.folder) / args.bench)
+        cells = flip_flops(setup.pins)
+        lines = figure_lines(BENCHES[args.bench](setup, cells))
+    except BenchError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

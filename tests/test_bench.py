@@ -1,0 +1,528 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from conftest import fresh_folder
+from knitshift import bench
+
+NS = bench.NS
+VDD = 1.2
+CELL = "kn_bench_dff_1"
+FLIP_FLOP = ["D", "CLK", "Q", "VDD", "VSS"]
+# Pin order of the kit's inverters
+PINS = {CELL: FLIP_FLOP, "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_inv_4": ["Y", "A", "VDD", "VSS"]}
+
+NETLIST = f"""* extracted cells
+.subckt {CELL} D CLK Q VDD VSS
+.ends
+.subckt sg13g2_inv_4 Y A VDD VSS
+.ends
+"""
+HEADER = """.lib /models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
+"""
+
+
+@pytest.fixture
+def build(request):
+    return fresh_folder(request, "tests-bench")
+
+
+def arguments(build, bench_name, netlist=NETLIST, header=HEADER):
+    """Command line of one bench on a netlist and header written into the build folder; None leaves a file out."""
+    netlist_path, header_path = build / "cells.spice", build / "header.spice"
+    if netlist is not None:
+        netlist_path.write_text(netlist)
+    if header is not None:
+        header_path.write_text(header)
+    return [bench_name, "--netlist", str(netlist_path), "--header", str(header_path),
+            "--folder", str(build / "run")]
+
+
+def run_main(capsys, argv):
+    code = bench.main(argv)
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def setup(build, pins=PINS):
+    return bench.Setup(build / "cells.spice", build / "header.spice", VDD, build, pins)
+
+
+class FakeRun:
+    """A Runner that returns the given values, or values made from the measures, and keeps each deck body."""
+
+    def __init__(self, values, pins=PINS):
+        self.setup = bench.Setup(Path("cells.spice"), Path("header.spice"), VDD, Path("run"), pins)
+        self.values = values
+        self.bodies = []
+        self.measures = []
+
+    def __call__(self, title, body, stop, step, maxstep, measures):
+        self.bodies.append(body)
+        self.measures.append(measures)
+        return self.values(measures) if callable(self.values) else self.values
+
+
+# Search bounds through the command
+
+def test_retention_held_at_the_limit_prints_1000(monkeypatch, build, capsys):
+    monkeypatch.setattr(bench, "retention_passes", lambda run, cell, level, value, hold, change: True)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 0, err
+    assert out == f"{CELL}_low_ns = 1000\n{CELL}_high_ns = 1000\n"
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_retention_lost_at_the_shortest_hold_fails(monkeypatch, build, capsys, level):
+    # one case loses its state at 1 ns and every other one holds past the limit
+    def passes(run, cell, case_level, value, hold, change):
+        if (case_level, value, change) == (level, 1, bench.HOLD_START):
+            return hold < bench.SHORTEST_HOLD
+        return True
+
+    monkeypatch.setattr(bench, "retention_passes", passes)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 1
+    assert out == ""
+    assert f"with the clock {level} within 1 ns, the shortest hold of the search" in err
+
+
+def test_retention_held_just_past_the_shortest_hold_prints_1(monkeypatch, build, capsys):
+    monkeypatch.setattr(bench, "retention_passes",
+                        lambda run, cell, level, value, hold, change: hold <= 1.001 * NS)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 0, err
+    assert out == f"{CELL}_low_ns = 1\n{CELL}_high_ns = 1\n"
+
+
+# Bench, patched search, greatest passing value and the printed line (None: exit 1)
+@pytest.mark.parametrize("name, function, threshold, line", [
+    ("toggle", "toggle_passes", bench.TOGGLE_HIGHEST, f"{CELL}_fmax_ghz = 20"),
+    ("toggle", "toggle_passes", 1.001 * bench.TOGGLE_LOWEST, f"{CELL}_fmax_ghz = 1"),
+    ("toggle", "toggle_passes", 0.999 * bench.TOGGLE_LOWEST, None),
+    ("slope", "slope_passes", bench.SLOPE_GREATEST, f"{CELL}_clk_slew_ns = 10"),
+    ("slope", "slope_passes", 1.001 * bench.SLOPE_LEAST, f"{CELL}_clk_slew_ns = 0.02"),
+    ("slope", "slope_passes", 0.999 * bench.SLOPE_LEAST, None),
+])
+def test_search_bounds_through_the_command(monkeypatch, build, capsys, name, function, threshold, line):
+    monkeypatch.setattr(bench, function, lambda run, cell, value: value <= threshold)
+    code, out, err = run_main(capsys, arguments(build, name))
+    if line is None:
+        assert code == 1
+        assert out == ""
+        assert f"error: {name}: {CELL}" in err
+    else:
+        assert code == 0, err
+        assert out == line + "\n"
+
+
+# Bench, patched search, greatest passing value and figure name, in the figure's unit
+@pytest.mark.parametrize("name, function, threshold, unit, figure", [
+    ("toggle", "toggle_passes", 19.9, 1e9, "fmax_ghz"),
+    ("toggle", "toggle_passes", 5.0, 1e9, "fmax_ghz"),
+    ("slope", "slope_passes", 9.9, NS, "clk_slew_ns"),
+    ("slope", "slope_passes", 0.5, NS, "clk_slew_ns"),
+])
+def test_search_finds_a_limit_inside_the_range(monkeypatch, build, capsys, name, function, threshold,
+                                               unit, figure):
+    monkeypatch.setattr(bench, function, lambda run, cell, value: value <= threshold * unit)
+    code, out, err = run_main(capsys, arguments(build, name))
+    assert code == 0, err
+    found = figures(out)[f"{CELL}_{figure}"]
+    assert threshold / 1.02 < found <= threshold
+
+
+@pytest.mark.parametrize("hold_ns", [999, 300])
+def test_retention_finds_the_hold_of_the_worst_case(monkeypatch, build, capsys, hold_ns):
+    def passes(run, cell, level, value, hold, change):
+        return (level, value, change) != ("low", 0, 30 * NS) or hold <= hold_ns * NS
+
+    monkeypatch.setattr(bench, "retention_passes", passes)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 0, err
+    found = figures(out)
+    assert hold_ns / 1.01 < found[f"{CELL}_low_ns"] <= hold_ns
+    assert found[f"{CELL}_high_ns"] == 1000
+
+
+def test_retention_case_just_past_the_limit(monkeypatch, build):
+    limit = {"hold": 0}
+    monkeypatch.setattr(bench, "retention_passes",
+                        lambda run, cell, level, value, hold, change: hold <= limit["hold"])
+    limit["hold"] = 1001 * NS
+    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is None
+    limit["hold"] = 999 * NS
+    assert 990 * NS < bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) <= 999 * NS
+    limit["hold"] = 0.999 * NS
+    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is bench.BELOW
+
+
+@pytest.mark.parametrize("log_scale", [True, False])
+@pytest.mark.parametrize("limit", [49.9, 50.1])
+def test_bisect_brackets_the_limit(limit, log_scale):
+    found = bench.bisect(lambda value: value <= limit, 1.0, 1000.0, 20, log_scale)
+    assert found <= limit < found * 1.01
+
+
+def test_bisect_fails_at_the_passing_end():
+    with pytest.raises(bench.FailsAtStart, match="fails already"):
+        bench.bisect(lambda value: value < 1.0, 1.0, 1000.0, 10, True)
+
+
+def test_bisect_beyond_the_range():
+    assert bench.bisect(lambda value: value <= 1000.0, 1.0, 1000.0, 10, True) is None
+
+
+# Judging one run
+
+EDGE = 1e-3
+
+
+def retention_values(qmin, qmax, qend):
+    return {"qmin": qmin * VDD, "qmax": qmax * VDD, "qend": qend * VDD}
+
+
+# Q over the window and at the end check, in VDD; with HOLD_START the end value is the opposite one
+@pytest.mark.parametrize("level, value, change, q, passes", [
+    ("low", 1, 15 * NS, (0.5 + EDGE, 1.0, 0.5 + EDGE), True),
+    ("low", 1, 15 * NS, (0.5 - EDGE, 1.0, 1.0), False),
+    ("low", 1, 15 * NS, (0.5, 1.0, 1.0), False),
+    ("low", 1, 15 * NS, (1.0, 1.0, 0.5 - EDGE), False),
+    ("high", 0, 15 * NS, (0.0, 0.5 - EDGE, 0.5 - EDGE), True),
+    ("high", 0, 15 * NS, (0.0, 0.5 + EDGE, 0.0), False),
+    ("high", 0, 15 * NS, (0.0, 0.5, 0.0), False),
+    ("high", 0, 15 * NS, (0.0, 0.0, 0.5 + EDGE), False),
+    ("high", 1, bench.HOLD_START, (0.5 + EDGE, 1.0, 0.5 - EDGE), True),
+    ("high", 1, bench.HOLD_START, (0.5 + EDGE, 1.0, 0.5 + EDGE), False),
+    ("low", 0, bench.HOLD_START, (0.0, 0.5 - EDGE, 0.5 + EDGE), True),
+    ("low", 0, bench.HOLD_START, (0.0, 0.5 - EDGE, 0.5 - EDGE), False),
+])
+def test_retention_passes_judges_q_against_half_vdd(level, value, change, q, passes):
+    run = FakeRun(retention_values(*q))
+    assert bench.retention_passes(run, CELL, level, value, 100 * NS, change) is passes
+    window = bench.retention_schedule(level, value, 100 * NS, False, change)[3]
+    assert f"FROM={window[0]:.12e} TO={window[1]:.12e}" in run.measures[0][0]
+
+
+def toggle_samples(levels, high=1.0, low=0.0, last=None):
+    """Samples of Q in volts, the last one replaced by last (in VDD) when given."""
+    samples = [(high if level else low) * VDD for level in levels]
+    if last is not None:
+        samples[-1] = last * VDD
+    return lambda measures: {f"q{k}": sample for k, sample in enumerate(samples)}
+
+
+# High and low samples in VDD, and the last sample alone when given
+@pytest.mark.parametrize("levels, high, low, last, passes", [
+    ([0, 1] * 8, 0.8 + EDGE, 0.2 - EDGE, None, True),
+    ([1, 0] * 8, 0.8 + EDGE, 0.2 - EDGE, None, True),
+    ([0, 1] * 8, 0.8 - EDGE, 0.2 - EDGE, None, False),
+    ([0, 1] * 8, 0.8 + EDGE, 0.2 + EDGE, None, False),
+    ([0, 1] * 8, 1.0, 0.0, 0.8 - EDGE, False),
+    ([1, 0] * 8, 1.0, 0.0, 0.2 + EDGE, False),
+    ([0, 1, 1, 1] * 4, 1.0, 0.0, None, False),
+    ([0, 1] * 7 + [1, 1], 1.0, 0.0, None, False),
+])
+def test_toggle_passes_judges_each_sample(levels, high, low, last, passes):
+    run = FakeRun(toggle_samples(levels, high, low, last))
+    assert bench.toggle_passes(run, CELL, 4e9) is passes
+    assert len(run.measures[0]) == bench.TOGGLE_CYCLES
+
+
+# Q over the run in VDD and the excursion in percent
+@pytest.mark.parametrize("sharp", [True, False])
+@pytest.mark.parametrize("value, qmin, qmax, excursion", [
+    (0, 0.01, 0.15, 15.0),
+    (0, -0.02, 0.03, 3.0),
+    (1, 0.88, 1.01, 12.0),
+    (1, 0.97, 1.02, 3.0),
+])
+def test_glitch_excursion_from_the_stored_rail(sharp, value, qmin, qmax, excursion):
+    run = FakeRun({"qmin": qmin * VDD, "qmax": qmax * VDD})
+    assert bench.glitch_run(run, CELL, value, sharp, 2e9, 0.5 * NS) == pytest.approx(excursion)
+    assert f"Vd d 0 {value * VDD:.6g}" in run.bodies[0]
+    load = {"A": "q", "Y": "qb", "VDD": "vdd", "VSS": "vss"}
+    assert f"Xload {' '.join(load[pin] for pin in PINS[bench.LOAD_INVERTER])} {bench.LOAD_INVERTER}" \
+        in run.bodies[0]
+
+
+# The kit's order and another one
+@pytest.mark.parametrize("order", [["Y", "A", "VDD", "VSS"], ["A", "Y", "VDD", "VSS"]])
+def test_clock_and_feedback_inverters_are_joined_by_pin_name(order):
+    run = FakeRun(toggle_samples([0, 1] * 8), pins=dict(PINS, sg13g2_inv_4=order))
+    bench.toggle_passes(run, CELL, 4e9)
+    clock = {"A": "clkb", "Y": "clk", "VDD": "vdd", "VSS": "vss"}
+    feedback = {"A": "q", "Y": "d", "VDD": "vdd", "VSS": "vss"}
+    body = run.bodies[0]
+    assert f"Xfeedback {' '.join(feedback[pin] for pin in order)} sg13g2_inv_4" in body
+    assert f"Xclock {' '.join(clock[pin] for pin in order)} sg13g2_inv_4" in body
+
+
+# Picks over the cases
+
+@pytest.mark.parametrize("low, high", [((3 * NS, 5 * NS), (None, 4 * NS)), ((5 * NS, 3 * NS), (4 * NS, None))])
+def test_retention_is_the_least_case(monkeypatch, build, low, high):
+    # hold of each stored value by level; the second cell holds longer
+    def case(setup, cell, level, value, change, limit):
+        hold = (low if level == "low" else high)[value]
+        if cell == "kn_other_dff_1" and hold is not None:
+            hold *= 2
+        return hold if change == 15 * NS else None
+
+    monkeypatch.setattr(bench, "retention_case", case)
+    found = bench.retention(setup(build), [CELL, "kn_other_dff_1"])
+    assert found == {f"{CELL}_low_ns": pytest.approx(3), f"{CELL}_high_ns": pytest.approx(4),
+                     "kn_other_dff_1_low_ns": pytest.approx(6), "kn_other_dff_1_high_ns": pytest.approx(8)}
+
+
+@pytest.mark.parametrize("times, least", [
+    ((3e-9, 5e-9), 3e-9),
+    ((5e-9, 3e-9), 3e-9),
+    ((None, 4e-9), 4e-9),
+    ((4e-9, None), 4e-9),
+    ((None, None), None),
+    ((bench.BELOW, None), bench.BELOW),
+    ((None, bench.BELOW), bench.BELOW),
+    ((bench.BELOW, 3e-9, None), bench.BELOW),
+    ((None, 3e-9, bench.BELOW), bench.BELOW),
+])
+def test_least_hold_time(times, least):
+    assert bench.least_hold_time(times) == least
+
+
+@pytest.mark.parametrize("times", [(), (float("nan"), 3e-9), (3e-9, float("nan")), (3e-9, "3e-9"), (0.0, 3e-9),
+                                   (3e-9, -1e-9)])
+def test_least_hold_time_bad_cases(times):
+    with pytest.raises(bench.BenchError):
+        bench.least_hold_time(times)
+
+
+LIMITS = f"""[[spec]]
+name = "{CELL}_toggle"
+min = 2.0
+
+[[spec]]
+name = "{CELL}_clock_slope"
+min = 0.5
+"""
+
+
+@pytest.mark.parametrize("excursions", [
+    {(0, True): 3.0, (0, False): 1.0, (1, True): 2.0, (1, False): 0.5},
+    {(0, True): 0.5, (0, False): 2.0, (1, True): 1.0, (1, False): 3.0},
+])
+def test_glitch_cell_is_the_greatest_case(monkeypatch, build, excursions):
+    limits = build / "limits.toml"
+    limits.write_text(LIMITS)
+    seen = []
+
+    def run(run, cell, value, sharp, rate, slew):
+        seen.append((value, sharp, rate, slew))
+        return excursions[(value, sharp)]
+
+    monkeypatch.setattr(bench, "glitch_run", run)
+    assert bench.glitch_cell(setup(build), CELL, limits) == 3.0
+    assert sorted(seen) == sorted((value, sharp, 2e9, 0.5 * NS) for value in (0, 1) for sharp in (True, False))
+
+
+@pytest.mark.parametrize("limits", [
+    LIMITS.replace(f"{CELL}_toggle", "kn_other_dff_1_toggle"),
+    LIMITS + f'\n[[spec]]\nname = "{CELL}_toggle"\nmin = 3.0\n',
+    LIMITS.replace("min = 2.0", "min = 0"),
+    LIMITS.replace("min = 0.5", 'min = "0.5"'),
+    LIMITS.replace("[[spec]]", "[[spec]"),
+])
+def test_glitch_cell_without_its_rows(monkeypatch, build, limits):
+    path = build / "limits.toml"
+    path.write_text(limits)
+    monkeypatch.setattr(bench, "glitch_run", lambda run, cell, value, sharp, rate, slew: 1.0)
+    with pytest.raises(bench.BenchError):
+        bench.glitch_cell(setup(build), CELL, path)
+
+
+@pytest.mark.parametrize("excursions, worst", [
+    ((2.5, 7.0), 7.0),
+    ((7.0, 2.5), 7.0),
+    ((-0.1, -0.3), -0.1),
+    ((-0.3, -0.1), -0.1),
+])
+def test_worst_glitch(excursions, worst):
+    assert bench.worst_glitch(excursions) == worst
+
+
+@pytest.mark.parametrize("excursions", [(), (float("nan"), 2.5), (2.5, float("nan")), (2.5, None),
+                                        (2.5, float("inf"))])
+def test_worst_glitch_bad_cases(excursions):
+    with pytest.raises(bench.BenchError):
+        bench.worst_glitch(excursions)
+
+
+# Failed or garbled simulations
+
+# Q keeps the stored value named in the deck's title. After a change at the hold start
+# the end check wants the other value.
+FAKE_NGSPICE = """#!/bin/sh
+if grep -q "Q = 1" "$2"; then q=1.2; other=0; else q=0; other=1.2; fi
+if grep -q dhold "$2"; then end=$other; else end=$q; fi
+echo "qmin = $q"
+echo "qmax = $q"
+echo "qend = $end"
+"""
+
+# Script as changed, and the reason the bench gives
+FAULTS = {
+    "exit_1": (FAKE_NGSPICE + "exit 1\n", "ngspice exit 1"),
+    "garbled": (FAKE_NGSPICE.replace('"qmin = $q"', '"qmin = 1.2.3"'), "qmin is not a number"),
+    "error_line": (FAKE_NGSPICE + 'echo "Error: unknown subckt"\n', "ngspice reports: Error: unknown subckt"),
+    "missing": (FAKE_NGSPICE.replace('echo "qend = $end"\n', ""), "missing from the log: qend"),
+}
+
+
+def fake_ngspice(monkeypatch, build, script):
+    folder = build / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_retention_reads_the_ngspice_log(monkeypatch, build, capsys):
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 0, err
+    assert out == f"{CELL}_low_ns = 1000\n{CELL}_high_ns = 1000\n"
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_failed_simulation_stops_the_bench(monkeypatch, build, capsys, fault):
+    script, reason = FAULTS[fault]
+    fake_ngspice(monkeypatch, build, script)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 1
+    assert out == ""
+    assert reason in err
+
+
+# Missing or garbled inputs
+
+@pytest.mark.parametrize("option", ["netlist", "header", "folder"])
+def test_missing_option_and_variable(monkeypatch, build, capsys, option):
+    for variable in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    argv = arguments(build, "retention")
+    position = argv.index(f"--{option}")
+    del argv[position:position + 2]
+    code, out, err = run_main(capsys, argv)
+    assert code == 2
+    assert out == ""
+    assert f"no --{option}" in err
+
+
+def test_inputs_from_the_signoff_variables(monkeypatch, build, capsys):
+    argv = arguments(build, "toggle")
+    monkeypatch.setenv("SIGNOFF_NETLIST", argv[2])
+    monkeypatch.setenv("SIGNOFF_HEADER", argv[4])
+    monkeypatch.setenv("SIGNOFF_DIR", argv[6])
+    monkeypatch.setattr(bench, "toggle_passes", lambda run, cell, frequency: True)
+    code, out, err = run_main(capsys, ["toggle"])
+    assert code == 0, err
+    assert out == f"{CELL}_fmax_ghz = 20\n"
+    assert (build / "run" / "toggle" / CELL / "toggle" / ".spiceinit").is_file()
+
+
+def test_unknown_bench():
+    with pytest.raises(SystemExit) as error:
+        bench.main(["nobench", "--netlist", "n", "--header", "h", "--folder", "f"])
+    assert error.value.code == 2
+
+
+FLIP_FLOP_LINE = f".subckt {CELL} D CLK Q VDD VSS\n.ends\n"
+
+
+@pytest.mark.parametrize("netlist, header", [
+    (None, HEADER),
+    ("* no cells\n", HEADER),
+    (FLIP_FLOP_LINE + FLIP_FLOP_LINE, HEADER),
+    (NETLIST + ".subckt kn_odd_1 A B Z\n.ends\n", HEADER),
+    (NETLIST.replace("D CLK Q VDD VSS", "D CLK Q VDD"), HEADER),
+    (NETLIST.replace("D CLK Q VDD VSS", "D CLK Q Q VDD VSS"), HEADER),
+    (".subckt sg13g2_inv_4 Y A VDD VSS\n.ends\n", HEADER),
+    (NETLIST, None),
+    (NETLIST, HEADER.replace(".param vdd=1.2\n", "")),
+    (NETLIST, HEADER + ".param vdd=1.2\n"),
+    (NETLIST, HEADER.replace("vdd=1.2", "vdd=abc")),
+    (NETLIST, HEADER.replace("vdd=1.2", "vdd=0")),
+    (NETLIST, HEADER.replace("vdd=1.2", "vdd=-1.2")),
+    (NETLIST, HEADER.replace("vdd=1.2", "vdd=nan")),
+    (NETLIST, HEADER.replace("vdd=1.2", "vdd=inf")),
+], ids=["no_netlist", "no_subckt", "subckt_twice", "unknown_subckt", "pin_missing", "pin_extra", "no_flip_flop",
+        "no_header", "no_vdd", "vdd_twice", "vdd_abc", "vdd_zero", "vdd_negative", "vdd_nan", "vdd_inf"])
+def test_garbled_inputs_fail(monkeypatch, build, capsys, netlist, header):
+    monkeypatch.setattr(bench, "retention_passes", lambda run, cell, level, value, hold, change: True)
+    code, out, err = run_main(capsys, arguments(build, "retention", netlist, header))
+    assert code == 1
+    assert out == ""
+    assert err.startswith("error: retention: ")
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1.0, float("inf"), 1000, "1000", None])
+def test_figure_lines_refuse_a_value(value):
+    with pytest.raises(bench.BenchError, match="is not a positive number"):
+        bench.figure_lines({f"{CELL}_low_ns": 1000.0, f"{CELL}_high_ns": value})
+
+
+def test_figure_lines():
+    assert bench.figure_lines({f"{CELL}_low_ns": 1000.0, f"{CELL}_high_ns": 12.3456789}) == \
+        [f"{CELL}_low_ns = 1000", f"{CELL}_high_ns = 12.3457"]
+
+
+# Clock-slope schedule
+
+def ramps(clock, start_level):
+    """Start times of the clock ramps that leave start_level."""
+    return [time for (time, level), (_, following) in zip(clock, clock[1:])
+            if level == start_level and following != level]
+
+
+@pytest.mark.parametrize("slew", [bench.SLOPE_LEAST, 0.5 * NS, bench.SLOPE_GREATEST])
+def test_slope_schedule_changes_d_within_the_falling_ramp(slew):
+    clock, changes, windows, stop = bench.slope_schedule(slew)
+    ramp = slew / bench.SLEW_PER_RAMP
+    times = [time for time, _ in changes]
+    assert all(earlier < later for earlier, later in zip(times, times[1:]))
+    assert all(earlier < later for (earlier, _), (later, _) in zip(clock, clock[1:]))
+    assert times[-1] < stop
+    bench.data_wave(1 - bench.SLOPE_PATTERN[0], changes, VDD)
+
+    rises, falls = ramps(clock, 0), ramps(clock, 1)
+    assert len(rises) == len(falls) == len(bench.SLOPE_PATTERN)
+    assert [k for k, _, _, _ in windows] == list(range(1, len(bench.SLOPE_PATTERN)))
+
+    # Where D changes after each active edge, and the stored values each place meets
+    places = {}
+    for k, stored in enumerate(bench.SLOPE_PATTERN):
+        before = [value for time, value in changes if time < rises[k]]
+        assert before[-1] == stored
+        if k == 0:
+            continue
+        after = [time for time, value in changes if rises[k] + ramp < time <= falls[k] + ramp]
+        assert len(after) == 1
+        assert [value for time, value in changes if time == after[0]] == [1 - stored]
+        if after[0] > falls[k]:
+            place = ("ramp", round((after[0] - falls[k]) / ramp, 6))
+        else:
+            place = ("high", round((after[0] - rises[k] - ramp) / bench.SLOPE_FLAT, 6))
+        places.setdefault(place, set()).add(stored)
+
+    assert {fraction for where, fraction in places if where == "ramp"} == set(bench.SLOPE_RAMP_FRACTIONS)
+    assert {fraction for where, fraction in places if where == "high"} == set(bench.SLOPE_HIGH_FRACTIONS)
+    assert all(stored == {0, 1} for stored in places.values())

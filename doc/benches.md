@@ -9,7 +9,15 @@ The figures of each flip-flop that Liberty cannot carry come from our own benche
 | slope | CELL_clk_slew_ns | locked row CELL_clock_slope |
 | glitch | CELL_excursion_pct | row CELL_glitch, added in signoff/knitshift.toml |
 
-A bench exits non-zero when any of its simulations fails, and never prints a filler value.
+signoff runs each bench as `.venv/bin/python -m knitshift.bench BENCH` once at each corner, a [[bench]] of signoff/knitshift.toml. The command simulates every flip-flop of `$SIGNOFF_NETLIST`, which holds the cells of the bench as `signoff extract` writes them, with the models, temperature and supply of `$SIGNOFF_HEADER`, and the tolerances of signoff's own decks. It runs one ngspice thread a run, as many runs at once as it has cores, and prints `CELL_FIGURE = VALUE` lines once every search has ended. A bench exits non-zero when any of its simulations fails, a value is missing or garbled, or a search fails at its passing end, and it then prints no figure at all. The same command runs outside signoff with `--netlist`, `--header` and `--folder`.
+
+Each search is a bisection on a log scale with a fixed number of steps, and its upper end is tried first. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
+
+| bench | searched between | steps | printed at the upper end |
+|---|---|---|---|
+| retention | 1 ns and 1 us of hold | 10 | 1000 |
+| toggle | 1 GHz and 20 GHz | 8 | 20 |
+| slope | 0.02 ns and 10 ns | 8 | 10 |
 
 ## Retention
 
@@ -17,15 +25,19 @@ Each run holds one clock level for the time under test, with one stored value. T
 
 Q is checked from the start of the hold until the next active edge, so that damage done during the hold but shown later still counts. The state is lost when Q crosses VDD/2 anywhere in that span. The hold time is found by bisection up to 1 us, with a coarse time step during the hold. A cell that keeps its state for 1 us prints 1000, and the datasheet quotes it as "above 1 us".
 
-CELL_low_ns and CELL_high_ns are each the least result over both stored values and both D cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point.
+The sign-off bench changes D at 0.5, 5, 15, 30, 45 and 49.5 ns after the opposite level starts, and as the second case 0.5 ns after the hold starts, so that each cell has 28 cases at each corner. The clock is a straight source at CLK with 50 ps edges, Q has no load beyond the cell's own, and the time step is at most a thousandth of the hold.
+
+CELL_low_ns and CELL_high_ns are each the least result over both stored values and both D cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point (see Second figures below).
 
 ## Toggle
 
-The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. A clock frequency passes only if Q sampled just before each active edge alternates for a fixed number of cycles, stated once in the bench. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
+The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 16 cycles after 4 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
 
 ## Clock slope
 
 Both clock edges are slowed together, and D changes to the opposite value in the phase after the active edge, at a set of times that includes times within the falling ramp. A transition passes when Q takes the value D had at the active edge and does not take the value from the opposite phase before the next active edge. CELL_clk_slew_ns is the largest passing transition, found by bisection at each corner.
+
+The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats.
 
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly.
 
@@ -33,7 +45,18 @@ The transition is measured from 20% to 80% of VDD, so the straight source ramp f
 
 The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, because a light load shows the largest excursion. D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges and once at the transition of the clock-slope row with flat phases of 1 ns. A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
-CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20 when the bench is added. The last two stages of each flip-flop are sized to meet it.
+CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last eight of ten clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
+
+## Second figures
+
+Two tests in tests/test_bench_figures.py compare the benches with figures found another way, each at one point and within a factor of 1.25 either way, so that a factor of 2 or a swapped edge fails.
+
+| bench | point | second figure |
+|---|---|---|
+| retention | kn_tspc_dff_1 at slow, clock low, Q = 1 stored, D low during the hold, searched up to 100 us | qn floats low and leaks up to the switching point of the output inverter. The hold is the sum over 20 equal voltage steps up to that point of C dV / I, with the current into qn from operating points with qn held by a source, and its capacitance from a small-signal analysis at 100 MHz at the same points. Both come from the extracted netlist |
+| toggle | kn_tspc_dff_1 at typ | 1 / (CLK to Q + inverter delay + setup), the longer of the two loops (Q rising with D falling, and Q falling with D rising), from our typical Liberty and the kit's typical Liberty of sg13g2_inv_4 |
+
+The capacitance is taken at each step, because close to the switching point the output inverter's gain multiplies the capacitance between its gate and drain several times over.
 
 ## Characterisation
 
@@ -50,7 +73,7 @@ CELL_excursion_pct is the largest distance of Q from the rail of its stored valu
 | minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
 | leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck |
 
-The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's clock-slope figure at that corner, and at most the kit's largest slew of 2.5074 ns. The clock-slope figures are those of the schematic sizing bench until the sign-off slope bench exists. The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
+The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's clock-slope figure at that corner, and at most the kit's largest slew of 2.5074 ns. The clock-slope figures are those of the sign-off slope bench on the extracted netlist, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
 
 The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
 
