@@ -16,11 +16,11 @@ module kn_tspc_dff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.106064, 0.12191);
-    $setuphold (posedge CLK, posedge D, 0.00547595, 0.0461634, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.120208, -0.0671418, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0890455);
-    $width (negedge CLK, 0.117625);
+    (posedge CLK => (Q : D)) = (0.106062, 0.121903);
+    $setuphold (posedge CLK, posedge D, 0.00550505, 0.0461237, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.120085, -0.0670064, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.088724);
+    $width (negedge CLK, 0.117341);
   endspecify
 endmodule
 `endcelldefine
