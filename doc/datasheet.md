@@ -31,7 +31,7 @@ The widths were chosen by comparing nine trial width sets with the toggle, slope
 
 ### Schematic figures
 
-These are schematic figures from the sizing benches in benches/sizing, run on the CDL above with the kit's ngspice models. The sign-off figures come from signoff's spec rows after extraction, in a later issue. Every figure table in this datasheet was made by the benches as they stand with this change, which run ngspice at a relative tolerance of 1e-4 and search the retention cases of doc/benches.md. The width trials quoted as reasons were run with earlier versions of the benches, at ngspice's default tolerance and, for retention, with one D change time.
+These are schematic figures from the sizing benches in benches/sizing, run on the CDL above with the kit's ngspice models. The sign-off figures on the extracted netlist follow them. Every figure table in this datasheet was made by the benches as they stand with this change, which run ngspice at a relative tolerance of 1e-4 and search the retention cases of doc/benches.md. The width trials quoted as reasons were run with earlier versions of the benches, at ngspice's default tolerance and, for retention, with one D change time.
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | least |
 |---|---|---|---|---|---|
@@ -50,6 +50,25 @@ Each row was made by `.venv/bin/python benches/sizing/run.py --bench BENCH` with
 - Clock slope: a straight clock ramp at CLK, both edges equal. D takes the value to be stored in the middle of each low phase and the opposite value in the middle of each high phase, for the stored sequence 0, 1, 1, 0, 0, 1, 0. Q must hold each stored value from 0.5 ns after its rising edge until the next rising edge, and through it when the value repeats. The limit is found by bisection on a log scale from 0.02 to 10 ns in 10 steps.
 
 The retention benches stop at 1 us. Run further with `--limit-ns 10000000`, the same bench gives the least clock-low hold as 9.37 us and the least clock-high hold as 3.70 us, both at slow (typ 96.2 us and 26.9 us, fast 145 us and 39.9 us). The clock-high figure comes from the case with Q = 1 and D changed to 0, in which x floats low. With D held instead (`--bench retention-plain`), the clock-high hold is above 10 ms at every corner.
+
+### Sign-off figures
+
+These figures come from the sign-off benches of doc/benches.md, which signoff runs on the netlist of `signoff extract` at each corner. The tables were printed by `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` after the whole `signoff run` on the change that added the benches, and are copied here unchanged. A figure at the upper end of a search is given as above that end. The retention table gives, for each clock level, the longest hold at the hottest corner and the least over all corners with the corner that gave it. The sign-off toggle bench feeds Q back through sg13g2_inv_4 and the sizing bench through sg13g2_inv_1, so the two toggle figures do not compare directly.
+
+| figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
+|---|---|---|---|---|---|
+| toggle, highest clock | at least 2 GHz | 4.85 GHz | 2.97 GHz | 7.48 GHz | 2.97 GHz, slow |
+| retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| glitch, largest Q excursion | at most 20% of VDD | 1.27% | 1.16% | 1.47% | 1.47%, fast |
+| clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 6.01 ns | 1.24 ns | 1.24 ns, fast |
+
+### Retention
+
+| clock | hottest, slow (ss, 1.08 V, 125 C) | least |
+|---|---|---|
+| clock low | above 1 us | above 1 us at every corner |
+| clock high | above 1 us | above 1 us at every corner |
 
 ### Layout
 
@@ -102,6 +121,25 @@ Three width sets were compared with the toggle, glitch and slope benches at all 
 | clock slope, full ramp | | 4.95 ns | 9.25 ns | 2.22 ns | 2.22 ns, fast |
 
 The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl`. Run further with `--limit-ns 10000000` at each corner, the retention bench gives the least clock-low hold as 15.7 us and the least clock-high hold as 3.88 us, both at slow (typ 150 us and 28.2 us, fast 73.7 us and 41.8 us).
+
+### Sign-off figures
+
+The figures and the retention quote come from the same run as those of kn_tspc_dff_1.
+
+| figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
+|---|---|---|---|---|---|
+| toggle, highest clock | at least 2 GHz | 4.69 GHz | 2.80 GHz | 7.48 GHz | 2.80 GHz, slow |
+| retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| glitch, largest Q excursion | at most 20% of VDD | 1.14% | 1.06% | 1.31% | 1.31%, fast |
+| clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.72 ns | 1.33 ns | 1.33 ns, fast |
+
+### Retention
+
+| clock | hottest, slow (ss, 1.08 V, 125 C) | least |
+|---|---|---|
+| clock low | above 1 us | above 1 us at every corner |
+| clock high | above 1 us | above 1 us at every corner |
 
 ### Layout
 
@@ -172,6 +210,25 @@ These are schematic figures from the sizing benches in benches/sizing, made by t
 
 tests/test_nstspc.py runs the retention bench at fast, searched up to 50 ns, on the cell and on the paper's circuit. The cell must hold 50 ns on both levels, and the paper's circuit must lose its state within 50 ns on at least one level, as the architecture predicts. The fault tc_cut of signoff/knitshift.toml cuts tc from MQN in a copy of the cell and expects that test of the cell to fail.
 
+### Sign-off figures
+
+The figures and the retention quote come from the same run as those of kn_tspc_dff_1.
+
+| figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
+|---|---|---|---|---|---|
+| toggle, highest clock | at least 2 GHz | 4.37 GHz | 2.67 GHz | 6.82 GHz | 2.67 GHz, slow |
+| retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| glitch, largest Q excursion | at most 20% of VDD | 1.06% | 0.910% | 1.18% | 1.18%, fast |
+| clock slope, 20% to 80% | at least 0.5 ns | 6.31 ns | above 10 ns | 2.39 ns | 2.39 ns, fast |
+
+### Retention
+
+| clock | hottest, slow (ss, 1.08 V, 125 C) | least |
+|---|---|---|
+| clock low | above 1 us | above 1 us at every corner |
+| clock high | above 1 us | above 1 us at every corner |
+
 ### Layout
 
 The layout is generated by lclayout 0.0.18 and the template post-pass, like that of kn_tspc_dff_1. It uses Metal2 inside the cell.
@@ -212,6 +269,25 @@ kn_nstspc_dff_2 is kn_nstspc_dff_1, keeper included, with double output drive. I
 
 The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_nstspc_dff_2/kn_nstspc_dff_2.cdl`.
 
+### Sign-off figures
+
+The figures and the retention quote come from the same run as those of kn_tspc_dff_1.
+
+| figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
+|---|---|---|---|---|---|
+| toggle, highest clock | at least 2 GHz | 4.63 GHz | 2.93 GHz | 7.23 GHz | 2.93 GHz, slow |
+| retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
+| glitch, largest Q excursion | at most 20% of VDD | 1.02% | 0.908% | 1.11% | 1.11%, fast |
+| clock slope, 20% to 80% | at least 0.5 ns | 6.46 ns | above 10 ns | 2.45 ns | 2.45 ns, fast |
+
+### Retention
+
+| clock | hottest, slow (ss, 1.08 V, 125 C) | least |
+|---|---|---|
+| clock low | above 1 us | above 1 us at every corner |
+| clock high | above 1 us | above 1 us at every corner |
+
 ### Layout
 
 lclayout's own placement leaves pin Q with no free Metal2 track. cells/kn_nstspc_dff_2/place.json keeps the placement that lclayout chose for kn_nstspc_dff_1 and puts the two fingers of each output device in columns 9 and 10, so the cell is as wide as kn_nstspc_dff_1.
@@ -234,11 +310,11 @@ Each central cell has a Liberty library at every corner, liberty/CELL__typ.lib, 
 
 | corner | max_transition on CLK and D, kn_tspc_dff_1 / _2 / kn_nstspc_dff_1 / _2 | max_capacitance on Q, _1 / _2 cells |
 |---|---|---|
-| typ | 1.47 / 1.485 / 2.5074 / 2.5074 ns | 150 / 300 fF |
+| typ | 1.485 / 1.485 / 2.5074 / 2.5074 ns | 150 / 300 fF |
 | slow | 2.5074 ns for all four | 150 / 300 fF |
-| fast | 0.625 / 0.665 / 1.02 / 1.06 ns | 150 / 300 fF |
+| fast | 0.6195 / 0.6665 / 1.1935 / 1.223 ns | 150 / 300 fF |
 
-max_transition is half of the clock-slope figure of the schematic sizing bench at that corner, and at most 2.5074 ns, the kit's largest slew. The sign-off slope bench on the extracted netlist does not exist yet, so the margin of one half is taken on the schematic figure. The delay, power and constraint tables stop at max_transition, and the delay tables at max_capacitance.
+max_transition is half of the clock-slope figure of the sign-off slope bench on the extracted netlist at that corner, and at most 2.5074 ns, the kit's largest slew. The figures are kept, rounded down, in cells/CELL/char.toml. The delay, power and constraint tables stop at max_transition, and the delay tables at max_capacitance.
 
 Two choices follow finding R9 of the architecture's design review. The clock's internal power is given separately for D low and D high, each with Q equal to D, with `when` "!D&!Q" and "D&Q", because a TSPC flip-flop discharges and precharges its node y on every clock cycle only while D is low. Each of the eight leakage states is defined by CLK, D and the stored Q, and is measured like signoff's own leakage deck, at the operating point seeded from the node voltages 2 ns after the last clock edge. Where that operating point keeps the stored value but moves a floating node towards the middle of the supply, the figure holds the crossover current of the gate that node drives. In kn_tspc_dff_1 at typ, the state CLK&D&Q reads 7.30 uW in Liberty, because floating node y settles at 0.70 V in the operating point and turns on the pull-up of qn against the N latch, while the transient draws 175 pW 2 ns after the edge (build/char/kn_tspc_dff_1__typ.json of `make lib` on this change). A state whose operating point loses the stored value is given by the transient's supply power over the 0.5 ns before that time, and signoff does not compare such a state. build/char/CELL__CORNER.json gives the transient figure of every state beside the Liberty one.
 
@@ -246,7 +322,7 @@ The Verilog model is written from the typical Liberty by `python -m knitshift.vi
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty made by `make lib` on this change, which is the Liberty committed in liberty/, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` and, for the five libraries whose clock max_transition moved to the sign-off slope figures, by `python -m knitshift.char` on the change that added the sign-off benches, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
@@ -270,13 +346,13 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 259.6 | 180.7 (0.696) | 144.3 (0.556) | 181.3 (0.698) | 144.9 (0.558) |
 | CLK to Q, Q falling | ps | 246.8 | 181.6 (0.736) | 169.5 (0.687) | 216.7 (0.878) | 202.7 (0.821) |
-| setup, D rising | ps | 126.1 | 7.185 (0.0570) | 3.331 (0.0264) | 25.97 (0.206) | 17.44 (0.138) |
-| setup, D falling | ps | 120.7 | 150.1 (1.24) | 180.6 (1.50) | 142.2 (1.18) | 142.2 (1.18) |
-| hold, D rising | ps | -71.56 | 58.30 (-0.815) | 59.74 (-0.835) | 59.32 (-0.829) | 70.87 (-0.990) |
-| hold, D falling | ps | -42.82 | -89.81 (2.10) | -115.6 (2.70) | -80.73 (1.89) | -81.20 (1.90) |
+| setup, D rising | ps | 126.1 | 7.211 (0.0572) | 3.331 (0.0264) | 25.97 (0.206) | 17.44 (0.138) |
+| setup, D falling | ps | 120.7 | 149.9 (1.24) | 180.6 (1.50) | 142.2 (1.18) | 142.2 (1.18) |
+| hold, D rising | ps | -71.56 | 58.25 (-0.814) | 59.74 (-0.835) | 59.32 (-0.829) | 70.87 (-0.990) |
+| hold, D falling | ps | -42.82 | -89.62 (2.09) | -115.6 (2.70) | -80.73 (1.89) | -81.20 (1.90) |
 | CLK capacitance | fF | 2.770 | 3.721 (1.34) | 3.557 (1.28) | 4.113 (1.49) | 4.307 (1.56) |
 | clock energy per cycle, D = 0 | fJ | 20.81 | 10.80 (0.519) | 12.69 (0.610) | 11.25 (0.540) | 13.75 (0.661) |
-| clock energy per cycle, D = 1 | fJ | 31.43 | 0.005621 (0.000179) | -0.003063 (-0.0000975) | -0.002920 (-0.0000929) | -0.003565 (-0.000113) |
+| clock energy per cycle, D = 1 | fJ | 31.43 | 0.005255 (0.000167) | -0.003063 (-0.0000975) | -0.002920 (-0.0000929) | -0.003565 (-0.000113) |
 | leakage, cell_leakage_power | pW | 510.5 | 919700 (1800) | 1050000 (2060) | 963800 (1890) | 1052000 (2060) |
 | leakage, least state | pW | 443.2 | 169.1 (0.382) | 252.4 (0.569) | 154.2 (0.348) | 133.2 (0.301) |
 | leakage, greatest state | pW | 593.7 | 7299000 (12300) | 8134000 (13700) | 7624000 (12800) | 8384000 (14100) |
@@ -306,15 +382,15 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 105.4 (0.594) | 127.9 (0.721) | 105.5 (0.594) |
-| CLK to Q, Q falling | ps | 172.0 | 123.7 (0.719) | 115.2 (0.670) | 145.2 (0.844) | 135.3 (0.787) |
-| setup, D rising | ps | 85.79 | 0.1490 (0.00174) | 0.6827 (0.00796) | 41.61 (0.485) | 18.49 (0.216) |
-| setup, D falling | ps | 74.79 | 107.4 (1.44) | 123.3 (1.65) | 102.8 (1.37) | 100.7 (1.35) |
-| hold, D rising | ps | -51.19 | 45.98 (-0.898) | 45.49 (-0.889) | 45.10 (-0.881) | 48.96 (-0.956) |
-| hold, D falling | ps | -27.77 | -65.86 (2.37) | -85.32 (3.07) | -55.23 (1.99) | -55.26 (1.99) |
-| CLK capacitance | fF | 2.993 | 3.835 (1.28) | 3.679 (1.23) | 4.255 (1.42) | 4.456 (1.49) |
-| clock energy per cycle, D = 0 | fJ | 25.71 | 13.38 (0.520) | 15.80 (0.615) | 14.03 (0.546) | 16.97 (0.660) |
-| clock energy per cycle, D = 1 | fJ | 38.64 | 0.0002933 (0.00000759) | -0.005231 (-0.000135) | -0.002480 (-0.0000642) | 0.03390 (0.000877) |
+| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 105.4 (0.594) | 128.0 (0.721) | 105.6 (0.595) |
+| CLK to Q, Q falling | ps | 172.0 | 123.8 (0.720) | 115.2 (0.670) | 145.4 (0.846) | 135.6 (0.788) |
+| setup, D rising | ps | 85.79 | 0.1112 (0.00130) | 0.6869 (0.00801) | 37.49 (0.437) | 25.13 (0.293) |
+| setup, D falling | ps | 74.79 | 107.5 (1.44) | 123.3 (1.65) | 100.9 (1.35) | 99.38 (1.33) |
+| hold, D rising | ps | -51.19 | 45.99 (-0.898) | 45.50 (-0.889) | 44.90 (-0.877) | 48.72 (-0.952) |
+| hold, D falling | ps | -27.77 | -66.03 (2.38) | -85.28 (3.07) | -53.81 (1.94) | -53.58 (1.93) |
+| CLK capacitance | fF | 2.993 | 3.835 (1.28) | 3.679 (1.23) | 4.252 (1.42) | 4.453 (1.49) |
+| clock energy per cycle, D = 0 | fJ | 25.71 | 13.37 (0.520) | 15.81 (0.615) | 14.00 (0.545) | 16.93 (0.658) |
+| clock energy per cycle, D = 1 | fJ | 38.64 | -0.00001864 (-0.000000482) | -0.005324 (-0.000138) | -0.001811 (-0.0000469) | 0.03370 (0.000872) |
 | leakage, cell_leakage_power | pW | 1055 | 2407000 (2280) | 9619000 (9110) | 851100 (806) | 1676000 (1590) |
 | leakage, least state | pW | 915.6 | 207.0 (0.226) | 529.8 (0.579) | 290.9 (0.318) | 485.0 (0.530) |
 | leakage, greatest state | pW | 1183 | 6517000 (5510) | 32120000 (27100) | 6779000 (5730) | 13170000 (11100) |
