@@ -319,3 +319,76 @@ The first whole ``signoff run`` on the Liberty of all four central cells failed 
      - serious
      - The clock's power is given for the states in which Q keeps its value, ``when`` "!D&!Q" and "D&Q", and Q's power is the whole energy of the edge that moves it, so that no edge is counted twice and none is left out. The static power that each energy is taken beyond is read after the edge, because before it the NSTSPC cells still drew microamperes with CLK low and Q high. All twelve energies of Q then agree with signoff's within 3%, 27.41 against 26.71 fJ for kn_nstspc_dff_1 at fast.
      - tests/test_char.py, test_liberty_text_reads_back_with_its_tables_in_place, and the energy items of the arcs check in ``signoff run``.
+
+Review of the sign-off benches
+------------------------------
+
+Before the sign-off benches landed, a reviewer who had no part in them was given the Benches section of the architecture, findings R3, R6, R12 and R15, the bench rules as written in the Benches and characterisation rules, and knitshift.bench, and worked failing cases against them. The reviewer ran ngspice on the extracted netlists that ``signoff sim`` had written and on the paper's circuit, in a folder outside the repository that is not kept. Every case below was shown by such runs except B6, which was read from the files. No case made a central cell fail a spec row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1\. Clock-low hold after short clock levels
+     - The paper's circuit at fast, storing Q = 1 with D then held, loses Q after the clock stops low in 150 ns when the levels before were 50 ns long, in 15.6 ns after 1 ns levels and in 4.8 ns after 0.25 ns levels. The bench tried only the 50 ns level, so a low row would pass it. The central cells held 300 ns after 0.25 ns and 1 ns levels at every corner.
+     - major
+     - Two cases of each level and stored value follow four cycles of 0.25 ns and 1 ns levels with D held.
+     - tests/test_bench.py, test_run_in_schedule and test_retention_cases_cover_both_run_in_levels_for_every_level_and_value, and the retention rows in ``signoff run``.
+   * - B2\. A search that passes at its upper end
+     - On the paper's circuit at fast, the clock-high cases with D changed 0.5 to 45 ns into the low level fail at 1 ns and 3 ns holds and pass from 10 ns to 1 us, because Q is lost in the 50 ns low level that follows a short high hold. The search tried 1 us first and reported those cases as above 1 us. The circuit still failed the bench through two other cases.
+     - major
+     - Clock-high cases climb holds of 1, 3 and 10 ns before 1 us and search below the first failure. Clock-low cases keep the upper end first, because their failures grow with the hold.
+     - tests/test_bench.py, test_short_high_hold_that_fails_between_passing_holds, test_short_high_hold_lost_at_the_first_rung and test_low_hold_tries_the_limit_alone.
+   * - B3\. Slope passes with Q close to VDD/2
+     - Close to the slope figure, Q of kn_tspc_dff_1 moves to 41% to 43.5% of VDD at fast (1.2 ns), 49.3% at typ (3.0 ns) and 45.3% at slow (6 ns) when D changes in the high level, and the slope bench passes it, because it judges capture only.
+     - minor
+     - None in the slope bench, whose row states capture on the right edge. max_transition is half of the figure, where the excursion is 1.4% at fast, and the glitch bench now runs at max_transition (B4). The Benches and characterisation rules state it.
+     - The glitch rows in ``signoff run``.
+   * - B4\. Glitch at one slow transition only
+     - The glitch bench ran its slow edges at the clock-slope row's 0.5 ns. kn_tspc_dff_1 at fast, Q = 0, gives 1.08% at 0.5 ns, 4.0% at 1.0 ns, 26.5% at 1.5 ns and loses Q at 2.5 ns, so a max_transition above the row was not covered. At the Liberty's max_transition all cells stayed within 1.61%.
+     - minor
+     - The slow edges also run at each cell's max_transition on CLK at the corner, read as knitshift.char reads it.
+     - tests/test_bench.py, test_glitch_cell_is_the_greatest_case and test_glitch_max_transition_is_that_of_the_liberty, and the glitch rows in ``signoff run``.
+   * - B5\. The light load is not the lightest
+     - With sharp edges at 2 GHz and Q = 0, an unloaded Q moves 1.80% for kn_tspc_dff_1 and 1.41% for kn_nstspc_dff_1, against 1.47% and 1.18% with one sg13g2_inv_1 input.
+     - minor
+     - None. The rule and the issue name one sg13g2_inv_1 input, the least load that a Q drives in use, and the wording of the rules now says so.
+     - The glitch section of the Benches and characterisation rules.
+   * - B6\. max_transition above half of the slope figure
+     - kn_tspc_dff_1 at fast had a max_transition of 0.625 ns from the schematic slope figure, above half of the sign-off figure of 1.2397 ns.
+     - minor
+     - Already mended in this change. cells/CELL/char.toml takes the sign-off figures, and the five libraries whose max_transition moved were characterised again (0.6195 ns for this one).
+     - tests/test_bench.py, test_glitch_max_transition_is_that_of_the_liberty, and the rebuilt and arcs checks in ``signoff run``.
+
+Findings while the benches were built
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1\. The fault tc_cut and the retention row
+     - With tc cut from MQN, kn_nstspc_dff_1 loses its state within the first 1 ns of the retention search at every corner, so the bench stops without figures. signoff counts a row whose bench fails as not measured, and so did not count the fault as caught by kn_nstspc_dff_1_retention_low.
+     - minor
+     - The fault is caught by logic, which the issue allows. The bench keeps failing without figures below its first point, as the issue requires, rather than print a figure it did not measure.
+     - The fault tc_cut in ``signoff run``, caught by logic on kn_nstspc_dff_1 at typ.
+   * - F2\. The changed schematic of tc_cut does not lay out
+     - lclayout's own placement of the schematic with tc cut did not finish routing in seven minutes, and placements with the cut net beside another diffusion merged the two, so lclayout's own LVS failed.
+     - minor
+     - The fault's patch carries a placement with MQN between two empty columns. It is part of the planted fault only.
+     - tests/faults/tc_cut.patch and the fault tc_cut in ``signoff run``.
+   * - F3\. Inverter pins joined by position
+     - The clock inverter of the toggle and glitch decks was written with its pins in the kit's order, while every other instance was joined by pin name, so an inverter with pins A Y would have driven the clock source.
+     - minor
+     - Every instance is joined by pin name.
+     - tests/test_bench.py, test_clock_and_feedback_inverters_are_joined_by_pin_name.

@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from knitshift import spice
+from knitshift import char, spice
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
@@ -111,7 +111,22 @@ HOLD_START = "hold"
 BELOW = "below"
 
 
+@dataclass(frozen=True)
+class RunIn:
+    """A clock of equal short levels up to the hold, with D held at the stored value."""
+    level: float
+
+
+# Levels of the clock before the hold: half a period at the 2 GHz of the toggle rows,
+# and 1 ns. A precharged node that a short level leaves part-way can lose a held
+# value sooner than after the 50 ns opposite level.
+RUN_IN_LEVELS = (0.25 * NS, 1 * NS)
+RUN_IN_CYCLES = 4
+
+
 def case_name(change):
+    if isinstance(change, RunIn):
+        return f"run{change.level / NS:g}ns"
     return "dhold" if change == HOLD_START else f"d{change / NS:g}ns"
 
 
@@ -136,6 +151,8 @@ def retention_schedule(level, value, hold, plain, change=None):
         store, end = edges[3][0], edges[5][0]
         return phases, value, [], (store + SETTLE, end + SETTLE), end + SETTLE, value, stop
 
+    if isinstance(change, RunIn):
+        return run_in_schedule(level, value, hold, change.level)
     if change != HOLD_START and not (
             isinstance(change, (int, float)) and SETTLE <= change <= OPPOSITE_PHASE - SETTLE):
         raise BenchError(f"D change time {change!r} is not within the opposite level "
@@ -174,6 +191,20 @@ def retention_schedule(level, value, hold, plain, change=None):
     return phases, d_initial, changes, window, end + SETTLE, end_value, stop
 
 
+def run_in_schedule(level, value, hold, short):
+    """The retention schedule after a clock of short levels, with D at the stored value throughout."""
+    if not (isinstance(short, (int, float)) and 0 < short <= SHORT_PHASE):
+        raise BenchError(f"run-in level {short!r} is not between 0 and {SHORT_PHASE / NS:g} ns")
+    phases = [(0, SHORT_PHASE), (1, SHORT_PHASE)] + [(0, short), (1, short)] * RUN_IN_CYCLES
+    if level == "low":
+        phases += [(0, hold), (1, SHORT_PHASE)]
+    else:
+        phases += [(0, short), (1, hold), (0, OPPOSITE_PHASE), (1, SHORT_PHASE)]
+    edges, stop = clock_phases(phases)
+    store, end = edges[-3][0], edges[-1][0]
+    return phases, value, [], (store + SETTLE, end + SETTLE), end + SETTLE, value, stop
+
+
 def least_hold_time(times):
     """Least hold time of the cases: BELOW if any case is, None when every case held past the search limit."""
     times = list(times)
@@ -210,6 +241,7 @@ class Setup:
     vdd: float
     folder: Path
     pins: dict
+    corner: str = None
 
 
 def subcircuits(netlist):
@@ -350,12 +382,17 @@ def retention_passes(run, cell, level, value, hold, change):
     ]
     # Leakage moves the floating nodes slowly, so the step may grow with the hold.
     values = run(f"retention of {cell}, clock {level}, Q = {value}, {case_name(change)}, hold {hold:.4e} s",
-                 body, stop, 5 * PS, max(100 * PS, hold / 1000), measures)
+                 body, stop, 5 * PS, max(1 * NS, hold / 1000), measures)
     held = values["qmin"] > vdd / 2 if value else values["qmax"] < vdd / 2
     ends = values["qend"] > vdd / 2 if end_value else values["qend"] < vdd / 2
     return held and ends
 
 
+# A clock-high hold can lose Q in the low level that follows it, so a short high hold
+# may fail where a long one passes, as in the paper's circuit. Such holds climb this
+# ladder before the limit. A clock-low hold ends at the active edge, and its floating
+# nodes only drift, so it tries the limit alone.
+RETENTION_LADDER = (SHORTEST_HOLD,) + tuple(hold * NS for hold in (3, 10))
 RETENTION_STEPS = 10
 
 
@@ -369,17 +406,24 @@ def retention_case(setup, cell, level, value, change, limit=LONGEST_HOLD):
             outcomes[hold] = retention_passes(run, cell, level, value, hold, change)
         return outcomes[hold]
 
-    # Try the limit first, because most cases hold past it and the search then ends.
-    if passes(limit):
+    ladder = [hold for hold in RETENTION_LADDER if hold < limit] if level == "high" else []
+    passed = SHORTEST_HOLD
+    for hold in ladder + [limit]:
+        if not passes(hold):
+            break
+        passed = hold
+    else:
         return None
+
+    # Search below the first hold that failed.
     try:
-        return bisect(passes, SHORTEST_HOLD, limit, RETENTION_STEPS, True)
+        return bisect(passes, passed, hold, RETENTION_STEPS, True)
     except FailsAtStart:
         return BELOW
 
 
 RETENTION_CASES = [(level, value, change) for level in ("low", "high") for value in (0, 1)
-                   for change in CHANGE_TIMES + (HOLD_START,)]
+                   for change in CHANGE_TIMES + (HOLD_START,) + tuple(RunIn(short) for short in RUN_IN_LEVELS)]
 
 
 def retention_times(setup, cells, limit=LONGEST_HOLD):
@@ -601,18 +645,31 @@ def glitch_run(run, cell, value, sharp, rate, slew):
     body += [f"Vd d 0 {value * vdd:.6g}"] + flip_flop(run.setup, cell, load=LOAD_INVERTER)
     measures = [f".meas tran qmin MIN v(q) FROM={start:.12e} TO={stop:.12e}",
                 f".meas tran qmax MAX v(q) FROM={start:.12e} TO={stop:.12e}"]
-    edges = "sharp edges" if sharp else "slow edges"
+    edges = "sharp edges" if sharp else f"{slew / NS:g} ns edges"
     values = run(f"glitch of {cell}, Q = {value}, {edges}", body, stop, step, 10 * PS, measures)
     excursion = values["qmax"] if value == 0 else vdd - values["qmin"]
     return 100 * excursion / vdd
 
 
+def clock_max_transition(cell, corner):
+    """The cell's max_transition on CLK at the corner, as knitshift.char writes it."""
+    if not corner:
+        raise BenchError("the glitch bench needs the corner (--corner or $SIGNOFF_CORNER) "
+                         "for the max_transition of each cell")
+    try:
+        return char.clock_limit(char.read_cell(cell), spice.corner(corner))
+    except (char.CharError, spice.SimulationError) as error:
+        raise BenchError(str(error)) from None
+
+
 def glitch_cell(setup, cell, limits=LIMITS):
+    """Greatest excursion over both stored values, sharp edges at the toggle row's rate, and
+    slow edges at the clock-slope row's transition and at the cell's max_transition."""
     rate = row_limit(cell, "toggle", limits) * 1e9
-    slew = row_limit(cell, "clock_slope", limits) * NS
+    slews = sorted({row_limit(cell, "clock_slope", limits) * NS, clock_max_transition(cell, setup.corner)})
     run = Runner(setup, setup.folder / cell / "glitch")
-    return worst_glitch(glitch_run(run, cell, value, sharp, rate, slew)
-                        for value in (0, 1) for sharp in (True, False))
+    runs = [(value, True, None) for value in (0, 1)] + [(value, False, slew) for value in (0, 1) for slew in slews]
+    return worst_glitch(glitch_run(run, cell, value, sharp, rate, slew) for value, sharp, slew in runs)
 
 
 def glitch(setup, cells):
@@ -648,11 +705,12 @@ def parallel(work, jobs):
     return [future.result() for future in futures]
 
 
-def setup_from(netlist, header, folder):
+def setup_from(netlist, header, folder, corner=None):
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     pins = subcircuits(netlist)
-    return Setup(Path(netlist).resolve(), Path(header).resolve(), header_vdd(header), Path(folder).resolve(), pins)
+    return Setup(Path(netlist).resolve(), Path(header).resolve(), header_vdd(header), Path(folder).resolve(), pins,
+                 corner)
 
 
 def figure_lines(figures):
@@ -673,6 +731,8 @@ def main(argv=None):
                         help="models, temperature and vdd (default $SIGNOFF_HEADER)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner of the header, for the glitch bench (default $SIGNOFF_CORNER)")
     args = parser.parse_args(argv)
     for option in ("netlist", "header", "folder"):
         if not getattr(args, option):
@@ -681,7 +741,7 @@ def main(argv=None):
             return 2
 
     try:
-        setup = setup_from(args.netlist, args.header, Path(args.folder) / args.bench)
+        setup = setup_from(args.netlist, args.header, Path(args.folder) / args.bench, args.corner)
         cells = flip_flops(setup.pins)
         lines = figure_lines(BENCHES[args.bench](setup, cells))
     except BenchError as error:

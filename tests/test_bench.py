@@ -165,6 +165,86 @@ def test_retention_case_just_past_the_limit(monkeypatch, build):
     assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is bench.BELOW
 
 
+@pytest.mark.parametrize("level", ["low", "high"])
+@pytest.mark.parametrize("limit_ns", [0.999, 1001])
+def test_retention_case_just_past_the_limit_on_both_levels(monkeypatch, build, level, limit_ns):
+    monkeypatch.setattr(bench, "retention_passes",
+                        lambda run, cell, level, value, hold, change: hold <= limit_ns * NS)
+    found = bench.retention_case(setup(build), CELL, level, 1, bench.HOLD_START)
+    assert found is (None if limit_ns > 1000 else bench.BELOW)
+
+
+def test_short_high_hold_that_fails_between_passing_holds(monkeypatch, build):
+    # Lost at 2 ns to 5 ns only, as a short high hold of the paper's circuit is lost in the following low level.
+    tried = []
+
+    def passes(run, cell, level, value, hold, change):
+        tried.append(hold)
+        return not 2 * NS <= hold <= 5 * NS
+
+    monkeypatch.setattr(bench, "retention_passes", passes)
+    found = bench.retention_case(setup(build), CELL, "high", 1, bench.HOLD_START)
+    assert 1.98 * NS < found < 2 * NS
+    assert tried[:2] == [1 * NS, 3 * NS]
+
+
+def test_short_high_hold_lost_at_the_first_rung(monkeypatch, build):
+    monkeypatch.setattr(bench, "retention_passes",
+                        lambda run, cell, level, value, hold, change: hold > 2 * NS)
+    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is bench.BELOW
+
+
+def test_low_hold_tries_the_limit_alone(monkeypatch, build):
+    tried = []
+
+    def passes(run, cell, level, value, hold, change):
+        tried.append(hold)
+        return True
+
+    monkeypatch.setattr(bench, "retention_passes", passes)
+    assert bench.retention_case(setup(build), CELL, "low", 0, 0.5 * NS) is None
+    assert tried == [bench.LONGEST_HOLD]
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("short_ns", [0.25, 1])
+def test_run_in_schedule(level, value, short_ns):
+    hold = 100 * NS
+    phases, d_initial, changes, window, end_time, end_value, stop = \
+        bench.retention_schedule(level, value, hold, False, bench.RunIn(short_ns * NS))
+    assert d_initial == end_value == value and changes == []
+    run_in = phases[2:2 + 2 * bench.RUN_IN_CYCLES]
+    assert run_in == [(0, short_ns * NS), (1, short_ns * NS)] * bench.RUN_IN_CYCLES
+    held = [duration for state, duration in phases if duration == hold]
+    assert held == [hold] and (1 if level == "high" else 0) == [state for state, duration in phases
+                                                               if duration == hold][0]
+    edges, total = bench.clock_phases(phases)
+    assert total == stop
+    store = edges[-3][0]
+    assert edges[-3][1] == 1 and edges[-1][1] == 1
+    assert window == (store + bench.SETTLE, edges[-1][0] + bench.SETTLE) and end_time == window[1]
+    if level == "high":
+        assert phases[-3] == (1, hold) and phases[-2] == (0, bench.OPPOSITE_PHASE)
+    else:
+        assert phases[-2] == (0, hold)
+
+
+@pytest.mark.parametrize("short", [0, -1 * NS, 2.5 * NS, "1ns"])
+def test_run_in_level_out_of_range(short):
+    with pytest.raises(bench.BenchError):
+        bench.retention_schedule("low", 1, 100 * NS, False, bench.RunIn(short))
+
+
+def test_retention_cases_cover_both_run_in_levels_for_every_level_and_value():
+    for level in ("low", "high"):
+        for value in (0, 1):
+            found = [change.level for lv, vl, change in bench.RETENTION_CASES
+                     if (lv, vl) == (level, value) and isinstance(change, bench.RunIn)]
+            assert found == [0.25 * NS, 1 * NS]
+    assert len(bench.RETENTION_CASES) == 2 * 2 * (len(bench.CHANGE_TIMES) + 1 + len(bench.RUN_IN_LEVELS))
+
+
 @pytest.mark.parametrize("log_scale", [True, False])
 @pytest.mark.parametrize("limit", [49.9, 50.1])
 def test_bisect_brackets_the_limit(limit, log_scale):
@@ -315,22 +395,45 @@ min = 0.5
 """
 
 
-@pytest.mark.parametrize("excursions", [
-    {(0, True): 3.0, (0, False): 1.0, (1, True): 2.0, (1, False): 0.5},
-    {(0, True): 0.5, (0, False): 2.0, (1, True): 1.0, (1, False): 3.0},
-])
-def test_glitch_cell_is_the_greatest_case(monkeypatch, build, excursions):
+MAX_TRANSITION = 0.8 * NS
+GLITCH_RUNS = [(0, True, None), (1, True, None)] + [(value, False, slew) for value in (0, 1)
+                                                    for slew in (0.5 * NS, MAX_TRANSITION)]
+
+
+@pytest.mark.parametrize("worst", range(len(GLITCH_RUNS)))
+def test_glitch_cell_is_the_greatest_case(monkeypatch, build, worst):
     limits = build / "limits.toml"
     limits.write_text(LIMITS)
+    excursions = {key: 1.0 + index / 10 for index, key in enumerate(GLITCH_RUNS)}
+    excursions[GLITCH_RUNS[worst]] = 3.0
     seen = []
 
     def run(run, cell, value, sharp, rate, slew):
         seen.append((value, sharp, rate, slew))
-        return excursions[(value, sharp)]
+        return excursions[(value, sharp, None if sharp else slew)]
 
     monkeypatch.setattr(bench, "glitch_run", run)
+    monkeypatch.setattr(bench, "clock_max_transition", lambda cell, corner: MAX_TRANSITION)
     assert bench.glitch_cell(setup(build), CELL, limits) == 3.0
-    assert sorted(seen) == sorted((value, sharp, 2e9, 0.5 * NS) for value in (0, 1) for sharp in (True, False))
+    assert sorted(seen, key=str) == sorted(((value, sharp, 2e9, slew) for value, sharp, slew in GLITCH_RUNS), key=str)
+
+
+def test_glitch_needs_the_corner(build):
+    limits = build / "limits.toml"
+    limits.write_text(LIMITS)
+    with pytest.raises(bench.BenchError, match="needs the corner"):
+        bench.glitch_cell(setup(build), CELL, limits)
+
+
+@pytest.mark.parametrize("corner", ["nokit_corner"])
+def test_glitch_unknown_corner(corner):
+    with pytest.raises(bench.BenchError, match="unknown corner"):
+        bench.clock_max_transition("kn_tspc_dff_1", corner)
+
+
+def test_glitch_max_transition_is_that_of_the_liberty():
+    assert bench.clock_max_transition("kn_tspc_dff_1", "fast") == pytest.approx(0.6195 * NS)
+    assert bench.clock_max_transition("kn_tspc_dff_1", "slow") == pytest.approx(2.5074 * NS)
 
 
 @pytest.mark.parametrize("limits", [

@@ -33,6 +33,14 @@ python -m knitshift.char --cell kn_tspc_dff_1 --corner typ
 
 characterises one cell at one corner on build/extracted/CELL.spice, running `signoff extract` first when that netlist is missing or older than the GDS, and writes liberty/CELL__CORNER.lib and build/char/CELL__CORNER.json. `--out DIR` sends the Liberty elsewhere, and `make lib` and CI use `--out build/liberty`. A failed run removes what it wrote and exits non-zero with the reason. It uses as many cores as the process may, one ngspice thread each. The method is in the Characterisation rules (doc/benches.md).
 
+## Benches
+
+```
+python -m knitshift.bench retention --netlist CELLS.spice --header HEADER.spice --folder DIR [--corner typ]
+```
+
+runs one sign-off bench (retention, toggle, slope or glitch) on every flip-flop of a netlist and prints one figure a cell. signoff runs the four benches at every corner with its own netlist and header, and the spec rows judge the figures. The methods are in the Benches and characterisation rules (doc/benches.md). `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` prints the datasheet's tables of the figures after a `signoff run`.
+
 ## Tools
 
 The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`.
@@ -53,7 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | cell | function | layout tool | state |
 |---|---|---|---|
-| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, and the logic, liberty and arcs checks of its Liberty and Verilog, in signoff; the sign-off benches and the block are open |
+| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, the logic, liberty and arcs checks of its Liberty and Verilog, and its spec rows of retention, toggle, clock slope and glitch at three corners, in signoff; the block is open |
 | kn_tspc_dff_2 | the same, double output drive | lclayout, with cells/kn_tspc_dff_2/place.json | as kn_tspc_dff_1 |
 | kn_nstspc_dff_1 | rising-edge D flip-flop, NSTSPC core with our keeper on qn | lclayout | as kn_tspc_dff_1 |
 | kn_nstspc_dff_2 | the same, double output drive | lclayout, with cells/kn_nstspc_dff_2/place.json | as kn_tspc_dff_1 |

@@ -11,7 +11,7 @@ The figures of each flip-flop that Liberty cannot carry come from our own benche
 
 signoff runs each bench as `.venv/bin/python -m knitshift.bench BENCH` once at each corner, a [[bench]] of signoff/knitshift.toml. The command simulates every flip-flop of `$SIGNOFF_NETLIST`, which holds the cells of the bench as `signoff extract` writes them, with the models, temperature and supply of `$SIGNOFF_HEADER`, and the tolerances of signoff's own decks. It runs one ngspice thread a run, as many runs at once as it has cores, and prints `CELL_FIGURE = VALUE` lines once every search has ended. A bench exits non-zero when any of its simulations fails, a value is missing or garbled, or a search fails at its passing end, and it then prints no figure at all. The same command runs outside signoff with `--netlist`, `--header` and `--folder`.
 
-Each search is a bisection on a log scale with a fixed number of steps, and its upper end is tried first. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
+Each search is a bisection on a log scale with a fixed number of steps, and its upper end is tried first, except for the clock-high holds below. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
 
 | bench | searched between | steps | printed at the upper end |
 |---|---|---|---|
@@ -25,9 +25,11 @@ Each run holds one clock level for the time under test, with one stored value. T
 
 Q is checked from the start of the hold until the next active edge, so that damage done during the hold but shown later still counts. The state is lost when Q crosses VDD/2 anywhere in that span. The hold time is found by bisection up to 1 us, with a coarse time step during the hold. A cell that keeps its state for 1 us prints 1000, and the datasheet quotes it as "above 1 us".
 
-The sign-off bench changes D at 0.5, 5, 15, 30, 45 and 49.5 ns after the opposite level starts, and as the second case 0.5 ns after the hold starts, so that each cell has 28 cases at each corner. The clock is a straight source at CLK with 50 ps edges, Q has no load beyond the cell's own, and the time step is at most a thousandth of the hold.
+The sign-off bench changes D at 0.5, 5, 15, 30, 45 and 49.5 ns after the opposite level starts, and as the second case 0.5 ns after the hold starts. Two more cases replace the 50 ns opposite level with four cycles of a fast clock, whose levels last 0.25 ns (half a period at the 2 GHz of the toggle rows) and 1 ns, with D held at the stored value. A short level can leave a precharged node part-way, and the paper's circuit at fast then loses a stored high Q with the clock low within 5 ns, where after a 50 ns level it holds for 150 ns (design review, case B1). Each cell thus has 36 cases at each corner. The clock is a straight source at CLK with 50 ps edges, Q has no load beyond the cell's own, and the time step is at most the greater of 1 ns and a thousandth of the hold.
 
-CELL_low_ns and CELL_high_ns are each the least result over both stored values and both D cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point (see Second figures below).
+A clock-high hold can lose Q in the low level that follows it, so a short high hold may fail where a longer one passes. The paper's circuit at fast fails high holds of 1 ns and 3 ns and passes from 10 ns to 1 us (case B2). The clock-high cases therefore try holds of 1, 3 and 10 ns in turn before 1 us, and the bisection runs between the last passing hold and the first failing one. The ladder stops at 10 ns, because each rung is one more run of every clock-high case, and the failing holds of the paper's circuit end at 3 ns. A clock-low hold ends at the active edge and its floating nodes only drift, so the clock-low cases try 1 us alone and search from 1 ns only when it fails.
+
+CELL_low_ns and CELL_high_ns are each the least result over both stored values and all the cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point (see Second figures below).
 
 ## Toggle
 
@@ -37,15 +39,15 @@ The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg
 
 Both clock edges are slowed together, and D changes to the opposite value in the phase after the active edge, at a set of times that includes times within the falling ramp. A transition passes when Q takes the value D had at the active edge and does not take the value from the opposite phase before the next active edge. CELL_clk_slew_ns is the largest passing transition, found by bisection at each corner.
 
-The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats.
+The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats. The criterion is capture on the right edge, as the clock-slope row states. Close to the limit Q may still move almost to VDD/2 without crossing it, 41% to 49% of VDD for kn_tspc_dff_1 (case B3). max_transition on CLK is therefore half of the figure, and the glitch bench holds Q within 20% of VDD there.
 
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly.
 
 ## Glitch
 
-The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, because a light load shows the largest excursion. D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges and once at the transition of the clock-slope row with flat phases of 1 ns. A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
+The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, the least load that a Q drives in use, because a light load shows a large excursion. An unloaded Q shows more (case B5). D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges, and with flat phases of 1 ns once at the transition of the clock-slope row and once at the cell's max_transition on CLK at that corner. The excursion grows steeply with the transition, so the largest transition that the Liberty allows is run as well (case B4). A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
-CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last eight of ten clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
+CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last eight of ten clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
 
 ## Second figures
 
@@ -91,7 +93,7 @@ The clock pins' max_transition uses the same 20% to 80% definition as CELL_clk_s
 
 ## Retention in the datasheet
 
-The datasheet quotes, for each clock level separately, the least retention over all corners run, and names the corner that gave it. It reads the figures from signoff's spec/values.csv. The hottest corner is not always the worst. In a trial quoted in the Design review of the architecture, finding R3, a stored low output of an NSTSPC flip-flop was lost sooner at ff, -40 C than at 125 C.
+The datasheet quotes, for each clock level separately, the retention at the hottest corner run and the least retention over all corners run, and names the corner that gave the least. It reads the figures from signoff's spec/values.csv. The hottest corner is not always the worst. In a trial quoted in the Design review of the architecture, finding R3, a stored low output of an NSTSPC flip-flop was lost sooner at ff, -40 C than at 125 C.
 
 ## Schematic sizing benches
 
