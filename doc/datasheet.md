@@ -131,7 +131,7 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 | toggle, highest clock | at least 2 GHz | 4.69 GHz | 2.80 GHz | 7.48 GHz | 2.80 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.14% | 1.06% | 1.31% | 1.31%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.57% | 1.47% | 1.62% | 1.62%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.72 ns | 1.33 ns | 1.33 ns, fast |
 
 ### Retention
