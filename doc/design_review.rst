@@ -337,12 +337,12 @@ Before the sign-off benches landed, a reviewer who had no part in them was given
    * - B1\. Clock-low hold after short clock levels
      - The paper's circuit at fast, storing Q = 1 with D then held, loses Q after the clock stops low in 150 ns when the levels before were 50 ns long, in 15.6 ns after 1 ns levels and in 4.8 ns after 0.25 ns levels. The bench tried only the 50 ns level, so a low row would pass it. The central cells held 300 ns after 0.25 ns and 1 ns levels at every corner.
      - major
-     - Two cases of each level and stored value follow four cycles of 0.25 ns and 1 ns levels with D held.
+     - Two cases of each level and stored value follow four cycles of 0.25 ns and 1 ns levels, whose last storing edge takes a new value, as in the reviewer's runs. The bench then finds 4.8 ns and 15.2 ns for that case of the paper's circuit at fast, against the reviewer's 4.8 ns and 15.6 ns.
      - tests/test_bench.py, test_run_in_schedule and test_retention_cases_cover_both_run_in_levels_for_every_level_and_value, and the retention rows in ``signoff run``.
    * - B2\. A search that passes at its upper end
      - On the paper's circuit at fast, the clock-high cases with D changed 0.5 to 45 ns into the low level fail at 1 ns and 3 ns holds and pass from 10 ns to 1 us, because Q is lost in the 50 ns low level that follows a short high hold. The search tried 1 us first and reported those cases as above 1 us. The circuit still failed the bench through two other cases.
      - major
-     - Clock-high cases climb holds of 1, 3 and 10 ns before 1 us and search below the first failure. Clock-low cases keep the upper end first, because their failures grow with the hold.
+     - Clock-high cases climb holds of 1 ns and 3 ns before 1 us and search below the first failure. Clock-low cases keep the upper end first, because their failures grow with the hold. More rungs were not added, because each costs a run of every clock-high case.
      - tests/test_bench.py, test_short_high_hold_that_fails_between_passing_holds, test_short_high_hold_lost_at_the_first_rung and test_low_hold_tries_the_limit_alone.
    * - B3\. Slope passes with Q close to VDD/2
      - Close to the slope figure, Q of kn_tspc_dff_1 moves to 41% to 43.5% of VDD at fast (1.2 ns), 49.3% at typ (3.0 ns) and 45.3% at slow (6 ns) when D changes in the high level, and the slope bench passes it, because it judges capture only.

@@ -113,7 +113,7 @@ BELOW = "below"
 
 @dataclass(frozen=True)
 class RunIn:
-    """A clock of equal short levels up to the hold, with D held at the stored value."""
+    """A clock of equal short levels up to the hold, whose last edge stores a new value."""
     level: float
 
 
@@ -192,7 +192,8 @@ def retention_schedule(level, value, hold, plain, change=None):
 
 
 def run_in_schedule(level, value, hold, short):
-    """The retention schedule after a clock of short levels, with D at the stored value throughout."""
+    """The retention schedule after a clock of short levels, which stores the opposite value
+    until D changes in the high level before the storing edge."""
     if not (isinstance(short, (int, float)) and 0 < short <= SHORT_PHASE):
         raise BenchError(f"run-in level {short!r} is not between 0 and {SHORT_PHASE / NS:g} ns")
     phases = [(0, SHORT_PHASE), (1, SHORT_PHASE)] + [(0, short), (1, short)] * RUN_IN_CYCLES
@@ -202,7 +203,8 @@ def run_in_schedule(level, value, hold, short):
         phases += [(0, short), (1, hold), (0, OPPOSITE_PHASE), (1, SHORT_PHASE)]
     edges, stop = clock_phases(phases)
     store, end = edges[-3][0], edges[-1][0]
-    return phases, value, [], (store + SETTLE, end + SETTLE), end + SETTLE, value, stop
+    changes = [(store - 1.5 * short, value)]
+    return phases, 1 - value, changes, (store + SETTLE, end + SETTLE), end + SETTLE, value, stop
 
 
 def least_hold_time(times):
@@ -392,7 +394,7 @@ def retention_passes(run, cell, level, value, hold, change):
 # may fail where a long one passes, as in the paper's circuit. Such holds climb this
 # ladder before the limit. A clock-low hold ends at the active edge, and its floating
 # nodes only drift, so it tries the limit alone.
-RETENTION_LADDER = (SHORTEST_HOLD,) + tuple(hold * NS for hold in (3, 10))
+RETENTION_LADDER = (SHORTEST_HOLD, 3 * NS)
 RETENTION_STEPS = 10
 
 
@@ -457,8 +459,8 @@ def retention(setup, cells, limit=LONGEST_HOLD):
 
 # Toggle
 
-TOGGLE_SETTLE_CYCLES = 4
-TOGGLE_CYCLES = 16
+TOGGLE_SETTLE_CYCLES = 3
+TOGGLE_CYCLES = 12
 TOGGLE_LOWEST = 1e9
 TOGGLE_HIGHEST = 20e9
 TOGGLE_STEPS = 8

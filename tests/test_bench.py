@@ -213,7 +213,7 @@ def test_run_in_schedule(level, value, short_ns):
     hold = 100 * NS
     phases, d_initial, changes, window, end_time, end_value, stop = \
         bench.retention_schedule(level, value, hold, False, bench.RunIn(short_ns * NS))
-    assert d_initial == end_value == value and changes == []
+    assert d_initial == 1 - value and end_value == value
     run_in = phases[2:2 + 2 * bench.RUN_IN_CYCLES]
     assert run_in == [(0, short_ns * NS), (1, short_ns * NS)] * bench.RUN_IN_CYCLES
     held = [duration for state, duration in phases if duration == hold]
@@ -223,6 +223,10 @@ def test_run_in_schedule(level, value, short_ns):
     assert total == stop
     store = edges[-3][0]
     assert edges[-3][1] == 1 and edges[-1][1] == 1
+    # D changes once, within the high level before the low level that precedes the storing edge
+    assert changes == [(pytest.approx(store - 1.5 * short_ns * NS), value)]
+    high = [time for time, state in edges if state == 1 and time < store][-1]
+    assert high < changes[0][0] < high + short_ns * NS
     assert window == (store + bench.SETTLE, edges[-1][0] + bench.SETTLE) and end_time == window[1]
     if level == "high":
         assert phases[-3] == (1, hold) and phases[-2] == (0, bench.OPPOSITE_PHASE)
@@ -301,15 +305,18 @@ def toggle_samples(levels, high=1.0, low=0.0, last=None):
 
 
 # High and low samples in VDD, and the last sample alone when given
+HALF = bench.TOGGLE_CYCLES // 2
+
+
 @pytest.mark.parametrize("levels, high, low, last, passes", [
-    ([0, 1] * 8, 0.8 + EDGE, 0.2 - EDGE, None, True),
-    ([1, 0] * 8, 0.8 + EDGE, 0.2 - EDGE, None, True),
-    ([0, 1] * 8, 0.8 - EDGE, 0.2 - EDGE, None, False),
-    ([0, 1] * 8, 0.8 + EDGE, 0.2 + EDGE, None, False),
-    ([0, 1] * 8, 1.0, 0.0, 0.8 - EDGE, False),
-    ([1, 0] * 8, 1.0, 0.0, 0.2 + EDGE, False),
-    ([0, 1, 1, 1] * 4, 1.0, 0.0, None, False),
-    ([0, 1] * 7 + [1, 1], 1.0, 0.0, None, False),
+    ([0, 1] * HALF, 0.8 + EDGE, 0.2 - EDGE, None, True),
+    ([1, 0] * HALF, 0.8 + EDGE, 0.2 - EDGE, None, True),
+    ([0, 1] * HALF, 0.8 - EDGE, 0.2 - EDGE, None, False),
+    ([0, 1] * HALF, 0.8 + EDGE, 0.2 + EDGE, None, False),
+    ([0, 1] * HALF, 1.0, 0.0, 0.8 - EDGE, False),
+    ([1, 0] * HALF, 1.0, 0.0, 0.2 + EDGE, False),
+    ([0, 1, 1, 1] * (HALF // 2), 1.0, 0.0, None, False),
+    ([0, 1] * (HALF - 1) + [1, 1], 1.0, 0.0, None, False),
 ])
 def test_toggle_passes_judges_each_sample(levels, high, low, last, passes):
     run = FakeRun(toggle_samples(levels, high, low, last))

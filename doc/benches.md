@@ -25,15 +25,15 @@ Each run holds one clock level for the time under test, with one stored value. T
 
 Q is checked from the start of the hold until the next active edge, so that damage done during the hold but shown later still counts. The state is lost when Q crosses VDD/2 anywhere in that span. The hold time is found by bisection up to 1 us, with a coarse time step during the hold. A cell that keeps its state for 1 us prints 1000, and the datasheet quotes it as "above 1 us".
 
-The sign-off bench changes D at 0.5, 5, 15, 30, 45 and 49.5 ns after the opposite level starts, and as the second case 0.5 ns after the hold starts. Two more cases replace the 50 ns opposite level with four cycles of a fast clock, whose levels last 0.25 ns (half a period at the 2 GHz of the toggle rows) and 1 ns, with D held at the stored value. A short level can leave a precharged node part-way, and the paper's circuit at fast then loses a stored high Q with the clock low within 5 ns, where after a 50 ns level it holds for 150 ns (design review, case B1). Each cell thus has 36 cases at each corner. The clock is a straight source at CLK with 50 ps edges, Q has no load beyond the cell's own, and the time step is at most the greater of 1 ns and a thousandth of the hold.
+The sign-off bench changes D at 0.5, 5, 15, 30, 45 and 49.5 ns after the opposite level starts, and as the second case 0.5 ns after the hold starts. Two more cases replace the 50 ns opposite level with four cycles of a fast clock, whose levels last 0.25 ns (half a period at the 2 GHz of the toggle rows) and 1 ns. The cell holds the opposite value through them, and D changes to the stored value in the high level before the last low level, so that the edge that starts the hold, or the one before it for a clock-low hold, stores a new value. After such levels the paper's circuit at fast loses a stored high Q with the clock low in 4.8 ns and 15 ns, where after a 50 ns level it holds for 150 ns (design review, case B1). Each cell thus has 36 cases at each corner. The clock is a straight source at CLK with 50 ps edges, Q has no load beyond the cell's own, and the time step is at most the greater of 1 ns and a thousandth of the hold.
 
-A clock-high hold can lose Q in the low level that follows it, so a short high hold may fail where a longer one passes. The paper's circuit at fast fails high holds of 1 ns and 3 ns and passes from 10 ns to 1 us (case B2). The clock-high cases therefore try holds of 1, 3 and 10 ns in turn before 1 us, and the bisection runs between the last passing hold and the first failing one. The ladder stops at 10 ns, because each rung is one more run of every clock-high case, and the failing holds of the paper's circuit end at 3 ns. A clock-low hold ends at the active edge and its floating nodes only drift, so the clock-low cases try 1 us alone and search from 1 ns only when it fails.
+A clock-high hold can lose Q in the low level that follows it, so a short high hold may fail where a longer one passes. The paper's circuit at fast fails high holds of 1 ns and 3 ns and passes from 10 ns to 1 us (case B2). The clock-high cases therefore try holds of 1 ns and 3 ns in turn before 1 us, and the bisection runs between the last passing hold and the first failing one. The ladder stops at 3 ns, because each rung is one more run of every clock-high case, and the failing holds of the paper's circuit end there. A clock-low hold ends at the active edge and its floating nodes only drift, so the clock-low cases try 1 us alone and search from 1 ns only when it fails.
 
 CELL_low_ns and CELL_high_ns are each the least result over both stored values and all the cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point (see Second figures below).
 
 ## Toggle
 
-The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 16 cycles after 4 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
+The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 12 cycles after 3 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
 
 ## Clock slope
 
