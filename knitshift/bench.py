@@ -460,7 +460,7 @@ def retention(setup, cells, limit=LONGEST_HOLD):
 # Toggle
 
 TOGGLE_SETTLE_CYCLES = 3
-TOGGLE_CYCLES = 12
+TOGGLE_CYCLES = 8
 TOGGLE_LOWEST = 1e9
 TOGGLE_HIGHEST = 20e9
 TOGGLE_STEPS = 8
@@ -603,7 +603,7 @@ def slope(setup, cells):
 
 # Glitch
 
-GLITCH_CYCLES = 10
+GLITCH_CYCLES = 6
 GLITCH_SKIPPED_CYCLES = 2
 GLITCH_FLAT = 1 * NS
 LIMITS = PROJECT_ROOT / "signoff" / "knitshift.limits.toml"

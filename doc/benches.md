@@ -33,7 +33,7 @@ CELL_low_ns and CELL_high_ns are each the least result over both stored values a
 
 ## Toggle
 
-The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 12 cycles after 3 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
+The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 8 cycles after 3 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
 
 ## Clock slope
 
@@ -47,7 +47,7 @@ The transition is measured from 20% to 80% of VDD, so the straight source ramp f
 
 The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, the least load that a Q drives in use, because a light load shows a large excursion. An unloaded Q shows more (case B5). D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges, and with flat phases of 1 ns once at the transition of the clock-slope row and once at the cell's max_transition on CLK at that corner. The excursion grows steeply with the transition, so the largest transition that the Liberty allows is run as well (case B4). A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
-CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last eight of ten clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
+CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last four of six clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
 
 ## Second figures
 

@@ -80,3 +80,17 @@ The whole CI was measured on a fresh clone of commit 9a18218 with an empty HOME,
 | of which the faults in `signoff run` | 59 s | |
 
 The commit after it added one test and changed only documents and signoff/pending.
+
+## Sign-off benches of the four central cells
+
+signoff runs the four benches of knitshift.bench once at each corner inside `signoff run`. Each bench was measured alone at each corner with `/usr/bin/time` around `taskset -c 0,1 signoff sim signoff/knitshift.toml BENCH --corner CORNER`, one after the other, with two other cores of the 8-core machine busy with an earlier CI run. Each figure includes signoff's extraction of the cells that the bench names, a few seconds.
+
+| bench | typ | slow | fast | all three corners |
+|---|---|---|---|---|
+| retention | 127 s, 4.10 | 139 s, 4.50 | 141 s, 4.58 | 407 s, 13.18 |
+| toggle | 85 s, 2.73 | 87 s, 2.78 | 97 s, 3.12 | 269 s, 8.63 |
+| slope | 93 s, 2.76 | 51 s, 1.49 | 95 s, 2.71 | 239 s, 6.96 |
+| glitch | 41 s, 1.24 | 42 s, 1.21 | 42 s, 1.21 | 125 s, 3.66 |
+| all four | 345 s, 10.82 | 319 s, 9.98 | 376 s, 11.62 | 1040 s, 32.42 |
+
+Each cell gives the wall time and the core-minutes. The toggle and glitch rows were measured before their runs were shortened from 15 to 11 clock cycles and from 10 to 6, which should save about a quarter and two fifths of them. The figures of both benches at every corner stayed as the datasheet gives them, by runs of `python -m knitshift.bench` on the netlists and headers that `signoff sim` had written. The retention bench runs 36 cases a cell, and its clock-high cases try holds of 1 ns, 3 ns and 1 us (the Benches and characterisation rules), so it costs about three times its first version, which tried 1 us alone in 28 cases. With holds of 1, 3, 10 and 30 ns it took 6.6 core-minutes at typ, and with 1, 3 and 10 ns 6.0, in runs of the same kind before the run-in cases took their final form. A version that simulated all the D cases of a hold as copies of the cell in one deck took 1.49 core-minutes for kn_tspc_dff_1 alone at typ with holds of 1, 3 and 10 ns, where separate runs with one more hold had taken 1.45, so it was not kept. Besides the benches, pytest runs the sign-off retention bench on the paper's circuit at fast, up to 50 ns, and the two comparisons of tests/test_bench_figures.py.
