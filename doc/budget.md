@@ -94,3 +94,15 @@ signoff runs the four benches of knitshift.bench once at each corner inside `sig
 | all four | 345 s, 10.82 | 319 s, 9.98 | 376 s, 11.62 | 1040 s, 32.42 |
 
 Each cell gives the wall time and the core-minutes. The toggle and glitch rows were measured before their runs were shortened from 15 to 11 clock cycles and from 10 to 6, which should save about a quarter and two fifths of them. The figures of both benches at every corner stayed as the datasheet gives them, by runs of `python -m knitshift.bench` on the netlists and headers that `signoff sim` had written. The retention bench runs 36 cases a cell, and its clock-high cases try holds of 1 ns, 3 ns and 1 us (the Benches and characterisation rules), so it costs about three times its first version, which tried 1 us alone in 28 cases. With holds of 1, 3, 10 and 30 ns it took 6.6 core-minutes at typ, and with 1, 3 and 10 ns 6.0, in runs of the same kind before the run-in cases took their final form. A version that simulated all the D cases of a hold as copies of the cell in one deck took 1.49 core-minutes for kn_tspc_dff_1 alone at typ with holds of 1, 3 and 10 ns, where separate runs with one more hold had taken 1.45, so it was not kept. Besides the benches, pytest runs the sign-off retention bench on the paper's circuit at fast, up to 50 ns, and the two comparisons of tests/test_bench_figures.py.
+
+The whole CI was measured on a fresh clone of commit 3f68baf with an empty HOME, by `/usr/bin/time` around `taskset -c 2,3 bash .ci/run` with the rest of the machine idle.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI on a fresh clone | 3228 s | 101.7 |
+| of which set-up and `make cells-build` | 112 s | |
+| of which `make lib` | 2006 s | |
+| of which `signoff run` | about 900 s | |
+| of which pytest (603 tests) | 211 s | |
+
+The step rows are read from the times at which each step wrote its files. CI ends 6 minutes inside its hour. `make lib` took a quarter longer than the twelve runs measured alone above and is nearly two thirds of the whole, so the cheaper search of project:char:budget is needed before more cells are characterised in CI.
