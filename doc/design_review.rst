@@ -3,7 +3,7 @@ Design review
 
 Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
 
-Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells.
+Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells. R20 came from the review of the central cells, with a profile of the characteriser.
 
 The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
 
@@ -114,6 +114,11 @@ Findings
      - minor
      - The command as typed writes liberty/. The Makefile and CI pass ``--out build/liberty``, so the rebuilt check still compares the committed file with a fresh one.
      - tests/test_char.py::test_ci_path_run_leaves_liberty_untouched, and the ``[[rebuilt]]`` entry for liberty/ in ``signoff run``.
+   * - R20. Characterisation did not fit the CI budget
+     - Four flip-flops at three corners took 51.9 core-minutes under ``taskset -c 0,1``, and CI on two cores ended 6 minutes inside its hour before the block and six more cells. 87% of the characteriser's ngspice time was in the constraint searches, where breakpoints every 10 ps cut the step after each one, and each point took 10 to 12 copies of the cell over its runs. The setup for a rising D of kn_tspc_dff_1 and kn_tspc_dff_2 at slow, both slews 40.1 ps, was 46.68 ps in both, the first step of the search, because a pass with 8.25% push-out counted as found, while the limits lie at 6.8 ps and 2.3 ps.
+     - serious
+     - The time step comes from ngspice's error control at signoff's tolerances, and only the short reference runs keep a 10 ps step. Each table runs in one ngspice process, the part of each run that stores the opposite value runs once a table, the reference captures are shared by the points of a clock slew, and each point starts from its finished neighbours. A point is found only when a pass and a failure lie within 0.5 ps.
+     - tests/test_time_step.py, which runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps step; tests/test_char.py, whose search tests include the two runs of the slow setup case, seeds on the wrong side and outside the bracket, and the 0.5 ps bracket just met and just missed; the per-run times in doc/budget.md.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -262,8 +267,8 @@ Before the characterisation landed, a reviewer who had no part in it was given t
    * - C3\. Push-out read at the 10 ps step
      - In the run that the reviewer read, setup for a rising D of kn_tspc_dff_1 at typ, both slews 23.5 ps, was 0.976 ps. A deck at a 2 ps step gives 11.25% push-out there, over the 10% of the rule.
      - minor
-     - Not fixed. The search keeps R8's 10 ps step, and signoff's arcs check passes the tables. The miss is listed as project:char:push_out_resolution.
-     - project:char:push_out_resolution.
+     - Fixed with R20. The search ends only when a pass and a failure lie within 0.5 ps, and each figure lies within 0.5 ps or 1% of the failure point at a 1 ps step.
+     - tests/test_time_step.py.
    * - C4\. Disturbance 30% short
      - The low pulse width of kn_tspc_dff_1 at typ is written as 100 ps. At 70 ps Q is still right after the following level, with 227% push-out, so a check that judged only Q could not pass any value.
      - none

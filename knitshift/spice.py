@@ -22,7 +22,8 @@ LIMITS = PROJECT_ROOT / "signoff" / "knitshift.limits.toml"
 # kn_nstspc_dff_2 in constraint searches at fast and at slow.
 OPTIONS = ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9 gmin=1e-15"
 
-ERROR_LINE = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
+ERROR_LINE = re.compile(r"\berror\b|failed|timestep too small|aborted|no such command|no such file",
+                        re.IGNORECASE)
 
 # ngspice may follow the value with the targ and trig times.
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
@@ -154,3 +155,90 @@ def run(folder, name, deck, expected):
     if result.returncode != 0:
         raise SimulationError(f"{log_path}: ngspice exit {result.returncode}")
     return parse(result.stdout, [item.lower() for item in expected], log_path)
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps a circuit and the kit's models loaded for many runs.
+
+    Each call sends commands and then an echo of a numbered marker, and reads the
+    output up to that marker. Every line goes to the log, and an error line, a failed
+    measure or the end of the process is a SimulationError.
+    """
+
+    def __init__(self, folder, name, circuit):
+        self.folder = Path(folder)
+        self.log_path = self.folder / f"{name}.log"
+        path = self.folder / f"{name}.cir"
+        path.write_text(circuit)
+        self.log = self.log_path.open("w")
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+        try:
+            # Without stdbuf a message on stderr can land in the middle of a printed number.
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder, env=env,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            self.log.close()
+            raise SimulationError(f"cannot start stdbuf and ngspice: {error}") from None
+        self.count = 0
+        try:
+            self.command("")
+        except SimulationError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
+
+    def command(self, text):
+        """Output of the given commands, refused when any line reports an error."""
+        self.count += 1
+        marker = f"knitshift done {self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise SimulationError(f"{self.log_path}: ngspice ended with exit {self.process.wait()}") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"{self.log_path}: ngspice ended with exit {self.process.wait()}")
+        self.log.flush()
+        for line in output:
+            if ERROR_LINE.search(line):
+                raise SimulationError(f"{self.log_path}: ngspice reports: {line.strip()}")
+        return "".join(output)
+
+    def measure(self, text, expected):
+        """Values of the expected measures that the given commands print."""
+        return parse(self.command(text), expected, self.log_path)
+
+    def close(self):
+        """End the process, refusing a non-zero exit."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        if code != 0:
+            raise SimulationError(f"{self.log_path}: ngspice exit {code}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+        return False

@@ -57,16 +57,20 @@ def setup(build, pins=PINS):
 
 
 class FakeRun:
-    """A Runner that returns the given values, or values made from the measures, and keeps each deck body."""
+    """A Simulator that returns the given values, or values made from the measures, and keeps each run."""
 
-    def __init__(self, values, pins=PINS):
+    def __init__(self, values=None, pins=PINS):
         self.setup = bench.Setup(Path("cells.spice"), Path("header.spice"), VDD, Path("run"), pins)
         self.values = values
-        self.bodies = []
+        self.circuits = []
+        self.waves = []
+        self.steps = []
         self.measures = []
 
-    def __call__(self, title, body, stop, step, maxstep, measures):
-        self.bodies.append(body)
+    def __call__(self, circuit, title, waves, stop, step, maxstep, measures):
+        self.circuits.append(circuit)
+        self.waves.append(waves)
+        self.steps.append((stop, step, maxstep))
         self.measures.append(measures)
         return self.values(measures) if callable(self.values) else self.values
 
@@ -153,28 +157,28 @@ def test_retention_finds_the_hold_of_the_worst_case(monkeypatch, build, capsys, 
     assert found[f"{CELL}_high_ns"] == 1000
 
 
-def test_retention_case_just_past_the_limit(monkeypatch, build):
+def test_retention_case_just_past_the_limit(monkeypatch):
     limit = {"hold": 0}
     monkeypatch.setattr(bench, "retention_passes",
                         lambda run, cell, level, value, hold, change: hold <= limit["hold"])
     limit["hold"] = 1001 * NS
-    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is None
+    assert bench.retention_case(FakeRun(), CELL, "high", 0, 0.5 * NS) is None
     limit["hold"] = 999 * NS
-    assert 990 * NS < bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) <= 999 * NS
+    assert 990 * NS < bench.retention_case(FakeRun(), CELL, "high", 0, 0.5 * NS) <= 999 * NS
     limit["hold"] = 0.999 * NS
-    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is bench.BELOW
+    assert bench.retention_case(FakeRun(), CELL, "high", 0, 0.5 * NS) is bench.BELOW
 
 
 @pytest.mark.parametrize("level", ["low", "high"])
 @pytest.mark.parametrize("limit_ns", [0.999, 1001])
-def test_retention_case_just_past_the_limit_on_both_levels(monkeypatch, build, level, limit_ns):
+def test_retention_case_just_past_the_limit_on_both_levels(monkeypatch, level, limit_ns):
     monkeypatch.setattr(bench, "retention_passes",
                         lambda run, cell, level, value, hold, change: hold <= limit_ns * NS)
-    found = bench.retention_case(setup(build), CELL, level, 1, bench.HOLD_START)
+    found = bench.retention_case(FakeRun(), CELL, level, 1, bench.HOLD_START)
     assert found is (None if limit_ns > 1000 else bench.BELOW)
 
 
-def test_short_high_hold_that_fails_between_passing_holds(monkeypatch, build):
+def test_short_high_hold_that_fails_between_passing_holds(monkeypatch):
     # Lost at 2 ns to 5 ns only, as a short high hold of the paper's circuit is lost in the following low level.
     tried = []
 
@@ -183,18 +187,18 @@ def test_short_high_hold_that_fails_between_passing_holds(monkeypatch, build):
         return not 2 * NS <= hold <= 5 * NS
 
     monkeypatch.setattr(bench, "retention_passes", passes)
-    found = bench.retention_case(setup(build), CELL, "high", 1, bench.HOLD_START)
+    found = bench.retention_case(FakeRun(), CELL, "high", 1, bench.HOLD_START)
     assert 1.98 * NS < found < 2 * NS
     assert tried[:2] == [1 * NS, 3 * NS]
 
 
-def test_short_high_hold_lost_at_the_first_rung(monkeypatch, build):
+def test_short_high_hold_lost_at_the_first_rung(monkeypatch):
     monkeypatch.setattr(bench, "retention_passes",
                         lambda run, cell, level, value, hold, change: hold > 2 * NS)
-    assert bench.retention_case(setup(build), CELL, "high", 0, 0.5 * NS) is bench.BELOW
+    assert bench.retention_case(FakeRun(), CELL, "high", 0, 0.5 * NS) is bench.BELOW
 
 
-def test_low_hold_tries_the_limit_alone(monkeypatch, build):
+def test_low_hold_tries_the_limit_alone(monkeypatch):
     tried = []
 
     def passes(run, cell, level, value, hold, change):
@@ -202,7 +206,7 @@ def test_low_hold_tries_the_limit_alone(monkeypatch, build):
         return True
 
     monkeypatch.setattr(bench, "retention_passes", passes)
-    assert bench.retention_case(setup(build), CELL, "low", 0, 0.5 * NS) is None
+    assert bench.retention_case(FakeRun(), CELL, "low", 0, 0.5 * NS) is None
     assert tried == [bench.LONGEST_HOLD]
 
 
@@ -335,10 +339,10 @@ def test_toggle_passes_judges_each_sample(levels, high, low, last, passes):
 def test_glitch_excursion_from_the_stored_rail(sharp, value, qmin, qmax, excursion):
     run = FakeRun({"qmin": qmin * VDD, "qmax": qmax * VDD})
     assert bench.glitch_run(run, CELL, value, sharp, 2e9, 0.5 * NS) == pytest.approx(excursion)
-    assert f"Vd d 0 {value * VDD:.6g}" in run.bodies[0]
+    assert run.waves[0]["vd"] == bench.dc_wave(value * VDD)
     load = {"A": "q", "Y": "qb", "VDD": "vdd", "VSS": "vss"}
     assert f"Xload {' '.join(load[pin] for pin in PINS[bench.LOAD_INVERTER])} {bench.LOAD_INVERTER}" \
-        in run.bodies[0]
+        in run.circuits[0].lines
 
 
 # The kit's order and another one
@@ -348,9 +352,9 @@ def test_clock_and_feedback_inverters_are_joined_by_pin_name(order):
     bench.toggle_passes(run, CELL, 4e9)
     clock = {"A": "clkb", "Y": "clk", "VDD": "vdd", "VSS": "vss"}
     feedback = {"A": "q", "Y": "d", "VDD": "vdd", "VSS": "vss"}
-    body = run.bodies[0]
-    assert f"Xfeedback {' '.join(feedback[pin] for pin in order)} sg13g2_inv_4" in body
-    assert f"Xclock {' '.join(clock[pin] for pin in order)} sg13g2_inv_4" in body
+    lines = run.circuits[0].lines
+    assert f"Xfeedback {' '.join(feedback[pin] for pin in order)} sg13g2_inv_4" in lines
+    assert f"Xclock {' '.join(clock[pin] for pin in order)} sg13g2_inv_4" in lines
 
 
 # Picks over the cases
@@ -358,7 +362,7 @@ def test_clock_and_feedback_inverters_are_joined_by_pin_name(order):
 @pytest.mark.parametrize("low, high", [((3 * NS, 5 * NS), (None, 4 * NS)), ((5 * NS, 3 * NS), (4 * NS, None))])
 def test_retention_is_the_least_case(monkeypatch, build, low, high):
     # hold of each stored value by level; the second cell holds longer
-    def case(setup, cell, level, value, change, limit):
+    def case(run, cell, level, value, change, limit):
         hold = (low if level == "low" else high)[value]
         if cell == "kn_other_dff_1" and hold is not None:
             hold *= 2
@@ -421,7 +425,7 @@ def test_glitch_cell_is_the_greatest_case(monkeypatch, build, worst):
 
     monkeypatch.setattr(bench, "glitch_run", run)
     monkeypatch.setattr(bench, "clock_max_transition", lambda cell, corner: MAX_TRANSITION)
-    assert bench.glitch_cell(setup(build), CELL, limits) == 3.0
+    assert bench.glitch_cell(FakeRun(), CELL, limits) == 3.0
     assert sorted(seen, key=str) == sorted(((value, sharp, 2e9, slew) for value, sharp, slew in GLITCH_RUNS), key=str)
 
 
@@ -429,7 +433,7 @@ def test_glitch_needs_the_corner(build):
     limits = build / "limits.toml"
     limits.write_text(LIMITS)
     with pytest.raises(bench.BenchError, match="needs the corner"):
-        bench.glitch_cell(setup(build), CELL, limits)
+        bench.glitch_cell(FakeRun(), CELL, limits)
 
 
 @pytest.mark.parametrize("corner", ["nokit_corner"])
@@ -455,7 +459,7 @@ def test_glitch_cell_without_its_rows(monkeypatch, build, limits):
     path.write_text(limits)
     monkeypatch.setattr(bench, "glitch_run", lambda run, cell, value, sharp, rate, slew: 1.0)
     with pytest.raises(bench.BenchError):
-        bench.glitch_cell(setup(build), CELL, path)
+        bench.glitch_cell(FakeRun(), CELL, path)
 
 
 @pytest.mark.parametrize("excursions, worst", [
@@ -477,22 +481,36 @@ def test_worst_glitch_bad_cases(excursions):
 
 # Failed or garbled simulations
 
-# Q keeps the stored value named in the deck's title. After a change at the hold start
-# the end check wants the other value.
+# ngspice in pipe mode: it answers each echo, and each measure with Q of the stored
+# value named in the last title. After a change at the hold start the end check wants
+# the other value. Each fault adds cases that come first.
 FAKE_NGSPICE = """#!/bin/sh
-if grep -q "Q = 1" "$2"; then q=1.2; other=0; else q=0; other=1.2; fi
-if grep -q dhold "$2"; then end=$other; else end=$q; fi
-echo "qmin = $q"
-echo "qmax = $q"
-echo "qend = $end"
+q=0
+end=0
+while read -r line; do
+  case "$line" in
+{fault}
+    "echo retention"*)
+      case "$line" in *"Q = 1"*) q=1.2; other=0 ;; *) q=0; other=1.2 ;; esac
+      case "$line" in *dhold*) end=$other ;; *) end=$q ;; esac
+      echo "${{line#echo }}" ;;
+    echo*) echo "${{line#echo }}" ;;
+    "meas tran qmin"*) echo "qmin = $q" ;;
+    "meas tran qmax"*) echo "qmax = $q" ;;
+    "meas tran qend"*) echo "qend = $end" ;;
+    quit) exit 0 ;;
+  esac
+done
 """
 
-# Script as changed, and the reason the bench gives
+# Cases added, and the reason the bench gives
 FAULTS = {
-    "exit_1": (FAKE_NGSPICE + "exit 1\n", "ngspice exit 1"),
-    "garbled": (FAKE_NGSPICE.replace('"qmin = $q"', '"qmin = 1.2.3"'), "qmin is not a number"),
-    "error_line": (FAKE_NGSPICE + 'echo "Error: unknown subckt"\n', "ngspice reports: Error: unknown subckt"),
-    "missing": (FAKE_NGSPICE.replace('echo "qend = $end"\n', ""), "missing from the log: qend"),
+    "ends_at_start": ("    *) exit 1 ;;", "ngspice ended with exit 1"),
+    "ends_in_a_run": ("    tran*) exit 1 ;;", "ngspice ended with exit 1"),
+    "exit_1_at_quit": ("    quit) exit 1 ;;", "ngspice exit 1"),
+    "garbled": ('    "meas tran qmin"*) echo "qmin = 1.2.3" ;;', "qmin is not a number"),
+    "error_line": ('    tran*) echo "Error: unknown subckt" ;;', "ngspice reports: Error: unknown subckt"),
+    "missing": ("    \"meas tran qend\"*) ;;", "missing from the log: qend"),
 }
 
 
@@ -506,20 +524,232 @@ def fake_ngspice(monkeypatch, build, script):
 
 
 def test_retention_reads_the_ngspice_log(monkeypatch, build, capsys):
-    fake_ngspice(monkeypatch, build, FAKE_NGSPICE)
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=""))
     code, out, err = run_main(capsys, arguments(build, "retention"))
     assert code == 0, err
     assert out == f"{CELL}_low_ns = 1000\n{CELL}_high_ns = 1000\n"
 
 
+def test_retention_runs_the_cases_of_a_cell_in_one_process_a_worker(monkeypatch, build, capsys):
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=""))
+    monkeypatch.setattr(bench.spice, "workers", lambda: 2)
+    code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 0, err
+    workers = sorted((build / "run" / "retention").glob("worker*"))
+    assert [worker.name for worker in workers] == ["worker0", "worker1"]
+    for worker in workers:
+        assert [path.name for path in worker.glob("*.cir")] in ([], [f"01_{CELL}.cir"])
+
+
 @pytest.mark.parametrize("fault", sorted(FAULTS))
 def test_failed_simulation_stops_the_bench(monkeypatch, build, capsys, fault):
-    script, reason = FAULTS[fault]
-    fake_ngspice(monkeypatch, build, script)
+    case, reason = FAULTS[fault]
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=case))
     code, out, err = run_main(capsys, arguments(build, "retention"))
     assert code == 1
     assert out == ""
     assert reason in err
+
+
+# Sessions and workers
+
+# Q follows D through 1 kohm and 1 fF, so that a run shows the wave that D was given.
+STAND_IN = f"""* stand-in without models
+.subckt {CELL} D CLK Q VDD VSS
+R1 D Q 1k
+C1 Q VSS 1f
+R2 CLK VSS 1meg
+.ends
+"""
+PS = bench.PS
+LATE_Q = ["meas tran qlate FIND v(q) AT=3e-9"]
+
+
+def stand_in(build):
+    (build / "cells.spice").write_text(STAND_IN)
+    (build / "header.spice").write_text(".param vdd=1.2\n")
+    return bench.setup_from(build / "cells.spice", build / "header.spice", build / "run")
+
+
+def late_q(run, circuit, d_points, maxstep=None):
+    waves = {"vclk": bench.pwl_wave([(0.0, 0.0), (1 * NS, 0.0)]), "vd": bench.pwl_wave(d_points)}
+    return run(circuit, "D stand-in", waves, 4 * NS, 1 * PS, maxstep, LATE_Q)["qlate"]
+
+
+def d_steps_to(level):
+    return bench.data_steps(1 - level, [(1 * NS, level)], VDD)
+
+
+def test_simulator_gives_each_run_its_waves_in_one_process(build):
+    setup = stand_in(build)
+    with bench.Simulator(setup, build / "worker") as run:
+        found = [late_q(run, bench.clocked(setup, CELL), d_steps_to(level)) for level in (1, 0, 1)]
+        assert run.sessions == 1
+    assert found == [pytest.approx(level * VDD, abs=1e-3) for level in (1, 0, 1)]
+    assert [path.name for path in (build / "worker").glob("*.cir")] == [f"01_{CELL}.cir"]
+
+
+def test_simulator_starts_a_process_for_another_circuit(build):
+    setup = stand_in(build)
+    first = bench.clocked(setup, CELL)
+    second = bench.Circuit("loaded", first.lines + ("Cload q 0 1f",))
+    with bench.Simulator(setup, build / "worker") as run:
+        for circuit in (first, first, second, first):
+            assert late_q(run, circuit, d_steps_to(1)) == pytest.approx(VDD, abs=1e-3)
+        assert run.sessions == 3
+    assert sorted(path.name for path in (build / "worker").glob("*.cir")) == \
+        [f"01_{CELL}.cir", "02_loaded.cir", f"03_{CELL}.cir"]
+
+
+def test_simulator_replaces_its_process_after_a_failed_run(build):
+    setup = stand_in(build)
+    circuit = bench.clocked(setup, CELL)
+    waves = {"vclk": bench.pwl_wave([(0.0, 0.0), (1 * NS, 0.0)]), "vd": bench.pwl_wave(d_steps_to(1))}
+    with bench.Simulator(setup, build / "worker") as run:
+        with pytest.raises(bench.BenchError, match="out of interval"):
+            run(circuit, "measure after the end", waves, 4 * NS, 1 * PS, None, ["meas tran qlate FIND v(q) AT=5e-9"])
+        assert late_q(run, circuit, d_steps_to(1)) == pytest.approx(VDD, abs=1e-3)
+        assert run.sessions == 2
+
+
+def test_simulator_takes_the_longest_wave_that_alter_keeps(build):
+    # ngspice keeps the old wave without a word when alter gets too long a list.
+    setup = stand_in(build)
+    circuit = bench.clocked(setup, CELL)
+    points = [(k * 10 * PS, 0.0) for k in range(bench.ALTER_VALUES // 2 - 1)] + [(2.5 * NS, VDD)]
+    with bench.Simulator(setup, build / "worker") as run:
+        assert late_q(run, circuit, d_steps_to(0)) == pytest.approx(0, abs=1e-3)
+        assert late_q(run, circuit, points) == pytest.approx(VDD, abs=1e-3)
+
+
+def ngspice_processes(folder):
+    """Process ids of the ngspice processes that run in the folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            cwd = Path(os.readlink(entry / "cwd"))
+        except OSError:
+            continue
+        if Path(command.decode()).name == "ngspice" and cwd == Path(folder).resolve():
+            found.append(int(entry.name))
+    return found
+
+
+def test_simulator_leaves_no_process_when_its_circuit_does_not_load(build):
+    setup = stand_in(build)
+    broken = bench.Circuit("broken", ("Xnone d clk q vdd vss nosuchcell",))
+    run = bench.Simulator(setup, build / "worker")
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        run(broken, "circuit that does not load", {}, 4 * NS, 1 * PS, None, LATE_Q)
+    assert ngspice_processes(build / "worker") == []
+
+
+def test_simulator_leaves_no_process_after_a_failed_run(build):
+    setup = stand_in(build)
+    circuit = bench.clocked(setup, CELL)
+    waves = {"vclk": bench.pwl_wave([(0.0, 0.0), (1 * NS, 0.0)]), "vd": bench.pwl_wave(d_steps_to(1))}
+    run = bench.Simulator(setup, build / "worker")
+    assert late_q(run, circuit, d_steps_to(1)) == pytest.approx(VDD, abs=1e-3)
+    assert len(ngspice_processes(build / "worker")) == 1
+    with pytest.raises(bench.BenchError, match="out of interval"):
+        run(circuit, "measure after the end", waves, 4 * NS, 1 * PS, None, ["meas tran qlate FIND v(q) AT=5e-9"])
+    assert ngspice_processes(build / "worker") == []
+
+
+# Fine step, maximum step of the run and the step that ngspice is given
+@pytest.mark.parametrize("fine, maxstep, given", [
+    (None, None, 4 * NS),
+    (None, 5 * PS, 5 * PS),
+    (2 * PS, 5 * PS, 2 * PS),
+    (5 * PS, 2 * PS, 2 * PS),
+    (2 * PS, None, 2 * PS),
+])
+def test_simulator_time_step(build, fine, maxstep, given):
+    setup = stand_in(build)
+    with bench.Simulator(setup, build / "worker", fine_step=fine) as run:
+        late_q(run, bench.clocked(setup, CELL), d_steps_to(1), maxstep)
+    log = (build / "worker" / f"01_{CELL}.log").read_text()
+    assert f"tran {1 * PS:.6e} {4 * NS:.12e} 0 {given:.6e}\n" in log
+
+
+@pytest.mark.parametrize("count, fits", [(bench.ALTER_VALUES, True), (bench.ALTER_VALUES + 1, False), (0, False)])
+def test_alter_takes_at_most_its_values(count, fits):
+    wave = ("pwl", ["0"] * count)
+    if fits:
+        assert bench.alter_line("vd", wave) == f"alter @vd[pwl] = [ {' '.join(['0'] * count)} ]"
+    else:
+        with pytest.raises(bench.BenchError, match="where alter takes"):
+            bench.alter_line("vd", wave)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.2", None])
+def test_waves_refuse_a_value_that_is_not_a_number(value):
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.pwl_wave([(0.0, 0.0), (1e-9, value)])
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.pulse_wave(1.2, 0, 1e-9, value, 1e-10, 1e-9, 2e-9)
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.dc_wave(value)
+
+
+def test_waves_are_written_as_the_decks_wrote_them():
+    # ngspice can read 1.200000000000e+00 a bit away from 1.2.
+    assert bench.alter_line("vclk", bench.pwl_wave([(0.0, 0.0), (2e-9, 1.2)])) == \
+        "alter @vclk[pwl] = [ 0.000000000000e+00 0 2.000000000000e-09 1.2 ]"
+    assert bench.alter_line("vclkb", bench.inverted_clock_wave(1.2, 5e-10, 5e-11)) == \
+        ("alter @vclkb[pulse] = [ 1.2 0 2.500000000000e-10 5.000000000000e-11 5.000000000000e-11 "
+         "2.000000000000e-10 5.000000000000e-10 ]")
+    assert bench.alter_line("vd", bench.dc_wave(1.32)) == "alter @vd[dc] = 1.32"
+
+
+def test_parallel_runs_at_most_the_workers(monkeypatch, build):
+    monkeypatch.setattr(bench.spice, "workers", lambda: 2)
+    simulators = set()
+
+    def work(run, job):
+        simulators.add(run)
+        return 2 * job
+
+    assert bench.parallel(setup(build), work, range(7)) == [0, 2, 4, 6, 8, 10, 12]
+    assert 1 <= len(simulators) <= 2
+    assert sorted(path.name for path in build.glob("worker*")) == ["worker0", "worker1"]
+
+
+@pytest.mark.parametrize("failing", [0, 6])
+def test_parallel_reports_the_failure_and_not_the_stops(monkeypatch, build, failing):
+    monkeypatch.setattr(bench.spice, "workers", lambda: 3)
+
+    def work(run, job):
+        if job == failing:
+            raise bench.BenchError(f"job {job} failed")
+        if run.stopped.is_set():
+            raise bench.Stopped("stopped")
+        return job
+
+    with pytest.raises(bench.BenchError, match=f"job {failing} failed"):
+        bench.parallel(setup(build), work, range(7))
+
+
+# Time steps of the runs
+
+@pytest.mark.parametrize("hold, step", [(1 * NS, 1 * NS), (1000 * NS, 1 * NS), (1001 * NS, 1.001 * NS),
+                                        (100e-6, 100 * NS)])
+def test_retention_step(hold, step):
+    run = FakeRun(retention_values(1.0, 1.0, 1.0))
+    bench.retention_passes(run, CELL, "low", 1, hold, 15 * NS)
+    assert run.steps[0][1:] == (5 * PS, pytest.approx(step))
+
+
+def test_toggle_and_slope_leave_the_step_to_ngspice_and_glitch_caps_it():
+    run = FakeRun(lambda measures: {line.split()[2]: 0.0 for line in measures})
+    bench.toggle_passes(run, CELL, 4e9)
+    bench.slope_passes(run, CELL, 0.5 * NS)
+    bench.glitch_run(run, CELL, 0, True, 2e9, None)
+    bench.glitch_run(run, CELL, 0, False, 2e9, 0.5 * NS)
+    assert [maxstep for _, _, maxstep in run.steps] == [None, None, 10 * PS, 10 * PS]
 
 
 # Missing or garbled inputs
@@ -546,7 +776,7 @@ def test_inputs_from_the_signoff_variables(monkeypatch, build, capsys):
     code, out, err = run_main(capsys, ["toggle"])
     assert code == 0, err
     assert out == f"{CELL}_fmax_ghz = 20\n"
-    assert (build / "run" / "toggle" / CELL / "toggle" / ".spiceinit").is_file()
+    assert (build / "run" / "toggle" / "worker0" / ".spiceinit").is_file()
 
 
 def test_unknown_bench():

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from conftest import fresh_folder
-from knitshift import bench, liberty, spice
+from knitshift import bench, char, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "kn_tspc_dff_1"
@@ -73,7 +73,8 @@ def hold_state_run(setup, name, analysis, expected):
 def test_retention_against_charge_over_leakage(request):
     # Clock low with Q = 1 stored and D low: qn floats low and MP4 leaks it up.
     setup = setup_at(request, "slow", [CELL])
-    measured = bench.retention_case(setup, CELL, "low", 1, bench.HOLD_START, limit=RETENTION_LIMIT)
+    with bench.Simulator(setup, setup.folder / "run") as run:
+        measured = bench.retention_case(run, CELL, "low", 1, bench.HOLD_START, limit=RETENTION_LIMIT)
     assert isinstance(measured, float), measured
 
     # Q crosses VDD/2 when qn reaches the output inverter's switching point.
@@ -118,7 +119,15 @@ def loop_period(ours, kit, clock_slew):
 
 def test_toggle_against_clock_to_q_and_setup(request):
     setup = setup_at(request, "typ", [CELL, INVERTER])
-    measured = bench.toggle_cell(setup, CELL)
+    with bench.Simulator(setup, setup.folder / "run") as run:
+        measured = bench.toggle_cell(run, CELL)
+
+    # A step ten times finer than the period / 50 that the bench once forced gives the
+    # same figure within one bisection step: a pass one step below and a failure two above.
+    step = (bench.TOGGLE_HIGHEST / bench.TOGGLE_LOWEST) ** (1 / 2 ** bench.TOGGLE_STEPS)
+    with bench.Simulator(setup, setup.folder / "fine", fine_step=1 / measured / 500) as run:
+        assert bench.toggle_passes(run, CELL, measured / step)
+        assert not bench.toggle_passes(run, CELL, measured * step ** 2)
 
     # The clock inverter's input ramp is a tenth of the period, from rail to rail.
     ours = liberty.read(ROOT / "liberty" / f"{CELL}__typ.lib")
@@ -131,6 +140,44 @@ def test_toggle_against_clock_to_q_and_setup(request):
 
     expected = 1 / (loop_period(ours, kit, clock_slew) * 1e-9)
     assert 1 / AGREEMENT < measured / expected < AGREEMENT, (measured, expected)
+
+
+# Clock slope
+
+def least_margin(levels, vdd):
+    """Least distance of Q from VDD/2 on the side of the stored value, negative where Q crossed."""
+    return min(q - vdd / 2 if stored else vdd / 2 - q for stored, q in levels)
+
+
+def test_slope_step_agrees_with_a_fine_step(request):
+    # At the cell's clock-slope figure, which characterisation keeps rounded down, Q comes
+    # close to VDD/2. A 5 ps step must move Q less there than one bisection step does.
+    setup = setup_at(request, "typ", [CELL])
+    slew = char.read_cell(CELL)["clock_slope_ns"]["typ"] * bench.NS
+    step = (bench.SLOPE_GREATEST / bench.SLOPE_LEAST) ** (1 / 2 ** bench.SLOPE_STEPS)
+    with bench.Simulator(setup, setup.folder / "run") as run:
+        here = least_margin(bench.slope_levels(run, CELL, slew), setup.vdd)
+        above = least_margin(bench.slope_levels(run, CELL, slew * step), setup.vdd)
+    with bench.Simulator(setup, setup.folder / "fine", fine_step=5e-12) as run:
+        fine = least_margin(bench.slope_levels(run, CELL, slew), setup.vdd)
+    assert abs(here - fine) < abs(above - here), (here, fine, above)
+
+
+def test_kept_clock_slope_figures_pass_the_slope_bench(request):
+    # Characterisation keeps each cell's clock-slope figure rounded down, and takes half
+    # of it as max_transition, so the bench must still pass each kept figure.
+    cells = ["kn_tspc_dff_1", "kn_tspc_dff_2", "kn_nstspc_dff_1", "kn_nstspc_dff_2"]
+    folder = fresh_folder(request, "tests-bench-figures")
+    netlist = extracted(cells, folder)
+    failing = {}
+    for corner in ("typ", "slow", "fast"):
+        header = folder / f"{corner}.spice"
+        header.write_text(spice.header(spice.corner(corner)))
+        setup = bench.setup_from(netlist, header, folder / corner)
+        kept = {cell: char.read_cell(cell)["clock_slope_ns"][corner] for cell in cells}
+        passes = bench.parallel(setup, lambda run, cell: bench.slope_passes(run, cell, kept[cell] * bench.NS), cells)
+        failing.update({(cell, corner): kept[cell] for cell, passed in zip(cells, passes) if not passed})
+    assert not failing, failing
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])

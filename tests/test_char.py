@@ -33,47 +33,117 @@ def limit_of(knee, scale=250 * PS * PS, reference=100 * PS):
     return knee + scale / reference / (char.PUSH_OUT - 1)
 
 
-def search(model, low=-500 * PS, high=500 * PS, first=0.0):
-    found = char.Search("test point", low, high, first)
-    for _ in range(char.SEARCH_RUNS):
-        if found.converged():
-            break
-        for offset in found.next_offsets():
+def step_model(limit):
+    """Q kept at the edge with no push-out and lost later below the limit, as in a hold search."""
+    def result(offset):
+        if offset <= limit:
+            return {"passes": False, "right": False, "push_out": 1.001}
+        return {"passes": True, "right": True, "push_out": 1.001}
+    return result
+
+
+def searched(model, seed=0.0, spread=char.FIRST_STEP, low=-500 * PS, high=500 * PS):
+    found = char.Search("test point", low, high, seed, spread)
+    while not found.converged() and found.runs < char.SEARCH_RUNS:
+        offsets = found.next_offsets()
+        assert len(offsets) <= char.MOST_COPIES and all(low <= offset <= high for offset in offsets)
+        for offset in offsets:
             found.record(offset, model(offset))
-    return found.result()
+    return found
+
+
+def assert_found(found, limit):
+    value = found.result()
+    assert limit <= value <= limit + char.RESOLUTION + 1e-18
+    assert found.runs <= char.SEARCH_RUNS
 
 
 @pytest.mark.parametrize("knee", [-300 * PS, -60 * PS, -3 * PS, 0.0, 17 * PS, 120 * PS, 400 * PS])
 def test_search_finds_the_push_out_limit_on_both_sides_of_zero(knee):
-    model = knee_model(knee)
-    value = search(model)
-    limit = limit_of(knee)
-    assert model(value)["passes"]
-    near = model(value)["push_out"] >= char.PUSH_OUT - char.NEAR_LIMIT
-    assert limit <= value and (near or value - limit <= max(char.RESOLUTION, char.TOLERANCE * abs(value)))
+    assert_found(searched(knee_model(knee)), limit_of(knee))
+
+
+@pytest.mark.parametrize("error", [-60 * PS, -25 * PS, 25 * PS, 60 * PS])
+def test_seeded_search_on_the_wrong_side_of_the_failure_point_still_finds_it(error):
+    limit = limit_of(30 * PS)
+    found = searched(knee_model(30 * PS), seed=limit + error, spread=char.SEEDED_STEP)
+    assert_found(found, limit)
+    assert found.seed == limit + error
+
+
+def test_seed_outside_the_bracket_is_moved_to_its_nearer_end_in_both_orders():
+    above = char.Search("test point", -500 * PS, 500 * PS, 700 * PS, char.SEEDED_STEP)
+    below = char.Search("test point", -500 * PS, 500 * PS, -700 * PS, char.SEEDED_STEP)
+    assert above.seed == 500 * PS and below.seed == -500 * PS
+    assert max(above.next_offsets()) == 500 * PS
+    assert min(below.next_offsets()) == -500 * PS
+    assert_found(searched(knee_model(300 * PS), seed=700 * PS, spread=char.SEEDED_STEP), limit_of(300 * PS))
+    assert_found(searched(knee_model(-400 * PS), seed=-700 * PS, spread=char.SEEDED_STEP), limit_of(-400 * PS))
+
+
+def test_empty_bracket_is_refused():
+    with pytest.raises(char.CharError, match="is empty"):
+        char.Search("test point", 10 * PS, 10 * PS, 0.0, char.SEEDED_STEP)
+
+
+def test_search_ends_only_when_the_bracket_is_within_the_resolution():
+    def after(passing):
+        found = char.Search("test point", -500 * PS, 500 * PS, 0.0, char.FIRST_STEP)
+        found.record(10 * PS, {"passes": False, "right": True, "push_out": 1.2})
+        found.record(passing, {"passes": True, "right": True, "push_out": 1.09})
+        return found
+
+    met = after(10 * PS + char.RESOLUTION)
+    assert met.converged() and met.result() == 10 * PS + char.RESOLUTION
+    missed = after(10 * PS + char.RESOLUTION + 0.001 * PS)
+    assert not missed.converged()
+    with pytest.raises(char.CharError, match="undecided"):
+        missed.result()
+
+
+def test_a_pass_near_the_push_out_limit_far_from_the_failure_point_does_not_end_the_search():
+    # kn_tspc_dff_1 and kn_tspc_dff_2 at slow: 0 ps failed at 1.161 and 46.68 ps passed at
+    # 1.0825, and the search took 46.68 ps because a push-out over 8% counted as converged.
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0, 46.68 * PS)
+    found.record(0.0, {"passes": False, "right": True, "push_out": 1.161})
+    found.record(46.68 * PS, {"passes": True, "right": True, "push_out": 1.0825})
+    assert not found.converged()
+
+    # A knee model through both points puts the limit near 30 ps.
+    knee = -49.2 * PS
+    scale = 0.161 * 49.2 * PS * 100 * PS
+    model = knee_model(knee, scale)
+    assert model(0.0)["push_out"] == pytest.approx(1.161, abs=0.001)
+    assert model(46.68 * PS)["push_out"] == pytest.approx(1.0825, abs=0.001)
+    assert_found(searched(model, spread=46.68 * PS), limit_of(knee, scale))
+
+
+@pytest.mark.parametrize("limit", [-230 * PS, -53.9 * PS, 0.3 * PS, 91.7 * PS])
+def test_search_without_push_out_information_splits_the_bracket(limit):
+    assert_found(searched(step_model(limit), seed=limit + 30 * PS, spread=char.SEEDED_STEP), limit)
 
 
 def test_search_refuses_a_limit_just_past_the_passing_end():
     # The limit lies 1 ps beyond the bracket's passing end.
     knee = 501 * PS - 25 * PS
     with pytest.raises(char.CharError, match="fails at 500 ps, the passing end of the bracket"):
-        search(knee_model(knee))
+        searched(knee_model(knee))
 
 
 def test_search_refuses_a_limit_just_past_the_failing_end():
     knee = -501 * PS - 25 * PS
     with pytest.raises(char.CharError, match="passes at -500 ps, the failing end of the bracket"):
-        search(knee_model(knee))
+        searched(knee_model(knee), seed=-490 * PS)
 
 
 def test_search_limit_just_inside_each_end_is_found():
-    assert search(knee_model(499 * PS - 25 * PS)) <= 500 * PS
-    assert search(knee_model(-499 * PS - 25 * PS)) >= -500 * PS
+    assert_found(searched(knee_model(499 * PS - 25 * PS), seed=490 * PS), 499 * PS)
+    assert_found(searched(knee_model(-499 * PS - 25 * PS), seed=-490 * PS), -499 * PS)
 
 
 def test_search_takes_no_pass_below_a_fail():
     # kn_tspc_dff_2 at slow passed hold for a falling D at -46.7 ps and failed at 0 ps.
-    found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0, char.FIRST_STEP)
     found.record(-47 * PS, {"passes": True, "right": True, "push_out": 1.05})
     found.record(0.0, {"passes": False, "right": True, "push_out": 1.3})
     assert found.passing() is None and not found.converged()
@@ -88,14 +158,14 @@ def test_search_with_a_pass_island_finds_the_limit_above_it():
         if -60 * PS <= offset <= -30 * PS:
             return {"passes": True, "right": True, "push_out": 1.02}
         return model(offset)
-    value = search(island)
-    assert value >= limit_of(20 * PS) and island(value)["passes"]
+    found = searched(island)
+    assert found.result() >= limit_of(20 * PS) and island(found.result())["passes"]
 
 
 def test_search_takes_the_least_pass_and_greatest_fail_in_either_order():
     samples = [(40 * PS, True), (20 * PS, True), (-10 * PS, False), (5 * PS, False)]
     for order in (samples, samples[::-1]):
-        found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+        found = char.Search("test point", -500 * PS, 500 * PS, 0.0, char.FIRST_STEP)
         for offset, passes in order:
             found.record(offset, {"passes": passes, "right": passes, "push_out": 1.0 if passes else None})
         assert found.passing() == 20 * PS
@@ -103,11 +173,62 @@ def test_search_takes_the_least_pass_and_greatest_fail_in_either_order():
 
 
 def test_search_left_undecided_is_an_error():
-    found = char.Search("test point", -500 * PS, 500 * PS, 0.0)
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0, char.FIRST_STEP)
     found.record(100 * PS, {"passes": True, "right": True, "push_out": 1.0})
     found.record(-100 * PS, {"passes": False, "right": False, "push_out": None})
     with pytest.raises(char.CharError, match="undecided"):
         found.result()
+
+
+def test_parts_close_a_bracket_in_the_runs_left():
+    assert char.parts(char.RESOLUTION, 1) == 0
+    # Two offsets split 1.5 ps into three parts of 0.5 ps, and 1.6 ps needs three offsets.
+    assert char.parts(2.99 * char.RESOLUTION, 1) == 2
+    assert char.parts(3.01 * char.RESOLUTION, 1) == 3
+    # Two runs of two offsets close nine parts.
+    assert char.parts(8.98 * char.RESOLUTION, 2) == 2
+    assert char.parts(9.01 * char.RESOLUTION, 2) == 3
+    assert char.parts((char.MOST_COPIES + 0.98) * char.RESOLUTION, 1) == char.MOST_COPIES
+    assert char.parts((char.MOST_COPIES + 1.01) * char.RESOLUTION, 1) is None
+    assert char.parts(char.RESOLUTION * 1.1, 0) is None
+
+
+def test_a_late_search_splits_the_bracket_so_that_the_last_run_closes_it():
+    found = char.Search("test point", -500 * PS, 500 * PS, 0.0, char.FIRST_STEP)
+    model = step_model(1.3 * PS)
+    found.runs = char.SEARCH_RUNS - 1
+    found.record(0.0, model(0.0))
+    found.record(3.9 * PS, model(3.9 * PS))
+    offsets = found.next_offsets()
+    assert len(offsets) == 7
+    for offset in offsets:
+        found.record(offset, model(offset))
+    assert found.converged() and found.runs == char.SEARCH_RUNS
+
+
+def test_interpolation_is_exact_on_a_line_and_a_parabola():
+    line = [(10 * PS, 2.0), (30 * PS, 6.0)]
+    assert char.interpolate(line, 10.0) == pytest.approx(50 * PS)
+    assert char.interpolate(line[::-1], 10.0) == pytest.approx(50 * PS)
+    # Offset = value squared in ps.
+    parabola = [(value * value * PS, value) for value in (1.0, 2.0, 4.0)]
+    assert char.interpolate(parabola, 3.0) == pytest.approx(9 * PS)
+
+
+def test_table_points_seed_from_finished_neighbours():
+    slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
+    points, neighbours = char.table_points("setup", slews)
+    assert points[5] == (0.2 * NS, 1.0 * NS)
+    assert neighbours[0] == () and neighbours[1] == (0,) and neighbours[3] == (0,)
+    assert neighbours[4] == (3, 1, 0)
+    assert all(max(seeds, default=-1) < index for index, seeds in enumerate(neighbours))
+    values = [10 * PS, 40 * PS, 0, 25 * PS] + [0] * 5
+    assert char.seed_of(neighbours[4], values) == pytest.approx(55 * PS)
+    assert char.seed_of(neighbours[1], values) == 10 * PS
+
+    points, neighbours = char.table_points("pulse_high", slews)
+    assert points == [(char.PRESET_SLEW, slew) for slew in slews]
+    assert neighbours == [(), (0,), (1,)]
 
 
 # Wave measurements
@@ -167,10 +288,31 @@ def test_tick_lists_stay_short_and_cover_the_windows():
 
 def test_tick_lists_refuse_more_windows_than_sources():
     with pytest.raises(char.CharError, match="tick sources"):
-        char.tick_lists([(0.0, 100 * NS)], 200 * NS)
+        char.tick_lists([(0.0, 500 * NS)], 600 * NS)
 
 
-# Decks and their output
+def test_hold_window_surrounds_the_last_d_change():
+    data = char.Wave(1.2, 1)
+    data.edge(3.3 * NS, 50 * PS)
+    data.edge(8 * NS, 0.6 * NS)
+    begin, end = char.hold_window(data)
+    assert begin == pytest.approx(8 * NS - char.BEFORE_CHANGE)
+    assert end == pytest.approx(9 * NS + char.AFTER_CHANGE)
+
+
+def test_wave_from_a_later_start_keeps_its_level_and_shifts_its_corners():
+    clock = char.Wave(1.0)
+    clock.edge(1 * NS, 60 * PS)
+    clock.edge(6 * NS, 60 * PS)
+    numbers = [float(word) for word in clock.pwl(8 * NS, 4.5 * NS).split()]
+    assert numbers[:2] == [0.0, 1.0]
+    assert numbers[2] == pytest.approx(1.5 * NS)
+    assert numbers[4] == pytest.approx(1.6 * NS)
+    with pytest.raises(char.CharError, match="changes across 1.05 ns"):
+        clock.pwl(8 * NS, 1.05 * NS)
+
+
+# Tables and their output
 
 def test_read_waves_refuses_garbled_and_short_files(folder):
     path = folder / "point_0.txt"
@@ -205,32 +347,137 @@ def small_cell():
     return {"name": "kn_tspc_dff_1", "clock": "CLK", "data": "D", "output": "Q"}
 
 
-def test_run_deck_fails_on_a_point_that_ngspice_did_not_finish(folder):
+def table_context(folder, ports=("D", "CLK", "Q", "VDD", "VSS")):
     netlist = PROJECT / "build" / "extracted" / "kn_tspc_dff_1.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make lib first")
-    corner = spice.corner("typ")
-    deck = char.Deck(small_cell(), corner, netlist, ["D", "CLK", "Q", "VDD", "VSS"], 1)
-    clock, data = char.Wave(corner.vdd), char.Wave(corner.vdd)
+    return {"cell": small_cell(), "corner": spice.corner("typ"), "netlist": netlist, "ports": list(ports),
+            "folder": folder}
+
+
+def clocked_copy(vdd):
+    clock, data = char.Wave(vdd), char.Wave(vdd)
     clock.edge(1 * NS, 50 * PS)
-    deck.add([(clock, data, 1 * PF / 1000)], 2 * NS, [(0.9 * NS, 1.5 * NS)], max_step=0.1 * NS)
-    waves = char.run_deck(deck, folder / "good", "good")
-    assert waves[0]["time"][-1] >= 2 * NS * (1 - 1e-6)
-
-    # A tran that ngspice cannot parse leaves the point unwritten.
-    broken = char.Deck(small_cell(), corner, netlist, ["D", "CLK", "Q", "VDD", "VSS"], 1)
-    broken.add([(clock, data, 1 * PF / 1000)], 2 * NS, [], max_step=0.1 * NS)
-    text = broken.text("broken")
-    broken.text = lambda name: text.replace("tran ", "tran garbled ")
-    with pytest.raises(char.CharError):
-        char.run_deck(broken, folder / "broken", "broken")
+    return clock, data, 1 * PF / 1000
 
 
-def test_deck_refuses_a_port_the_bench_cannot_drive():
-    corner = spice.corner("typ")
-    deck = char.Deck(small_cell(), corner, "cell.spice", ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], 1)
+def test_table_runs_one_transient_after_another_in_one_process(folder):
+    context = table_context(folder)
+    with char.Table(context, "good") as table:
+        first = table.run([clocked_copy(1.2)] * 2, 2 * NS, 0.1 * NS)
+        second = table.run([clocked_copy(1.2)] * 2, 3 * NS, 0.1 * NS)
+    assert first["time"][-1] >= 2 * NS * (1 - 1e-6) and second["time"][-1] >= 3 * NS * (1 - 1e-6)
+    assert (folder / "good" / "good_0.log").read_text().count("No. of Data Rows") == 2
+
+
+def test_table_fails_on_a_run_that_ngspice_refuses(folder):
+    context = table_context(folder)
+    with pytest.raises(char.CharError, match="garbled"):
+        with char.Table(context, "broken") as table:
+            table.select(1, False)
+            table.session.command = lambda text, run=table.session.command: run(text.replace("tran ", "garbled "))
+            table.run([clocked_copy(1.2)], 2 * NS, 0.1 * NS)
+
+
+def test_table_fails_when_ngspice_ends_in_a_run(folder):
+    context = table_context(folder)
+    with pytest.raises(char.CharError, match="ngspice ended"):
+        with char.Table(context, "ended") as table:
+            table.select(1, False)
+            table.session.command = lambda text, run=table.session.command: run(text.replace("tran ", "quit\ntran "))
+            table.run([clocked_copy(1.2)], 2 * NS, 0.1 * NS)
+
+
+def test_table_switches_between_circuits_of_different_copies(folder):
+    context = table_context(folder)
+    with char.Table(context, "copies") as table:
+        one = table.run([clocked_copy(1.2)], 2 * NS, 0.1 * NS)
+        three = table.run([clocked_copy(1.2)] * 3, 2 * NS, 0.1 * NS)
+        again = table.run([clocked_copy(1.2)], 2 * NS, 0.1 * NS)
+        with pytest.raises(char.CharError, match="at least one copy"):
+            table.run([], 2 * NS, 0.1 * NS)
+    assert "v(q2)" in three and "v(q1)" not in one and "v(q1)" not in again
+    assert table.circuits == [(3, False), (1, False)]
+
+
+def preset_waves(vdd, offset):
+    """A copy that stores 0 by 4.5 ns and captures 1 at a clock edge at 6 ns with D rising offset before it."""
+    clock, data = char.Wave(vdd), char.Wave(vdd)
+    clock.edge(1 * NS, 50 * PS)
+    clock.edge(3 * NS, 50 * PS)
+    edge = clock.edge(6 * NS, 50 * PS)
+    data.edge(edge - offset, 50 * PS)
+    return clock, data, edge
+
+
+def test_runs_from_the_preset_state_agree_with_runs_from_time_zero(folder):
+    context = table_context(folder)
+    clock, data, _ = preset_waves(1.2, 100 * PS)
+    offsets = [100 * PS, 30 * PS]
+    made = [preset_waves(1.2, offset) for offset in offsets]
+    copies = [(clock, data, 1 * PF / 1000) for clock, data, _ in made]
+    with char.Table(context, "preset", (clock, data, 1 * PF / 1000, char.PRESET_END)) as table:
+        whole = table.run(copies, 8 * NS, 0.1 * NS, whole=True)
+        preset = table.run(copies, 8 * NS, 0.1 * NS)
+        assert table.state and any(node.startswith("x{copy}.") for node, _ in table.state)
+    assert preset["time"][0] == pytest.approx(char.PRESET_END)
+    for copy, (_, _, edge) in enumerate(made):
+        first = char.output_edge(whole, copy, 1.2, edge, True)["delay"]
+        second = char.output_edge(preset, copy, 1.2, edge, True)["delay"]
+        assert abs(first - second) <= 0.05 * PS
+
+
+def test_table_refuses_a_run_that_does_not_begin_with_its_preset(folder):
+    context = table_context(folder)
+    clock, data, _ = preset_waves(1.2, 100 * PS)
+    late = char.Wave(1.2)
+    late.edge(2 * NS, 50 * PS)
+    with pytest.raises(char.CharError, match="does not begin with the table's preset"):
+        with char.Table(context, "preset", (clock, data, 1 * PF / 1000, char.PRESET_END)) as table:
+            table.run([(clock, late, 1 * PF / 1000)], 8 * NS, 0.1 * NS)
+
+
+@pytest.mark.parametrize("nodes, message", [
+    ("", "holds no node voltages of the cell"),
+    (".ic v(q0) = high\n", "cannot read the line"),
+    (".ic q0 1.2\n", "cannot read the line"),
+])
+def test_table_refuses_a_garbled_preset_state(folder, monkeypatch, nodes, message):
+    context = table_context(folder)
+    clock, data, _ = preset_waves(1.2, 100 * PS)
+    transient = char.Table.transient
+
+    def garbled(table, *arguments, **options):
+        waves = transient(table, *arguments, **options)
+        table.nodes_path(table.count - 1).write_text(nodes)
+        return waves
+
+    monkeypatch.setattr(char.Table, "transient", garbled)
+    with pytest.raises(char.CharError, match=message):
+        with char.Table(context, "preset", (clock, data, 1 * PF / 1000, char.PRESET_END)) as table:
+            table.run([(clock, data, 1 * PF / 1000)], 8 * NS, 0.1 * NS)
+
+
+def test_table_refuses_a_window_without_short_steps(folder, monkeypatch):
+    context = table_context(folder)
+    clock, data, edge = preset_waves(1.2, 100 * PS)
+    with char.Table(context, "ticks", ticks=True) as table:
+        waves = table.run([(clock, data, 1 * PF / 1000)], 8 * NS, 0.1 * NS, windows=[(5.5 * NS, 6.5 * NS)])
+        inside = [time for time in waves["time"] if 5.5 * NS <= time <= 6.5 * NS]
+        assert max(b - a for a, b in zip(inside, inside[1:])) <= char.EDGE_STEP * 1.001
+        monkeypatch.setattr(char, "tick_lists", lambda windows, stop: [f"0 0 {stop + 1 * NS:.6e} 0"] * char.TICK_SOURCES)
+        with pytest.raises(char.CharError, match="the time step exceeds"):
+            table.run([(clock, data, 1 * PF / 1000)], 8 * NS, 0.1 * NS, windows=[(5.5 * NS, 6.5 * NS)])
+    with char.Table(context, "plain") as table:
+        with pytest.raises(char.CharError, match="no tick sources"):
+            table.run([(clock, data, 1 * PF / 1000)], 8 * NS, 0.1 * NS, windows=[(5.5 * NS, 6.5 * NS)])
+
+
+def test_table_refuses_a_port_the_bench_cannot_drive(folder):
+    context = table_context(folder, ports=("D", "CLK", "RESET_B", "Q", "VDD", "VSS"))
     with pytest.raises(char.CharError, match="RESET_B"):
-        deck.text("deck")
+        with char.Table(context, "ports") as table:
+            table.run([clocked_copy(1.2)], 2 * NS, 0.1 * NS)
 
 
 # Cell settings

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -31,17 +32,36 @@ def test_paper_topology_loses_its_state_within_50_ns():
     assert _lost_within_the_row(result["low_ns"]) or _lost_within_the_row(result["high_ns"]), result
 
 
-def test_sign_off_bench_finds_the_paper_topology_losing_its_state(request):
-    # The sign-off retention bench on the study netlist, searched up to the 50 ns of the rows.
+def _paper_at_fast(request):
+    """Setup of the sign-off benches on the study netlist at the fast corner."""
     folder = fresh_folder(request, "tests-nstspc")
     netlist = folder / "paper.spice"
     netlist.write_text("\n".join(schematic.ngspice_lines(PAPER)) + "\n")
     header = folder / "header.spice"
     header.write_text(spice.header(spice.corner("fast")))
-    setup = bench.setup_from(netlist, header, folder / "bench")
+    return bench.setup_from(netlist, header, folder / "bench")
+
+
+def test_sign_off_bench_finds_the_paper_topology_losing_its_state(request):
+    # The sign-off retention bench on the study netlist, searched up to the 50 ns of the rows.
+    setup = _paper_at_fast(request)
     times = bench.retention_times(setup, [PAPER.stem], limit=RETENTION_ROW_NS * 1e-9)
     lost = [time is bench.BELOW or time is not None and time < RETENTION_ROW_NS * 1e-9 for time in times.values()]
     assert any(lost), times
+
+
+def test_retention_step_agrees_with_a_fine_step(request):
+    # A stored high Q is lost about 37 ns into a clock-low hold when D falls as the hold
+    # starts. A 20 ps step must find that hold within one bisection step of the bench's step.
+    setup = _paper_at_fast(request)
+    limit = RETENTION_ROW_NS * 1e-9
+    found = []
+    for name, fine_step in (("bench", None), ("fine", 20e-12)):
+        with bench.Simulator(setup, setup.folder / name, fine_step=fine_step) as run:
+            found.append(bench.retention_case(run, PAPER.stem, "low", 1, bench.HOLD_START, limit=limit))
+    assert all(isinstance(time, float) and 10e-9 < time < limit for time in found), found
+    step = math.log(limit / bench.SHORTEST_HOLD) / 2 ** bench.RETENTION_STEPS
+    assert abs(math.log(found[0] / found[1])) <= step * (1 + 1e-9), found
 
 
 def test_our_change_holds_50_ns_on_both_levels():

@@ -191,3 +191,73 @@ def test_run_without_the_kit(monkeypatch, build):
 
 def test_parse_lowers_the_expected_names():
     assert spice.parse("TQ_0 = 1.5e-10\n", ["TQ_0"], "log") == {"tq_0": 1.5e-10}
+
+
+# Sessions
+
+CIRCUIT = """* Resistor divider in a session
+V1 in 0 1.2
+R1 in mid 1k
+R2 mid 0 3k
+.end
+"""
+
+RUN = "tran 1n 10n\nmeas tran vmid FIND v(mid) AT=5n"
+
+
+def test_session_runs_altered_circuits_in_one_process(build):
+    folder = spice.prepare(build / "session")
+    with spice.Session(folder, "divider", CIRCUIT) as session:
+        assert session.measure(RUN, ["vmid"]) == {"vmid": pytest.approx(0.9, rel=1e-6)}
+        session.command("destroy all\nalter R2 = 1k")
+        assert session.measure(RUN, ["vmid"]) == {"vmid": pytest.approx(0.6, rel=1e-6)}
+    assert (folder / "divider.log").read_text().count("vmid") >= 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("meas tran tq_1 WHEN v(mid)=2 RISE=1", "ngspice reports.*tq_1"),
+    ("nosuchcommand", "ngspice reports.*no such command"),
+    ("wrdata nofolder/waves.txt v(mid)", "ngspice reports.*No such file"),
+])
+def test_session_refuses_an_error_line(build, text, message):
+    folder = spice.prepare(build / "session")
+    with pytest.raises(spice.SimulationError, match=message):
+        with spice.Session(folder, "divider", CIRCUIT) as session:
+            session.command("tran 1n 10n\n" + text)
+
+
+def test_session_names_a_missing_measure(build):
+    folder = spice.prepare(build / "session")
+    with pytest.raises(spice.SimulationError, match="missing from the log: vlow"):
+        with spice.Session(folder, "divider", CIRCUIT) as session:
+            session.measure(RUN, ["vmid", "vlow"])
+
+
+def test_session_fails_when_ngspice_ends_in_a_run(build):
+    folder = spice.prepare(build / "session")
+    with pytest.raises(spice.SimulationError, match="ngspice ended with exit"):
+        with spice.Session(folder, "divider", CIRCUIT) as session:
+            session.command("quit")
+
+
+def test_session_refuses_a_circuit_that_does_not_load(build):
+    folder = spice.prepare(build / "session")
+    with pytest.raises(spice.SimulationError, match="broken.log: ngspice ended with exit 1"):
+        with spice.Session(folder, "broken", CIRCUIT.replace(".end", ".include nosuchfile.sp\n.end")):
+            pass
+
+
+def test_session_refuses_a_non_zero_exit_at_the_end(monkeypatch, build):
+    # A stand-in ngspice that answers each echo and exits 3 when told to quit.
+    bin_folder = build / "bin"
+    bin_folder.mkdir(parents=True)
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nwhile read line; do\n  case \"$line\" in\n"
+                    "    echo*) echo \"${line#echo }\" ;;\n    quit) exit 3 ;;\n  esac\ndone\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    folder = spice.prepare(build / "session")
+    session = spice.Session(folder, "divider", CIRCUIT)
+    assert session.command("tran 1n 10n") == ""
+    with pytest.raises(spice.SimulationError, match="divider.log: ngspice exit 3"):
+        session.close()

@@ -16,11 +16,11 @@ module kn_nstspc_dff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.105391, 0.145127);
-    $setuphold (posedge CLK, posedge D, 0.00968126, 0.0503383, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.114861, -0.0655267, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0914303);
-    $width (negedge CLK, 0.125462);
+    (posedge CLK => (Q : D)) = (0.105431, 0.145051);
+    $setuphold (posedge CLK, posedge D, 0.00895251, 0.0499698, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.113872, -0.0656013, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.09071);
+    $width (negedge CLK, 0.118117);
   endspecify
 endmodule
 `endcelldefine

@@ -16,11 +16,11 @@ module kn_nstspc_dff_2 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0936163, 0.152833);
-    $setuphold (posedge CLK, posedge D, 0.00531892, 0.0623402, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.114861, -0.0656055, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.102836);
-    $width (negedge CLK, 0.122389);
+    (posedge CLK => (Q : D)) = (0.0936391, 0.15268);
+    $setuphold (posedge CLK, posedge D, 0.00460173, 0.0610334, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.114245, -0.065642, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.101794);
+    $width (negedge CLK, 0.118819);
   endspecify
 endmodule
 `endcelldefine

@@ -16,11 +16,11 @@ module kn_tspc_dff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.106062, 0.121903);
-    $setuphold (posedge CLK, posedge D, 0.00550505, 0.0461237, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.120085, -0.0670064, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.088724);
-    $width (negedge CLK, 0.117341);
+    (posedge CLK => (Q : D)) = (0.106105, 0.121913);
+    $setuphold (posedge CLK, posedge D, 0.00379852, 0.0459904, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.118784, -0.0670706, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.087278);
+    $width (negedge CLK, 0.115771);
   endspecify
 endmodule
 `endcelldefine

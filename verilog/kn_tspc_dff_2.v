@@ -16,11 +16,11 @@ module kn_tspc_dff_2 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0933556, 0.127839);
-    $setuphold (posedge CLK, posedge D, 0.0020494, 0.0488051, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.149827, -0.0889801, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0887157);
-    $width (negedge CLK, 0.140635);
+    (posedge CLK => (Q : D)) = (0.0933783, 0.127854);
+    $setuphold (posedge CLK, posedge D, 0.00150078, 0.0481031, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.147322, -0.0894157, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0880091);
+    $width (negedge CLK, 0.138799);
   endspecify
 endmodule
 `endcelldefine

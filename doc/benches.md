@@ -31,9 +31,13 @@ A clock-high hold can lose Q in the low level that follows it, so a short high h
 
 CELL_low_ns and CELL_high_ns are each the least result over both stored values and all the cases. The bench is compared once with a hand calculation, the capacitance of the node that fails first over its leakage current taken from a separate operating point (see Second figures below).
 
+Each worker runs its cases in one ngspice process for each cell. The process loads the kit's models once, holds placeholder clock and D sources, and alters them for each run. The cap on the time step stays, because ngspice's own error control does not give the same figures. On the paper's circuit at fast, searched up to 50 ns, the nine cases that lose a stored 1 with the clock low gave holds up to 2% away from those of a 10 ps step without the cap, which is five steps of the search. In one such run the error control let the floating node qn be 1 mV off as it drifted to the switching point of the output inverter, whose gain made that 16 to 19 mV on Q. With the cap each of these cases lies within one step of the 10 ps step. tests/test_nstspc.py repeats this for the case that changes D at the start of the hold, lost after about 37 ns, against a 20 ps step.
+
 ## Toggle
 
 The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 8 cycles after 3 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
+
+The runs of a cell share one ngspice process, and the time step is left to ngspice's error control at the tolerances of the decks. The earlier cap of a fiftieth of the period hardly bound, and both gave the same figures for the four central cells at all three corners. With a cap of a five-hundredth of the period, kn_tspc_dff_1 at typ still passes one bisection step below its figure and fails two steps above it (tests/test_bench_figures.py).
 
 ## Clock slope
 
@@ -43,11 +47,15 @@ The clock has flat levels of 2 ns between its ramps, and D takes the next value 
 
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly.
 
+The runs of a cell share one ngspice process, and the time step is left to ngspice's error control. The earlier cap, the greater of 20 ps and a two-hundredth of the ramp, gave the same figures for ten of the twelve cells and corners, and one bisection step more for kn_tspc_dff_2 at slow and at fast. At the three points compared close to the limit, both put the peak of Q up to 6 mV away from where a 2 ps step puts it, the cap below and the error control above, while one bisection step moves it by 40 to 60 mV. The error control therefore errs on the strict side. tests/test_bench_figures.py requires that, for kn_tspc_dff_1 at typ at its clock-slope figure, a 5 ps step changes the least margin of Q from VDD/2 by less than one bisection step does.
+
 ## Glitch
 
 The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, the least load that a Q drives in use, because a light load shows a large excursion. An unloaded Q shows more (case B5). D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges, and with flat phases of 1 ns once at the transition of the clock-slope row and once at the cell's max_transition on CLK at that corner. The excursion grows steeply with the transition, so the largest transition that the Liberty allows is run as well (case B4). A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
 CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last four of six clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
+
+The runs of a cell share one ngspice process for the sharp edges and another for the slow ones, and the time step stays at most 10 ps. The excursion is the peak of Q over the time points, and without the cap ngspice's own steps found it up to 0.25 mV lower (kn_tspc_dff_2 at slow). A 1 ps step finds it up to 0.6 mV higher than 10 ps does, or 0.05% of VDD, in the two runs compared.
 
 ## Second figures
 
@@ -62,7 +70,11 @@ The capacitance is taken at each step, because close to the switching point the 
 
 ## Characterisation
 
-`python -m knitshift.char --cell CELL --corner CORNER` characterises one flip-flop at one corner on build/extracted/CELL.spice, the netlist of `signoff extract`, with the kit's MOS models of the corner and the tolerances of signoff's own decks (Gear integration, reltol 1e-3, trtol 0.15, chgtol 1e-16, abstol 1.2 nA), with gmin lowered to 1e-15 S. Each table is one ngspice deck with one transient a point, and every transient writes its waveforms with wrdata. The figures are read from those files, so that a capture that fails inside a search is a measured outcome and not a failed measure. A point whose file is missing, short, garbled or ends early stops the run, and so does any ngspice error. The cell's settings are in cells/CELL/char.toml.
+`python -m knitshift.char --cell CELL --corner CORNER` characterises one flip-flop at one corner on build/extracted/CELL.spice, the netlist of `signoff extract`, with the kit's MOS models of the corner and the tolerances of signoff's own decks (Gear integration, reltol 1e-3, trtol 0.15, chgtol 1e-16, abstol 1.2 nA), with gmin lowered to 1e-15 S. Each table runs in one ngspice process in pipe mode, which keeps the models loaded while the characteriser sends it one transient after another, and every transient writes its waveforms with wrdata. The figures are read from those files, so that a capture that fails inside a search is a measured outcome and not a failed measure. A run whose file is missing, short, garbled or ends early stops the characterisation, and so does any ngspice error line or the end of the process. The cell's settings are in cells/CELL/char.toml.
+
+The time step is set by ngspice's error control at those tolerances, and the corners of each source are its only breakpoints, with two exceptions below. The maximum step is 0.1 ns in the delay, power and leakage runs and 0.5 ns in the searches, where it keeps the following level sampled. tests/test_time_step.py runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps maximum step everywhere, from time zero. Every delay and transition must agree within 0.5 ps or 1%, and each setup, hold and pulse-width figure must lie within as much of the failure point at that step.
+
+Two kinds of run keep a forced step, because error control alone missed that test. The short runs that give a search its reference delay take a 10 ps maximum step. Without it the reference of kn_tspc_dff_1's setup table at typ and a 1.485 ns clock slew was 0.34 ps short of a run at a 1 ps step, because no D change near the edge put breakpoints there, and that moved the setup figure by about 0.7 ps. The hold searches put a breakpoint every 20 ps from 0.2 ns before the D change to 1 ns after it. Near its limit, a hold point leaves Q part-way at the end of the following level, so that half a picosecond of offset moves Q by about 0.4 V. At kn_tspc_dff_1's hold for a falling D at typ, 23.8 ps D slew and 1.485 ns clock slew, the limit moved 0.97 ps with error control alone and a 5 ns maximum step, 0.44 ps with a 0.5 ns maximum step, and 0.02 ps with the breakpoints, all against a 1 ps step. Breakpoints every 10 ps moved it by 0.04 ps from those every 20 ps, at 40% more time points.
 
 | Liberty group | table | method |
 |---|---|---|
@@ -85,7 +97,11 @@ Where the operating point loses the stored value, because a floating node settle
 
 Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns and CLK to Q is at most 10% over the reference, whose D changed long before the edge or long after it. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended. The load is the table's least.
 
-The offset of D from the clock, both at 50%, is searched for each point. Every run of the search is one deck holding all the points of a table that are still open, and a point takes at most six runs. The first run holds the reference and three offsets around zero (100 ps for a pulse width). While only passes or only failures are known, each run steps out by one, four and twelve times the first spacing. Once both are known, each run tries the secant estimate on 1 / (push-out - 1), aimed at 9.5%, with a close offset each side of it and the middle of the bracket, or the quarters of the bracket when the secant has too few points or the last run fell on one side. A point is found when a passing offset has at least 8% push-out, or when the passing and the failing offsets lie within 2 ps or 5% of each other, and the least passing offset is written. A point still open after six runs stops the characterisation. The time step is at most 10 ps from the first edge of a run to 0.8 ns after the last, by breakpoints that the run checks in its waves.
+The offset of D from the clock, both at 50%, is searched for each point, one point after another, each in at most six runs. A run is one transient with one to twelve copies of the cell, one offset a copy. Every copy stores the opposite value in the same way before 4.5 ns, so that part runs once a table. Its node voltages at 4.5 ns become the initial conditions of each run, which ngspice holds while it solves the operating point, and the run starts there. In a trial at one setup point of kn_tspc_dff_1 at typ, this halved the time points of a run, and the delays of three offsets agreed with runs from time zero within 0.02 ps. The runs of tests/test_time_step.py start from time zero, so that test covers this step as well. The reference captures are shared by all points of one clock slew, and their delay comes from a short run at the 10 ps step.
+
+The first point of a table starts from zero (100 ps for a pulse width) with a spread of 40 ps and a tenth of half the two ramps (of the whole clock ramp for a pulse width). Every other point starts from its finished neighbour in the same table, never from a committed file, so that a rebuild follows the same path. A point with finished neighbours to the left, above and diagonally above starts from the plane through the three, with a spread of 20 ps. A point with one neighbour starts from its figure, with a spread of 20 ps and a tenth of the change in the ramps between the two points. The first run tries the seed and the seed less and plus the spread. A seed outside the bracket is moved to its nearer end.
+
+While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated through the three samples nearest it. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
 
 The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 
