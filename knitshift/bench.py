@@ -463,7 +463,7 @@ class Simulator:
         """Kill the process after a failed run."""
         session, self.session, self.circuit = self.session, None, None
         if session:
-            session.__exit__(BenchError, None, None)
+            session.kill()
 
     def close(self):
         session, self.session, self.circuit = self.session, None, None

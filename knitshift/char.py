@@ -49,7 +49,8 @@ CONSTRAINT_FRACTIONS = (0.016, 0.16, 1.0)
 # and the corners of each source are its only breakpoints. The maximum steps only keep
 # the quiet levels sampled, but for REFERENCE_STEP, which doc/benches.md explains.
 DELAY_STEP = 0.1 * NS
-QUIET_STEP = 0.5 * NS
+QUIET_STEP = 5 * NS
+HOLD_QUIET_STEP = 0.5 * NS
 REFERENCE_STEP = 10 * PS
 CHECK_MARGIN = 10 * PS
 
@@ -412,7 +413,7 @@ class Table:
         if kind is None:
             self.close()
         elif self.session is not None:
-            self.session.__exit__(kind, error, trace)
+            self.session.kill()
         return False
 
 
@@ -712,35 +713,57 @@ class Search:
         # or as many as a run can take. Where even that cannot close it in the last run,
         # those offsets surround the estimate as closely as a straddle needs.
         left = SEARCH_RUNS - self.runs + 1
-        guess = self.estimate(failing)
+        guess = self.estimate(failing, passing)
         half = CLOSE * RESOLUTION / 2
         if guess is not None:
             guess = min(max(guess, failing + half), passing - half)
             worst = max(guess - half - failing, passing - guess - half)
-            if parts(worst, left - 1) is not None:
-                return [guess - half, guess + half]
+            pair = self.new([guess - half, guess + half], failing, passing)
+            if len(pair) == 2 and parts(worst, left - 1) is not None:
+                return pair
         count = parts(passing - failing, left)
         if count is None and guess is not None and left == 1:
             comb = [guess + 2 * half * (k - (MOST_COPIES - 1) / 2) for k in range(MOST_COPIES)]
-            return [offset for offset in comb if failing < offset < passing]
+            return self.new(comb, failing, passing)
         count = count or MOST_COPIES
         return [failing + (passing - failing) * k / (count + 1) for k in range(1, count + 1)]
 
-    def estimate(self, failing):
-        """The offset where 1 / (push-out - 1) reaches its limit, interpolated through the
-        three samples nearest it, or None without two push-outs, as where a late loss of
-        Q decides the point."""
+    def new(self, offsets, failing, passing):
+        """The offsets strictly inside the bracket that no run has tried."""
+        tried = {offset for offset, _ in self.samples}
+        return [offset for offset in offsets if failing < offset < passing and offset not in tried]
+
+    def estimate(self, failing, passing=None):
+        """The offset where 1 / (push-out - 1) reaches its limit, or None.
+
+        Inside a bracket, the estimate interpolates between the samples at its ends,
+        or through three samples where that lands inside the bracket too. Beyond the
+        samples, it extrapolates through the two nearest the limit. Without two
+        push-outs, as where a late loss of Q decides the point, there is none.
+        """
         target = 1 / (PUSH_OUT - 1)
-        known = sorted(((offset, 1 / (result["push_out"] - 1)) for offset, result in self.samples
-                        if result["right"] and result["push_out"] is not None
-                        and result["push_out"] - 1 >= SMALLEST_PUSH_OUT
-                        and not (result["passes"] and failing is not None and offset < failing)),
-                       key=lambda item: abs(item[1] - target))
+        known = {offset: 1 / (result["push_out"] - 1) for offset, result in self.samples
+                 if result["right"] and result["push_out"] is not None
+                 and result["push_out"] - 1 >= SMALLEST_PUSH_OUT
+                 and not (result["passes"] and failing is not None and offset < failing)}
         nearest = []
-        for offset, value in known:
+        for offset, value in sorted(known.items(), key=lambda item: abs(item[1] - target)):
             if all(value != other for _, other in nearest):
                 nearest.append((offset, value))
-        return interpolate(nearest[:3], target) if len(nearest) >= 2 else None
+        if passing is None:
+            return interpolate(nearest[:2], target) if len(nearest) >= 2 else None
+        if failing in known and passing in known and known[failing] != known[passing]:
+            guess = interpolate([(failing, known[failing]), (passing, known[passing])], target)
+            if len(nearest) >= 3:
+                closer = interpolate(nearest[:3], target)
+                if failing < closer < passing:
+                    guess = closer
+            return guess
+        if len(nearest) >= 2:
+            guess = interpolate(nearest[:3], target)
+            if failing < guess < passing:
+                return guess
+        return None
 
     def stepped(self, end, sense):
         """Three offsets beyond the end of the samples: about the limit that the push-out
@@ -960,7 +983,8 @@ def constraint_table(context, name):
                 offsets = search.next_offsets()
                 made = [constraint_copy(context, kind, captured, data_slew, clock_slew, offset) for offset in offsets]
                 windows = [hold_window(data) for _, data, _, _ in made] if kind == "hold" else []
-                waves = table.run([(clock, data, load) for clock, data, _, _ in made], stop_of(made), QUIET_STEP,
+                quiet = HOLD_QUIET_STEP if kind == "hold" else QUIET_STEP
+                waves = table.run([(clock, data, load) for clock, data, _, _ in made], stop_of(made), quiet,
                                   windows=windows)
                 for copy, (offset, (_, _, edge_time, check_time)) in enumerate(zip(offsets, made)):
                     search.record(offset, judge(waves, copy, vdd, edge_time, rising, check_time,

@@ -184,9 +184,7 @@ class Session:
         try:
             self.command("")
         except SimulationError:
-            self.process.kill()
-            self.process.wait()
-            self.log.close()
+            self.kill()
             raise
 
     def command(self, text):
@@ -231,6 +229,12 @@ class Session:
         if code != 0:
             raise SimulationError(f"{self.log_path}: ngspice exit {code}")
 
+    def kill(self):
+        """End the process at once, after a failure."""
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
     def __enter__(self):
         return self
 
@@ -238,7 +242,5 @@ class Session:
         if kind is None:
             self.close()
         else:
-            self.process.kill()
-            self.process.wait()
-            self.log.close()
+            self.kill()
         return False

@@ -17,10 +17,10 @@ module kn_nstspc_dff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.105431, 0.145051);
-    $setuphold (posedge CLK, posedge D, 0.00895251, 0.0499698, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.113872, -0.0656013, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.09071);
-    $width (negedge CLK, 0.118117);
+    $setuphold (posedge CLK, posedge D, 0.00895933, 0.0499074, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.113875, -0.0656013, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0907113);
+    $width (negedge CLK, 0.118116);
   endspecify
 endmodule
 `endcelldefine

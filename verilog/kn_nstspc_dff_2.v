@@ -17,10 +17,10 @@ module kn_nstspc_dff_2 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.0936391, 0.15268);
-    $setuphold (posedge CLK, posedge D, 0.00460173, 0.0610334, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.114245, -0.065642, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.101794);
-    $width (negedge CLK, 0.118819);
+    $setuphold (posedge CLK, posedge D, 0.00456152, 0.0610361, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.114248, -0.065642, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.101796);
+    $width (negedge CLK, 0.118823);
   endspecify
 endmodule
 `endcelldefine

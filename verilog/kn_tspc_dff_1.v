@@ -17,10 +17,10 @@ module kn_tspc_dff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.106105, 0.121913);
-    $setuphold (posedge CLK, posedge D, 0.00379852, 0.0459904, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.118784, -0.0670706, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.087278);
-    $width (negedge CLK, 0.115771);
+    $setuphold (posedge CLK, posedge D, 0.00374274, 0.0457536, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.118785, -0.0670706, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0872229);
+    $width (negedge CLK, 0.115816);
   endspecify
 endmodule
 `endcelldefine

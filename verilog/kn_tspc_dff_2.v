@@ -17,10 +17,10 @@ module kn_tspc_dff_2 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.0933783, 0.127854);
-    $setuphold (posedge CLK, posedge D, 0.00150078, 0.0481031, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.147322, -0.0894157, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0880091);
-    $width (negedge CLK, 0.138799);
+    $setuphold (posedge CLK, posedge D, 0.00151858, 0.0480775, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.147345, -0.0892109, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0880275);
+    $width (negedge CLK, 0.138814);
   endspecify
 endmodule
 `endcelldefine

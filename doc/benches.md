@@ -72,9 +72,9 @@ The capacitance is taken at each step, because close to the switching point the 
 
 `python -m knitshift.char --cell CELL --corner CORNER` characterises one flip-flop at one corner on build/extracted/CELL.spice, the netlist of `signoff extract`, with the kit's MOS models of the corner and the tolerances of signoff's own decks (Gear integration, reltol 1e-3, trtol 0.15, chgtol 1e-16, abstol 1.2 nA), with gmin lowered to 1e-15 S. Each table runs in one ngspice process in pipe mode, which keeps the models loaded while the characteriser sends it one transient after another, and every transient writes its waveforms with wrdata. The figures are read from those files, so that a capture that fails inside a search is a measured outcome and not a failed measure. A run whose file is missing, short, garbled or ends early stops the characterisation, and so does any ngspice error line or the end of the process. The cell's settings are in cells/CELL/char.toml.
 
-The time step is set by ngspice's error control at those tolerances, and the corners of each source are its only breakpoints, with two exceptions below. The maximum step is 0.1 ns in the delay, power and leakage runs and 0.5 ns in the searches, where it keeps the following level sampled. tests/test_time_step.py runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps maximum step everywhere, from time zero. Every delay and transition must agree within 0.5 ps or 1%, and each setup, hold and pulse-width figure must lie within as much of the failure point at that step.
+The time step is set by ngspice's error control at those tolerances, and the corners of each source are its only breakpoints, with two exceptions below. The maximum step is 0.1 ns in the delay, power and leakage runs, and 5 ns in the setup and pulse-width searches, where it only keeps the following level sampled. tests/test_time_step.py runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps maximum step everywhere, from time zero. Every delay and transition must agree within 0.5 ps or 1%, and each setup, hold and pulse-width figure must lie within as much of the failure point at that step.
 
-Two kinds of run keep a forced step, because error control alone missed that test. The short runs that give a search its reference delay take a 10 ps maximum step. Without it the reference of kn_tspc_dff_1's setup table at typ and a 1.485 ns clock slew was 0.34 ps short of a run at a 1 ps step, because no D change near the edge put breakpoints there, and that moved the setup figure by about 0.7 ps. The hold searches put a breakpoint every 20 ps from 0.2 ns before the D change to 1 ns after it. Near its limit, a hold point leaves Q part-way at the end of the following level, so that half a picosecond of offset moves Q by about 0.4 V. At kn_tspc_dff_1's hold for a falling D at typ, 23.8 ps D slew and 1.485 ns clock slew, the limit moved 0.97 ps with error control alone and a 5 ns maximum step, 0.44 ps with a 0.5 ns maximum step, and 0.02 ps with the breakpoints, all against a 1 ps step. Breakpoints every 10 ps moved it by 0.04 ps from those every 20 ps, at 40% more time points.
+Two kinds of run keep a forced step, because error control alone missed that test. The short runs that give a search its reference delay take a 10 ps maximum step. Without it the reference of kn_tspc_dff_1's setup table at typ and a 1.485 ns clock slew was 0.34 ps short of a run at a 1 ps step, because no D change near the edge put breakpoints there, and that moved the setup figure by about 0.7 ps. The hold searches put a breakpoint every 20 ps from 0.2 ns before the D change to 1 ns after it, and take a 0.5 ns maximum step in the following level. Near its limit, a hold point leaves Q part-way at the end of the following level, so that half a picosecond of offset moves Q by about 0.4 V. At kn_tspc_dff_1's hold for a falling D at typ, 23.8 ps D slew and 1.485 ns clock slew, the limit moved 0.97 ps with error control alone and a 5 ns maximum step, 0.44 ps with a 0.5 ns maximum step, and 0.02 ps with the breakpoints and the 0.5 ns step, all against a 1 ps step. Breakpoints every 10 ps moved it by 0.04 ps from those every 20 ps, at 40% more time points.
 
 | Liberty group | table | method |
 |---|---|---|
