@@ -115,7 +115,7 @@ Findings
      - The command as typed writes liberty/. The Makefile and CI pass ``--out build/liberty``, so the rebuilt check still compares the committed file with a fresh one.
      - tests/test_char.py::test_ci_path_run_leaves_liberty_untouched, and the ``[[rebuilt]]`` entry for liberty/ in ``signoff run``.
    * - R20. Characterisation did not fit the CI budget
-     - Four flip-flops at three corners took 51.9 core-minutes under ``taskset -c 0,1``, and CI on two cores ended 6 minutes inside its hour before the block and six more cells. 87% of the characteriser's ngspice time was in the constraint searches, where breakpoints every 10 ps cut the step after each one, and each point took 10 to 12 copies of the cell over its runs. The setup for a rising D of kn_tspc_dff_1 and kn_tspc_dff_2 at slow, both slews 40.1 ps, was 46.68 ps in both, the first step of the search, because a pass with 8.25% push-out counted as found, while the limits lie at 6.8 ps and 2.3 ps.
+     - Four flip-flops at three corners took 51.9 core-minutes under ``taskset -c 0,1``, and CI on two cores ended 6 minutes inside its hour before the block and six more cells. 87% of the characteriser's ngspice time was in the constraint searches, where breakpoints every 10 ps cut the step after each one, and each point took 10 to 12 copies of the cell over its runs. The setup for a rising D of kn_tspc_dff_1 and kn_tspc_dff_2 at slow, both slews 40.1 ps, was 46.68 ps in both, the first step of the search, because a pass with 8.25% push-out counted as found, while the figures are now 6.9 ps and 2.1 ps.
      - serious
      - The time step comes from ngspice's error control at signoff's tolerances, and only the short reference runs keep a 10 ps step. Each table runs in one ngspice process, the part of each run that stores the opposite value runs once a table, the reference captures are shared by the points of a clock slew, and each point starts from its finished neighbours. A point is found only when a pass and a failure lie within 0.5 ps.
      - tests/test_time_step.py, which runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps step; tests/test_char.py, whose search tests include the two runs of the slow setup case, seeds on the wrong side and outside the bracket, and the 0.5 ps bracket just met and just missed; the per-run times in doc/budget.md.
@@ -287,8 +287,8 @@ Before the characterisation landed, a reviewer who had no part in it was given t
    * - C7\. Characterisation over its budget line
      - Deck times in the run folders summed to about 60 core-minutes for the four cells at three corners, where the architecture's line is 25 core-minutes for ten cells.
      - serious
-     - Not fixed. The searches were made cheaper (two copies a run after the first, short steps only around the measured edge), and the rest is measured under ``taskset -c 0,1`` for each cell and corner and recorded in doc/budget.md: 51.9 core-minutes for the four cells. CI still ends within 60 minutes on two cores.
-     - doc/budget.md, the CI run of this change, and project:char:budget, which stands for the overrun.
+     - Not fixed in full. With R20 the four cells at three corners take 17.5 core-minutes on two cores, where the code before took 29.5 in the same runs, and CI on two cores ends within 35 minutes. That is still over the architecture's 1.25 core-minutes a flip-flop and corner.
+     - doc/budget.md, the CI run of the change that added R20, and project:char:budget, which stands for the overrun.
    * - C8\. The widest slew gap
      - CLK to Q of kn_tspc_dff_1 at typ, 1 fF, is 259.1 ps at a 1.029 ns clock slew, where a straight line between 0.588 and 1.47 ns gives 243.1 ps (-6.2%).
      - minor

@@ -101,7 +101,7 @@ The offset of D from the clock, both at 50%, is searched for each point, one poi
 
 The first point of a table starts from zero (100 ps for a pulse width) with a spread of 40 ps and a tenth of half the two ramps (of the whole clock ramp for a pulse width). Every other point starts from its finished neighbour in the same table, never from a committed file, so that a rebuild follows the same path. A point with finished neighbours to the left, above and diagonally above starts from the plane through the three, with a spread of 20 ps. A point with one neighbour starts from its figure, with a spread of 20 ps and a tenth of the change in the ramps between the two points. The first run tries the seed and the seed less and plus the spread. A seed outside the bracket is moved to its nearer end.
 
-While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated through the three samples nearest it. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
+While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated between the samples at the bracket's ends, or through the three samples nearest that value where this lands inside the bracket. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need, or into as many as twelve offsets make. Where even that cannot close the bracket in the last run, its twelve offsets surround the estimate 0.45 ps apart. No run tries an offset that an earlier run tried. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
 
 The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 

@@ -106,3 +106,50 @@ The whole CI was measured on a fresh clone of commit 3f68baf with an empty HOME,
 | of which pytest (603 tests) | 211 s | |
 
 The step rows are read from the times at which each step wrote its files. CI ends 6 minutes inside its hour. `make lib` took a quarter longer than the twelve runs measured alone above and is nearly two thirds of the whole, so the cheaper search of project:char:budget is needed before more cells are characterised in CI.
+
+## Characterisation and benches in one ngspice process each
+
+Each characterisation table and each bench worker now runs in one ngspice process, the time step comes from ngspice's error control except where doc/benches.md gives a forced step, and each constraint is searched from its finished neighbours until a pass and a failure lie within 0.5 ps. Every figure below comes from a fresh clone with an empty HOME, each step under `/usr/bin/time` and `taskset` on two cores of the 8-core machine, while two other runs used two further cores each.
+
+The characterisation rows were run on commit 6342070 under `taskset -c 2,3`, one `python -m knitshift.char --cell CELL --corner CORNER --out build/liberty` after another, after `make cells-build`. Extraction by `signoff extract` is inside the first corner of each cell. Beside each figure stands the code before this change (commit 74e8021), run the same way at the same time on cores 4 and 5.
+
+| cell | corner | wall time | core-minutes | before this change |
+|---|---|---|---|---|
+| kn_tspc_dff_1 | typ | 34 s | 1.08 | 1.97 |
+| kn_tspc_dff_1 | slow | 40 s | 1.31 | 2.23 |
+| kn_tspc_dff_1 | fast | 33 s | 1.08 | 1.75 |
+| kn_tspc_dff_2 | typ | 43 s | 1.38 | 2.18 |
+| kn_tspc_dff_2 | slow | 48 s | 1.60 | 2.57 |
+| kn_tspc_dff_2 | fast | 34 s | 1.12 | 1.98 |
+| kn_nstspc_dff_1 | typ | 50 s | 1.62 | 2.60 |
+| kn_nstspc_dff_1 | slow | 51 s | 1.70 | 2.89 |
+| kn_nstspc_dff_1 | fast | 41 s | 1.34 | 2.31 |
+| kn_nstspc_dff_2 | typ | 50 s | 1.63 | 3.01 |
+| kn_nstspc_dff_2 | slow | 58 s | 1.93 | 3.42 |
+| kn_nstspc_dff_2 | fast | 52 s | 1.73 | 2.65 |
+| all twelve | | 8.9 min | 17.5 | 29.5 |
+
+The bench rows were run on commit 1fcb9d2 under `taskset -c 2,3` as `signoff sim signoff/knitshift.toml BENCH --corner CORNER`, which extracts the cells it needs first. The benches' code is the same in 6342070 but for how a failed ngspice process is ended. Each cell gives the wall time and the core-minutes.
+
+| bench | typ | slow | fast | all three corners |
+|---|---|---|---|---|
+| retention | 38 s, 1.21 | 35 s, 1.13 | 38 s, 1.24 | 111 s, 3.58 |
+| toggle | 26 s, 0.78 | 24 s, 0.73 | 23 s, 0.72 | 74 s, 2.23 |
+| slope | 22 s, 0.66 | 13 s, 0.38 | 25 s, 0.73 | 60 s, 1.76 |
+| glitch | 11 s, 0.29 | 11 s, 0.30 | 10 s, 0.26 | 31 s, 0.85 |
+| all four | 97 s, 2.94 | 83 s, 2.54 | 96 s, 2.94 | 276 s, 8.43 |
+
+| step | commit | wall time | core-minutes |
+|---|---|---|---|
+| whole CI on a fresh clone, `bash .ci/run` under `taskset -c 0,1` | 6342070 | 1207 s | 37.3 |
+| of which set-up and `make cells-build` | 6342070 | 52 s | |
+| of which `make lib` | 6342070 | 531 s | |
+| of which `signoff run` | 6342070 | 298 s | |
+| of which pytest (679 tests) | 6342070 | 326 s | |
+| `signoff run signoff/knitshift.toml` alone, under `taskset -c 2,3` | 6342070 | 301 s | 9.83 |
+| pytest alone (679 tests), under `taskset -c 2,3` | 6342070 | 324 s | 9.29 |
+| whole CI on a fresh clone of the first commit of this change | 1fcb9d2 | 1381 s | 42.4 |
+
+The step rows of the whole CI are read from the times at which each step wrote its files. pytest includes tests/test_time_step.py, which runs four tables of kn_tspc_dff_1 again at a 1 ps step and took 6.7 core-minutes alone in a run on eight cores.
+
+This change was to bring the characterisation of the four cells at three corners to at most 15 core-minutes, the four benches over three corners to at most 20, and the whole CI to at most 35 minutes of wall time on two cores. The benches and the CI meet theirs. The characterisation takes 17.5 core-minutes, 2.5 over its figure, and stays listed as project:char:budget. The code before this change took 29.5 core-minutes for the same twelve characterisations run the same way, so the new one is 1.7 times cheaper, not the three and a half times that the 51.9 core-minutes of the earlier measurement asked for. That measurement was made with six other cores busy, and here the code before this change took 1.97 core-minutes for kn_tspc_dff_1 at typ, where it took 3.47 then. The forced steps of the reference runs and of the hold searches, and the stopping bracket of 0.5 ps in place of 2 ps or 5%, cost much of what error control, the shared preset and the seeded searches saved.

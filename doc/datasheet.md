@@ -53,7 +53,7 @@ The retention benches stop at 1 us. Run further with `--limit-ns 10000000`, the 
 
 ### Sign-off figures
 
-These figures come from the sign-off benches of doc/benches.md, which signoff runs on the netlist of `signoff extract` at each corner. The tables were printed by `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` after the whole `signoff run` on the change that added the benches, and are copied here unchanged. A figure at the upper end of a search is given as above that end. The retention table gives, for each clock level, the longest hold at the hottest corner and the least over all corners with the corner that gave it. The sign-off toggle bench feeds Q back through sg13g2_inv_4 and the sizing bench through sg13g2_inv_1, so the two toggle figures do not compare directly.
+These figures come from the sign-off benches of doc/benches.md, which signoff runs on the netlist of `signoff extract` at each corner. The tables were printed by `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` after the whole `signoff run` on the change that ran each bench in one ngspice process, and are copied here unchanged. A figure at the upper end of a search is given as above that end. The retention table gives, for each clock level, the longest hold at the hottest corner and the least over all corners with the corner that gave it. The sign-off toggle bench feeds Q back through sg13g2_inv_4 and the sizing bench through sg13g2_inv_1, so the two toggle figures do not compare directly.
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
 |---|---|---|---|---|---|
@@ -131,8 +131,8 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 | toggle, highest clock | at least 2 GHz | 4.69 GHz | 2.80 GHz | 7.48 GHz | 2.80 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.57% | 1.47% | 1.62% | 1.62%, fast |
-| clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.72 ns | 1.33 ns | 1.33 ns, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.57% | 1.47% | 1.54% | 1.57%, typ |
+| clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.58 ns | 1.30 ns | 1.30 ns, fast |
 
 ### Retention
 
@@ -322,7 +322,7 @@ The Verilog model is written from the typical Liberty by `python -m knitshift.vi
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` and, for the five libraries whose clock max_transition moved to the sign-off slope figures, by `python -m knitshift.char` on the change that added the sign-off benches, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` on the change that searched each constraint to 0.5 ps, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
@@ -344,17 +344,17 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 259.6 | 180.7 (0.696) | 144.3 (0.556) | 181.3 (0.698) | 144.9 (0.558) |
-| CLK to Q, Q falling | ps | 246.8 | 181.6 (0.736) | 169.5 (0.687) | 216.7 (0.878) | 202.7 (0.821) |
-| setup, D rising | ps | 126.1 | 7.211 (0.0572) | 3.331 (0.0264) | 25.97 (0.206) | 17.44 (0.138) |
-| setup, D falling | ps | 120.7 | 149.9 (1.24) | 180.6 (1.50) | 142.2 (1.18) | 142.2 (1.18) |
-| hold, D rising | ps | -71.56 | 58.25 (-0.814) | 59.74 (-0.835) | 59.32 (-0.829) | 70.87 (-0.990) |
-| hold, D falling | ps | -42.82 | -89.62 (2.09) | -115.6 (2.70) | -80.73 (1.89) | -81.20 (1.90) |
-| CLK capacitance | fF | 2.770 | 3.721 (1.34) | 3.557 (1.28) | 4.113 (1.49) | 4.307 (1.56) |
+| CLK to Q, Q rising | ps | 259.6 | 180.8 (0.696) | 144.4 (0.556) | 181.3 (0.698) | 144.9 (0.558) |
+| CLK to Q, Q falling | ps | 246.8 | 181.7 (0.736) | 169.5 (0.687) | 216.8 (0.878) | 202.6 (0.821) |
+| setup, D rising | ps | 126.1 | 5.327 (0.0422) | 2.931 (0.0232) | 23.27 (0.185) | 13.13 (0.104) |
+| setup, D falling | ps | 120.7 | 148.2 (1.23) | 177.0 (1.47) | 139.9 (1.16) | 140.4 (1.16) |
+| hold, D rising | ps | -71.56 | 57.68 (-0.806) | 59.24 (-0.828) | 58.96 (-0.824) | 69.75 (-0.975) |
+| hold, D falling | ps | -42.82 | -89.92 (2.10) | -116.5 (2.72) | -81.18 (1.90) | -81.41 (1.90) |
+| CLK capacitance | fF | 2.770 | 3.720 (1.34) | 3.557 (1.28) | 4.113 (1.48) | 4.307 (1.55) |
 | clock energy per cycle, D = 0 | fJ | 20.81 | 10.80 (0.519) | 12.69 (0.610) | 11.25 (0.540) | 13.75 (0.661) |
-| clock energy per cycle, D = 1 | fJ | 31.43 | 0.005255 (0.000167) | -0.003063 (-0.0000975) | -0.002920 (-0.0000929) | -0.003565 (-0.000113) |
-| leakage, cell_leakage_power | pW | 510.5 | 919700 (1800) | 1050000 (2060) | 963800 (1890) | 1052000 (2060) |
-| leakage, least state | pW | 443.2 | 169.1 (0.382) | 252.4 (0.569) | 154.2 (0.348) | 133.2 (0.301) |
+| clock energy per cycle, D = 1 | fJ | 31.43 | 0.003059 (0.0000973) | -0.005448 (-0.000173) | -0.002889 (-0.0000919) | -0.003558 (-0.000113) |
+| leakage, cell_leakage_power | pW | 510.5 | 919600 (1800) | 1050000 (2060) | 963700 (1890) | 1052000 (2060) |
+| leakage, least state | pW | 443.2 | 169.1 (0.382) | 252.4 (0.569) | 154.2 (0.348) | 133.0 (0.300) |
 | leakage, greatest state | pW | 593.7 | 7299000 (12300) | 8134000 (13700) | 7624000 (12800) | 8384000 (14100) |
 | least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&!D&Q |
 | greatest leakage state | | !CLK&D&RESET_B&!Q | CLK&D&Q | CLK&D&Q | CLK&D&Q | CLK&D&Q |
@@ -363,17 +363,17 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 387.9 | 270.8 (0.698) | 211.6 (0.545) | 272.2 (0.702) | 212.1 (0.547) |
-| CLK to Q, Q falling | ps | 374.9 | 279.3 (0.745) | 258.5 (0.689) | 327.4 (0.873) | 303.2 (0.809) |
-| setup, D rising | ps | 207.0 | 39.26 (0.190) | 38.00 (0.184) | 21.54 (0.104) | 12.62 (0.0610) |
-| setup, D falling | ps | 187.1 | 215.1 (1.15) | 259.0 (1.38) | 206.7 (1.10) | 207.3 (1.11) |
-| hold, D rising | ps | -114.3 | 82.68 (-0.723) | 86.06 (-0.753) | 90.12 (-0.788) | 105.4 (-0.921) |
-| hold, D falling | ps | -57.85 | -118.7 (2.05) | -46.07 (0.796) | -111.3 (1.92) | -112.6 (1.95) |
-| CLK capacitance | fF | 2.587 | 3.617 (1.40) | 3.446 (1.33) | 3.992 (1.54) | 4.179 (1.62) |
-| clock energy per cycle, D = 0 | fJ | 16.72 | 8.943 (0.535) | 10.41 (0.623) | 9.101 (0.544) | 11.16 (0.667) |
-| clock energy per cycle, D = 1 | fJ | 29.35 | 0.009197 (0.000313) | 0.0008148 (0.0000278) | -0.0009447 (-0.0000322) | -0.0008364 (-0.0000285) |
-| leakage, cell_leakage_power | pW | 2384 | 221800 (93.0) | 227700 (95.5) | 232900 (97.7) | 235300 (98.7) |
-| leakage, least state | pW | 2038 | 762.8 (0.374) | 1271 (0.623) | 755.1 (0.370) | 977.3 (0.480) |
+| CLK to Q, Q rising | ps | 387.9 | 271.0 (0.699) | 211.7 (0.546) | 272.3 (0.702) | 212.3 (0.547) |
+| CLK to Q, Q falling | ps | 374.9 | 279.4 (0.745) | 258.5 (0.690) | 327.6 (0.874) | 303.1 (0.809) |
+| setup, D rising | ps | 207.0 | 10.65 (0.0515) | 5.162 (0.0249) | 18.97 (0.0916) | 11.27 (0.0545) |
+| setup, D falling | ps | 187.1 | 208.8 (1.12) | 254.6 (1.36) | 204.6 (1.09) | 205.3 (1.10) |
+| hold, D rising | ps | -114.3 | 81.35 (-0.711) | 84.02 (-0.735) | 87.73 (-0.767) | 103.6 (-0.906) |
+| hold, D falling | ps | -57.85 | -120.9 (2.09) | -50.24 (0.868) | -113.9 (1.97) | -114.6 (1.98) |
+| CLK capacitance | fF | 2.587 | 3.616 (1.40) | 3.446 (1.33) | 3.991 (1.54) | 4.178 (1.62) |
+| clock energy per cycle, D = 0 | fJ | 16.72 | 8.939 (0.534) | 10.41 (0.622) | 9.100 (0.544) | 11.15 (0.667) |
+| clock energy per cycle, D = 1 | fJ | 29.35 | 0.006185 (0.000211) | -0.003305 (-0.000113) | -0.001275 (-0.0000434) | -0.001999 (-0.0000681) |
+| leakage, cell_leakage_power | pW | 2384 | 221700 (93.0) | 227600 (95.5) | 244100 (102) | 235300 (98.7) |
+| leakage, least state | pW | 2038 | 762.8 (0.374) | 1271 (0.623) | 755.1 (0.370) | 977.2 (0.479) |
 | leakage, greatest state | pW | 2901 | 1703000 (587) | 1721000 (593) | 1820000 (627) | 1829000 (631) |
 | least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&!D&Q |
 | greatest leakage state | | !CLK&D&RESET_B&!Q | CLK&D&Q | CLK&D&Q | CLK&D&Q | CLK&D&Q |
@@ -382,15 +382,15 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 105.4 (0.594) | 128.0 (0.721) | 105.6 (0.595) |
-| CLK to Q, Q falling | ps | 172.0 | 123.8 (0.720) | 115.2 (0.670) | 145.4 (0.846) | 135.6 (0.788) |
-| setup, D rising | ps | 85.79 | 0.1112 (0.00130) | 0.6869 (0.00801) | 37.49 (0.437) | 25.13 (0.293) |
-| setup, D falling | ps | 74.79 | 107.5 (1.44) | 123.3 (1.65) | 100.9 (1.35) | 99.38 (1.33) |
-| hold, D rising | ps | -51.19 | 45.99 (-0.898) | 45.50 (-0.889) | 44.90 (-0.877) | 48.72 (-0.952) |
-| hold, D falling | ps | -27.77 | -66.03 (2.38) | -85.28 (3.07) | -53.81 (1.94) | -53.58 (1.93) |
-| CLK capacitance | fF | 2.993 | 3.835 (1.28) | 3.679 (1.23) | 4.252 (1.42) | 4.453 (1.49) |
-| clock energy per cycle, D = 0 | fJ | 25.71 | 13.37 (0.520) | 15.81 (0.615) | 14.00 (0.545) | 16.93 (0.658) |
-| clock energy per cycle, D = 1 | fJ | 38.64 | -0.00001864 (-0.000000482) | -0.005324 (-0.000138) | -0.001811 (-0.0000469) | 0.03370 (0.000872) |
+| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 105.5 (0.595) | 128.0 (0.721) | 105.6 (0.595) |
+| CLK to Q, Q falling | ps | 172.0 | 123.8 (0.720) | 115.4 (0.671) | 145.5 (0.846) | 135.6 (0.788) |
+| setup, D rising | ps | 85.79 | -0.2056 (-0.00240) | 0.5295 (0.00617) | 32.44 (0.378) | 16.16 (0.188) |
+| setup, D falling | ps | 74.79 | 106.3 (1.42) | 122.9 (1.64) | 100.4 (1.34) | 98.84 (1.32) |
+| hold, D rising | ps | -51.19 | 46.14 (-0.901) | 45.54 (-0.890) | 44.36 (-0.867) | 48.40 (-0.946) |
+| hold, D falling | ps | -27.77 | -67.20 (2.42) | -85.34 (3.07) | -54.16 (1.95) | -54.31 (1.96) |
+| CLK capacitance | fF | 2.993 | 3.834 (1.28) | 3.678 (1.23) | 4.251 (1.42) | 4.453 (1.49) |
+| clock energy per cycle, D = 0 | fJ | 25.71 | 13.37 (0.520) | 15.79 (0.614) | 14.00 (0.545) | 16.93 (0.658) |
+| clock energy per cycle, D = 1 | fJ | 38.64 | -0.0004471 (-0.0000116) | -0.006654 (-0.000172) | -0.001373 (-0.0000355) | 0.03426 (0.000887) |
 | leakage, cell_leakage_power | pW | 1055 | 2407000 (2280) | 9619000 (9110) | 851100 (806) | 1676000 (1590) |
 | leakage, least state | pW | 915.6 | 207.0 (0.226) | 529.8 (0.579) | 290.9 (0.318) | 485.0 (0.530) |
 | leakage, greatest state | pW | 1183 | 6517000 (5510) | 32120000 (27100) | 6779000 (5730) | 13170000 (11100) |
