@@ -3,7 +3,7 @@ Design review
 
 Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
 
-Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells. R20 came from the review of the central cells, with a profile of the characteriser.
+Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells. R20 came from the review of the central cells, with a profile of the characteriser, and R21 to R25 from a later review of the central cells that ran them as a user would and read the code and tests.
 
 The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
 
@@ -119,6 +119,31 @@ Findings
      - serious
      - The time step comes from ngspice's error control at signoff's tolerances, and only the short reference runs keep a 10 ps step. Each table runs in one ngspice process, the part of each run that stores the opposite value runs once a table, the reference captures are shared by the points of a clock slew, and each point starts from its finished neighbours. A point is found only when a pass and a failure lie within 0.5 ps.
      - tests/test_time_step.py, which runs one table of each kind of kn_tspc_dff_1 at typ again at a 1 ps step; tests/test_char.py, whose search tests include the two runs of the slow setup case, seeds on the wrong side and outside the bracket, and the 0.5 ps bracket just met and just missed; the per-run times in doc/budget.md.
+   * - R21. Two bench figures had no second figure
+     - Halving the slope bench's ramp-to-slew factor doubled every clock-slope figure, and with it the clock max_transition in Liberty, and every test still passed. The glitch figure had no comparison either.
+     - serious
+     - The clock-slope figure is compared with the 20% to 80% transition of the clock measured in the bench's own run at that figure, and the glitch figure with the same runs at a 1 ps step, read from the waves.
+     - tests/test_bench_figures.py, the slope test (every edge within 1% of the figure) and the glitch test (each run within 0.1% of VDD). Both fail with the factor halved in a copy of knitshift.bench, and the glitch test fails with the one-sided distance.
+   * - R22. The glitch figure looked at one side of the rail
+     - kn_tspc_dff_1 at typ with Q stored low dipped to -24.3 mV (2.03% of VDD) and rose to +15.2 mV, and the bench printed 1.27%, while the spec row names the largest distance from the stored rail. A Q that never moved would have failed the bench.
+     - serious
+     - The distance is taken on both sides of the stored rail in the sign-off and sizing benches, and 0 is a figure of the glitch bench.
+     - tests/test_bench.py, the rail-distance cases on both sides in both orders, at zero and with garbled values, and the glitch rows of ``signoff run``.
+   * - R23. Liberty leakage followed a DC operating point that the cell does not reach while clocked
+     - kn_tspc_dff_1 at typ, state CLK&D&Q: the operating point lets floating node y settle at 0.70 V and reads 7.30 uW, while the held state draws 217 pW in a transient. That one state made cell_leakage_power 0.92 uW, 1800 times the kit flip-flop's.
+     - serious
+     - A state whose operating point loses Q or draws more than the held state takes the held state's transient figure. Where signoff's arcs check then disagrees, the item stays open with a 'tool:' row of signoff/pending, and the same state held ten times as long must give a figure within a factor of 1.5. An empty or garbled node file fails the characterisation.
+     - tests/test_leakage.py, with the node files, the choice of method, the factor just met and just missed, and every crossover state of ``make lib`` against its longer hold. Five states that miss the factor are listed in signoff/pending.
+   * - R24. Liberty was read by a parser of our own
+     - knitshift/liberty.py (442 lines) read every Liberty file, while liberty-parser, the package the brief names, was pinned and unused.
+     - minor
+     - knitshift.compare and the Verilog writer read Liberty with liberty-parser, and our reader is removed. liberty-parser reads every Liberty file of the project and the kit, and the Verilog models and comparison tables came out byte for byte the same.
+     - tests/test_verilog.py and tests/test_compare.py. Three cases that liberty-parser accepts or misreads are listed in signoff/pending (project:liberty).
+   * - R25. The characteriser, the benches, the datasheet and the Verilog writer knew only a rising-edge D, CLK, Q flip-flop
+     - The toggle bench ran a wrapper of kn_tspc_dff_1 with an inverter on its clock as if it were rising-edge, sampled the wrong phase and printed 4.52 GHz with exit 0 in our run of the old code (4.58 GHz in the review's).
+     - serious
+     - Not fixed in full. knitshift.char and the four benches refuse by name a cell whose char.toml gives another edge or other pins, or that has none. The pin roles and function in char.toml come with the next cells.
+     - tests/test_bench.py with tests/cases/kn_wrapped_dffn_1.spice, tests/test_char.py, and project:char:pin_roles, which stands for the rest.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -257,8 +282,8 @@ Before the characterisation landed, a reviewer who had no part in it was given t
    * - C1\. Leakage at the operating point
      - kn_tspc_dff_1 at typ gives 7.30 uW for CLK&D&Q at the operating point, where a transient reads 123 pW 3 ns after the edge and 124 pW at 99 ns. Node y floats at 0.70 V in the operating point, so the pull-up of qn fights the N latch.
      - serious
-     - Liberty keeps the method of signoff's own leakage deck, as R9 requires and as the arcs check compares. The figures file gives each state's transient supply power at the same time beside it, and the datasheet quotes both and says why they differ.
-     - The leakage items of the arcs check in ``signoff run``, and the datasheet's characterisation section.
+     - Changed with R23. Liberty first kept the method of signoff's own leakage deck, as R9 requires. Since R23 such a state takes the held state's transient figure, and the arcs items that then disagree are listed with a 'tool:' row.
+     - tests/test_leakage.py, and the leakage items of the arcs check in ``signoff run``.
    * - C2\. Two methods among the leakage states
      - At typ the operating point loses the stored value in four of the eight states of kn_tspc_dff_1, whose Liberty figures then come from the transient.
      - minor

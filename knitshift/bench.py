@@ -1,11 +1,14 @@
 """Sign-off benches of the flip-flops: retention, toggle, clock slope and glitch.
 
 signoff runs `python -m knitshift.bench BENCH` once for each corner as a [[bench]]
-command. The bench simulates every flip-flop of $SIGNOFF_NETLIST with
-$SIGNOFF_HEADER and prints one figure a cell as CELL_FIGURE = VALUE. A failed
-simulation, a missing or garbled value, or a search that fails at its passing end
-stops the bench with exit 1 before any figure is printed. The methods are those of
-doc/benches.md, and the schematic sizing benches share the schedules and searches.
+command. The bench simulates every cell of ours in $SIGNOFF_NETLIST with
+$SIGNOFF_HEADER and prints one figure a cell as CELL_FIGURE = VALUE. The kit's cells
+in the netlist are the partners of the benches. A cell whose char.toml gives pin
+roles or an edge that the benches do not support, or that has no char.toml, is
+refused by name. A refused cell, a failed simulation, a missing or garbled value, or
+a search that fails at its passing end stops the bench with exit 1 before any figure
+is printed. The methods are those of doc/benches.md, and the schematic sizing benches
+share the schedules and searches.
 
 Each worker keeps one ngspice process for as long as its runs share a circuit. The
 circuit holds its sources with placeholder waves, and each run alters them, so that
@@ -39,6 +42,9 @@ LONGEST_HOLD = 1000 * NS
 
 FLIP_FLOP_PINS = {"D", "CLK", "Q", "VDD", "VSS"}
 INVERTER_PINS = {"A", "Y", "VDD", "VSS"}
+KIT_PREFIX = "sg13g2_"
+# The only roles of cells/CELL/char.toml that the benches support
+ROLES = {"clock": "CLK", "edge": "rising", "data": "D", "output": "Q"}
 CLOCK_INVERTER = "sg13g2_inv_4"
 LOAD_INVERTER = "sg13g2_inv_1"
 
@@ -234,6 +240,19 @@ def least_hold_time(times):
     return min(finite) if finite else None
 
 
+def rail_distance(value, qmin, qmax, vdd):
+    """Largest distance of Q from the rail of the stored value, on either side of it, in percent of VDD."""
+    if value not in (0, 1):
+        raise BenchError(f"stored value {value!r} is neither 0 nor 1")
+    for name, q in (("least", qmin), ("greatest", qmax)):
+        if not (isinstance(q, (int, float)) and math.isfinite(q)):
+            raise BenchError(f"the {name} Q is not a number: {q!r}")
+    if qmin > qmax:
+        raise BenchError(f"the least Q {qmin:.6g} V is above the greatest {qmax:.6g} V")
+    rail = vdd if value else 0.0
+    return 100 * max(0.0, qmax - rail, rail - qmin) / vdd
+
+
 def worst_glitch(excursions):
     """Greatest excursion of the cases, in percent of VDD."""
     excursions = list(excursions)
@@ -256,6 +275,7 @@ class Setup:
     folder: Path
     pins: dict
     corner: str = None
+    root: Path = PROJECT_ROOT
 
 
 def subcircuits(netlist):
@@ -276,17 +296,39 @@ def subcircuits(netlist):
     return found
 
 
-def flip_flops(pins):
-    """Names of the flip-flops among the subcircuits; any cell the benches do not know is refused."""
+def check_roles(cell, root=PROJECT_ROOT):
+    """Refuse a cell whose cells/CELL/char.toml is missing or gives roles that the benches do not support."""
+    path = Path(root) / "cells" / cell / "char.toml"
+    if not path.is_file():
+        raise BenchError(f"{cell} is refused: it has no {path}, so its pin roles are unknown")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{cell} is refused: {path} cannot be read: {error}") from None
+    for role, supported in ROLES.items():
+        if data.get(role) != supported:
+            raise BenchError(f"{cell} is refused: {path} gives {role} {data.get(role)!r}, "
+                             f"and the benches support only {supported!r}")
+
+
+def flip_flops(pins, root=PROJECT_ROOT):
+    """Names of our cells among the subcircuits, each a rising-edge flip-flop that the benches support.
+
+    The kit's cells are partners of the benches. Any other subcircuit is refused by
+    name when its char.toml or its pins are not those of a supported flip-flop.
+    """
     cells = []
     for name, ports in pins.items():
-        if sorted(ports) == sorted(FLIP_FLOP_PINS):
-            cells.append(name)
-        elif name in (CLOCK_INVERTER, LOAD_INVERTER) and sorted(ports) == sorted(INVERTER_PINS):
+        if name.startswith(KIT_PREFIX):
+            if name in (CLOCK_INVERTER, LOAD_INVERTER) and sorted(ports) != sorted(INVERTER_PINS):
+                raise BenchError(f"kit inverter {name} has pins {' '.join(ports)}, "
+                                 f"where the benches join {', '.join(sorted(INVERTER_PINS))}")
             continue
-        else:
-            raise BenchError(f"subcircuit {name} with pins {' '.join(ports)} is neither a flip-flop "
-                             f"with {', '.join(sorted(FLIP_FLOP_PINS))} nor a kit inverter of the benches")
+        check_roles(name, root)
+        if sorted(ports) != sorted(FLIP_FLOP_PINS):
+            raise BenchError(f"{name} is refused: its subcircuit has pins {' '.join(ports)}, "
+                             f"and the benches support only {', '.join(sorted(FLIP_FLOP_PINS))}")
+        cells.append(name)
     if not cells:
         raise BenchError("the netlist holds no flip-flop")
     return sorted(cells)
@@ -759,7 +801,7 @@ def row_limit(cell, row, limits=LIMITS):
 
 
 def glitch_run(run, cell, value, sharp, rate, slew):
-    """Largest excursion of Q from its stored value in percent of VDD, D held at it."""
+    """Largest excursion of Q from its stored rail on either side in percent of VDD, D held at the stored value."""
     vdd = run.setup.vdd
     if sharp:
         period = 1 / rate
@@ -792,17 +834,16 @@ def glitch_run(run, cell, value, sharp, rate, slew):
     # The excursion is the peak of Q over the time points. Without the cap ngspice's own
     # steps found it up to 0.25 mV lower than with it, on kn_tspc_dff_2 at slow.
     values = run(circuit, f"glitch of {cell}, Q = {value}, {edges}", waves, stop, step, 10 * PS, measures)
-    excursion = values["qmax"] if value == 0 else vdd - values["qmin"]
-    return 100 * excursion / vdd
+    return rail_distance(value, values["qmin"], values["qmax"], vdd)
 
 
-def clock_max_transition(cell, corner):
+def clock_max_transition(cell, corner, root=PROJECT_ROOT):
     """The cell's max_transition on CLK at the corner, as knitshift.char writes it."""
     if not corner:
         raise BenchError("the glitch bench needs the corner (--corner or $SIGNOFF_CORNER) "
                          "for the max_transition of each cell")
     try:
-        return char.clock_limit(char.read_cell(cell), spice.corner(corner))
+        return char.clock_limit(char.read_cell(cell, Path(root)), spice.corner(corner))
     except (char.CharError, spice.SimulationError) as error:
         raise BenchError(str(error)) from None
 
@@ -811,7 +852,8 @@ def glitch_cell(run, cell, limits=LIMITS):
     """Greatest excursion over both stored values, sharp edges at the toggle row's rate, and
     slow edges at the clock-slope row's transition and at the cell's max_transition."""
     rate = row_limit(cell, "toggle", limits) * 1e9
-    slews = sorted({row_limit(cell, "clock_slope", limits) * NS, clock_max_transition(cell, run.setup.corner)})
+    slews = sorted({row_limit(cell, "clock_slope", limits) * NS,
+                    clock_max_transition(cell, run.setup.corner, run.setup.root)})
     runs = [(value, True, None) for value in (0, 1)] + [(value, False, slew) for value in (0, 1) for slew in slews]
     return worst_glitch(glitch_run(run, cell, value, sharp, rate, slew) for value, sharp, slew in runs)
 
@@ -824,6 +866,8 @@ def glitch(setup, cells):
 # Command
 
 BENCHES = {"retention": retention, "toggle": toggle, "slope": slope, "glitch": glitch}
+# A Q that never leaves its rail is a glitch of 0.
+ZERO_FIGURES = {"glitch"}
 
 
 def parallel(setup, work, jobs):
@@ -867,19 +911,21 @@ def parallel(setup, work, jobs):
     return results
 
 
-def setup_from(netlist, header, folder, corner=None):
+def setup_from(netlist, header, folder, corner=None, root=PROJECT_ROOT):
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     pins = subcircuits(netlist)
     return Setup(Path(netlist).resolve(), Path(header).resolve(), header_vdd(header), Path(folder).resolve(), pins,
-                 corner)
+                 corner, Path(root).resolve())
 
 
-def figure_lines(figures):
+def figure_lines(figures, zero=False):
+    """CELL_FIGURE = VALUE lines; each value must be positive, or zero where zero is a figure."""
     lines = []
     for name, value in figures.items():
-        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
-            raise BenchError(f"{name} is not a positive number: {value!r}")
+        if not (isinstance(value, float) and math.isfinite(value) and (value > 0 or zero and value == 0)):
+            raise BenchError(f"{name} is not a {'positive number or zero' if zero else 'positive number'}: "
+                             f"{value!r}")
         lines.append(f"{name} = {value:.6g}")
     return lines
 
@@ -895,6 +941,8 @@ def main(argv=None):
                         help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="corner of the header, for the glitch bench (default $SIGNOFF_CORNER)")
+    parser.add_argument("--root", default=PROJECT_ROOT, type=Path,
+                        help="folder whose cells/CELL/char.toml give the pin roles (default this checkout)")
     args = parser.parse_args(argv)
     for option in ("netlist", "header", "folder"):
         if not getattr(args, option):
@@ -903,9 +951,9 @@ def main(argv=None):
             return 2
 
     try:
-        setup = setup_from(args.netlist, args.header, Path(args.folder) / args.bench, args.corner)
-        cells = flip_flops(setup.pins)
-        lines = figure_lines(BENCHES[args.bench](setup, cells))
+        setup = setup_from(args.netlist, args.header, Path(args.folder) / args.bench, args.corner, args.root)
+        cells = flip_flops(setup.pins, setup.root)
+        lines = figure_lines(BENCHES[args.bench](setup, cells), args.bench in ZERO_FIGURES)
     except BenchError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

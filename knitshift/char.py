@@ -90,8 +90,16 @@ CLOSE = 0.9
 SMALLEST_PUSH_OUT = 0.005
 
 # Leakage is read at the operating point from the node voltages this long after the
-# last clock edge, as signoff's own leakage deck does.
+# last clock edge, as signoff's own leakage deck does. Where the held state's transient
+# gives the figure, over the last 0.5 ns, a hold ten times longer, over ten times that
+# window, must give a second figure within a factor of 1.5. Nodes that the operating
+# point moves by more than a tenth of VDD are recorded.
 LEAKAGE_AFTER_EDGE = 2 * NS
+LEAKAGE_WINDOW = 0.5 * NS
+LEAKAGE_HELD = 0.1
+LONGER_HOLD = 10
+LEAKAGE_AGREEMENT = 1.5
+
 
 
 class CharError(Exception):
@@ -116,6 +124,10 @@ def read_cell(cell, root=PROJECT_ROOT):
             raise CharError(f"{path}: {key} is missing")
     if data["edge"] != "rising":
         raise CharError(f"{path}: edge {data['edge']!r} is not characterised; only rising is")
+    pins = (data["clock"], data["data"], data["output"])
+    if pins != ("CLK", "D", "Q"):
+        raise CharError(f"{path}: {cell} has clock, data and output pins {', '.join(map(str, pins))}; "
+                        f"only a flip-flop with CLK, D and Q is characterised")
     loads = data["loads_pf"]
     if (len(loads) < 5 or any(not isinstance(load, (int, float)) or load <= 0 for load in loads)
             or list(loads) != sorted(set(loads))):
@@ -1008,77 +1020,153 @@ def constraint_table(context, name):
 LEAKAGE_STATES = [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
 
 
-def leakage(context):
-    """Leakage of each clock level, D and stored value, at the operating point from the state 2 ns after the last edge.
+def read_nodes(path, prefix=""):
+    """Node voltages of a wrnodev file, by node name without the prefix; every line must read."""
+    if not path.is_file():
+        raise CharError(f"{path} was not written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 3 or words[0] != ".ic" or not (words[1].startswith("v(") and words[1].endswith(")")):
+            raise CharError(f"{path}: cannot read the line {line.strip()!r}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise CharError(f"{path}: cannot read the line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise CharError(f"{path}: cannot read the line {line.strip()!r}")
+        node = words[1][2:-1]
+        if node.startswith(prefix):
+            voltages[node[len(prefix):]] = value
+    if not any(node.startswith("x0.") for node in voltages) or "q0" not in voltages:
+        raise CharError(f"{path} holds no node voltages of the cell")
+    return voltages
 
-    The node voltages of a transient seed the operating point, as in signoff's own
-    leakage deck. Where the operating point loses the stored value, because a
-    floating node settles elsewhere, the leakage is the transient's mean supply
-    power over the last 0.5 ns before that time, and the state is marked so.
+
+def moved_nodes(held, solved, vdd):
+    """Nodes of the cell that the operating point moves more than LEAKAGE_HELD x VDD from their held voltage."""
+    moved = []
+    for node, voltage in held.items():
+        if not (node.startswith("x0.") or node == "q0"):
+            continue
+        if node not in solved:
+            raise CharError(f"the operating point gives no voltage for node {node}")
+        if abs(solved[node] - voltage) > LEAKAGE_HELD * vdd:
+            moved.append({"node": node[3:] if node.startswith("x0.") else "Q", "held_v": voltage,
+                          "operating_point_v": solved[node]})
+    return sorted(moved, key=lambda entry: -abs(entry["operating_point_v"] - entry["held_v"]))
+
+
+def held_power(waves, levels, vdd, begin, end):
+    """Mean power from the supply and the clock and D sources between two times."""
+    power = -vdd * integral(waves["time"], waves["i(vvdd)"], begin, end)
+    for source, level in zip(("i(vclk0)", "i(vd0)"), levels):
+        power -= level * vdd * integral(waves["time"], waves[source], begin, end)
+    return power / (end - begin)
+
+
+def leakage_disagreements(states, factor=LEAKAGE_AGREEMENT):
+    """Crossover states whose figure and longer hold lie further apart than the factor."""
+    missed = []
+    for state in states:
+        if state["method"] != "transient, crossover at the operating point":
+            continue
+        if "longer_power_w" not in state:
+            name = when_text(("CLK", "D", "Q"), (state["clock"], state["data"], state["stored"]))
+            raise CharError(f"leakage state {name} has no figure of the longer hold")
+        if not agrees(state["power_w"], state["longer_power_w"], factor):
+            missed.append(state)
+    return missed
+
+
+def agrees(first, second, factor):
+    """Whether two positive figures lie within a factor of each other."""
+    if not (math.isfinite(first) and math.isfinite(second)) or first <= 0 or second <= 0:
+        return False
+    return max(first, second) / min(first, second) <= factor
+
+
+def leakage_waves(clock_level, data_level, stored, vdd):
+    clock, data = Wave(vdd), Wave(vdd, stored)
+    edge = clock.edge(1 * NS, PRESET_SLEW)
+    if not clock_level:
+        edge = clock.edge(3 * NS, PRESET_SLEW)
+    if data_level != stored:
+        data.edge(edge + 0.5 * NS, PRESET_SLEW)
+    return clock, data, edge
+
+
+def leakage(context):
+    """Leakage of each clock level, D and stored value, held after an edge.
+
+    The node voltages 2 ns after the last edge seed an operating point, as in
+    signoff's own leakage deck, and its power is the figure where it keeps Q and
+    draws no more than the held state. Where it loses Q, or draws more because a
+    floating node settled mid-rail, the figure is the transient's mean power over
+    the last 0.5 ns before that time, and the same state held ten times longer
+    gives a second figure.
     """
     corner, vdd = context["corner"], context["corner"].vdd
     cell = context["cell"]
-    ends = []
+    load = context["loads"][0]
+    held = []
     with Table(context, "leakage") as table:
-        waves_list = []
         for clock_level, data_level, stored in LEAKAGE_STATES:
-            clock, data = Wave(vdd), Wave(vdd, stored)
-            edge = clock.edge(1 * NS, PRESET_SLEW)
-            if not clock_level:
-                edge = clock.edge(3 * NS, PRESET_SLEW)
-            if data_level != stored:
-                data.edge(edge + 0.5 * NS, PRESET_SLEW)
+            clock, data, edge = leakage_waves(clock_level, data_level, stored, vdd)
             stop = edge + LEAKAGE_AFTER_EDGE
-            waves_list.append(table.run([(clock, data, context["loads"][0])], stop, DELAY_STEP, nodes=True))
-            ends.append(stop)
-    folder = table.folder
+            waves = table.run([(clock, data, load)], stop, DELAY_STEP, nodes=True)
+            power = held_power(waves, (clock_level, data_level), vdd, stop - LEAKAGE_WINDOW, stop)
+            held.append({"edge": edge, "power": power, "nodes": read_nodes(table.nodes_path(table.count - 1))})
+        folder = table.folder
 
-    # Operating point of every state, each in a subcircuit seeded from its transient
-    lines = [f"* leakage: {cell['name']} at {corner.name}, generated by knitshift.char",
-             spice.header(corner, [context["netlist"]]).rstrip(), spice.OPTIONS]
-    nodes = {cell["clock"]: "clk0", cell["data"]: "d0", cell["output"]: "q0", "VDD": "vdd", "VSS": "vss"}
-    measures = []
-    for index, (clock_level, data_level, stored) in enumerate(LEAKAGE_STATES):
-        lines += [f".subckt state{index}",
-                  f"x0 {' '.join(nodes[port] for port in context['ports'])} {cell['name']}",
-                  f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
-                  f"vclk0 clk0 0 {clock_level * vdd:g}", f"vd0 d0 0 {data_level * vdd:g}",
-                  ".ends", f"xs{index} state{index}"]
-        path = table.nodes_path(index)
-        if not path.is_file():
-            raise CharError(f"{path} was not written")
-        for line in path.read_text().splitlines():
-            words = line.replace("=", " ").split()
-            if len(words) == 3 and words[0] == ".ic" and words[1].startswith("v(x0.") or \
-                    len(words) == 3 and words[1] == "v(q0)":
-                node = words[1][2:-1]
-                lines.append(f".nodeset v(xs{index}.{node})={words[2]}")
-        measures += [f"leakage_{index}", f"q_{index}"]
-    lines.append(".control")
-    lines.append("op")
-    for index, (clock_level, data_level, _) in enumerate(LEAKAGE_STATES):
-        lines.append(f"let leakage_{index} = -{vdd:g}*i(v.xs{index}.vvdd)"
-                     f" - {clock_level * vdd:g}*i(v.xs{index}.vclk0) - {data_level * vdd:g}*i(v.xs{index}.vd0)")
-        lines.append(f"print leakage_{index}")
-        lines.append(f"let q_{index} = v(xs{index}.q0)")
-        lines.append(f"print q_{index}")
-    lines += ["quit", ".endc", ".end"]
-    try:
-        values = spice.run(folder, "operating_point", "\n".join(lines) + "\n", measures)
-    except spice.SimulationError as error:
-        raise CharError(str(error)) from None
+        # Operating point of each state in a deck of its own, seeded from its transient.
+        # One deck for all eight let a state that needed gmin or source stepping move
+        # the solutions of the others.
+        nodes = {cell["clock"]: "clk0", cell["data"]: "d0", cell["output"]: "q0", "VDD": "vdd", "VSS": "vss"}
+        values, solved = {}, {}
+        for index, (clock_level, data_level, stored) in enumerate(LEAKAGE_STATES):
+            name = f"operating_point_{index}"
+            lines = [f"* leakage: {cell['name']} at {corner.name}, state {index}, generated by knitshift.char",
+                     spice.header(corner, [context["netlist"]]).rstrip(), spice.OPTIONS,
+                     f"x0 {' '.join(nodes[port] for port in context['ports'])} {cell['name']}",
+                     f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+                     f"vclk0 clk0 0 {clock_level * vdd:g}", f"vd0 d0 0 {data_level * vdd:g}"]
+            lines += [f".nodeset v({node})={voltage:.9g}" for node, voltage in held[index]["nodes"].items()
+                      if node.startswith("x0.") or node == "q0"]
+            lines += [".control", "op", f"wrnodev {name}.nodes",
+                      f"let leakage_{index} = -{vdd:g}*i(vvdd) - {clock_level * vdd:g}*i(vclk0)"
+                      f" - {data_level * vdd:g}*i(vd0)", f"print leakage_{index}", "quit", ".endc", ".end"]
+            try:
+                values.update(spice.run(folder, name, "\n".join(lines) + "\n", [f"leakage_{index}"]))
+            except spice.SimulationError as error:
+                raise CharError(str(error)) from None
+            solved[index] = read_nodes(folder / f"{name}.nodes")
 
-    result = []
-    for index, ((clock_level, data_level, stored), waves, stop) in enumerate(zip(LEAKAGE_STATES, waves_list, ends)):
-        q = values[f"q_{index}"]
-        kept = (q > 0.9 * vdd) if stored else (q < 0.1 * vdd)
-        transient = -vdd * integral(waves["time"], waves["i(vvdd)"], stop - 0.5 * NS, stop) / (0.5 * NS)
-        if kept:
-            power, method = values[f"leakage_{index}"], "operating point"
-        else:
-            power, method = transient, "transient, state lost at the operating point"
-        result.append({"clock": clock_level, "data": data_level, "stored": stored,
-                       "power_w": power, "method": method, "transient_power_w": transient})
+        result = []
+        for index, (clock_level, data_level, stored) in enumerate(LEAKAGE_STATES):
+            state = held[index]
+            moved = moved_nodes(state["nodes"], solved[index], vdd)
+            entry = {"clock": clock_level, "data": data_level, "stored": stored,
+                     "operating_point_power_w": values[f"leakage_{index}"], "transient_power_w": state["power"],
+                     "moved": moved}
+            kept = all(node["node"] != "Q" for node in moved)
+            # An operating point that draws more than the held state has let a floating node
+            # settle where both stacks of a gate conduct.
+            crossover = values[f"leakage_{index}"] > state["power"]
+            if kept and not crossover:
+                entry.update(power_w=values[f"leakage_{index}"], method="operating point")
+            else:
+                clock, data, edge = leakage_waves(clock_level, data_level, stored, vdd)
+                stop = edge + LONGER_HOLD * LEAKAGE_AFTER_EDGE
+                waves = table.run([(clock, data, load)], stop, DELAY_STEP)
+                method = "transient, crossover at the operating point" if kept else \
+                    "transient, state lost at the operating point"
+                entry.update(power_w=state["power"], method=method,
+                             longer_power_w=held_power(waves, (clock_level, data_level), vdd,
+                                                       stop - LONGER_HOLD * LEAKAGE_WINDOW, stop))
+            result.append(entry)
     return result
 
 

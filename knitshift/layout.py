@@ -4,10 +4,15 @@
 gives lclayout a build/ copy with the models renamed nmos and pmos and every
 multiplier and finger drawn as its own device, and passes lclayout's GDS through
 the template post-pass, which replaces wells, implants, ties and the boundary with
-the template's, adds the Metal1 pins and writes build/gds/CELL.gds.
+the template's, adds the Metal1 pins and writes build/gds/CELL.gds. When a cell
+without a placement file fails with lclayout's own placement, a search tries
+lclayout's other placements in a fixed order, up to a count, and keeps the first
+that passes the post-pass.
 """
 
 import argparse
+import itertools
+import json
 import os
 import platform
 import shutil
@@ -16,6 +21,9 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+from lccommon.net_util import get_cell_inputs, load_transistor_netlist
+from lclayout.data_types import ChannelType
+from lclayout.place import euler_placer
 
 from knitshift import schematic as schematic_module
 from knitshift import template as template_module
@@ -32,10 +40,21 @@ LCLAYOUT_IMPLANTS = [(1000, 0), (1001, 0)]
 # (seeds 1 and 2 route differently), so every build uses this one.
 LCLAYOUT_SEED = 0
 SIZE_GRID_NM = 5
+# Placements the search tries after the cell's own, and the most pairs of N and P rows it ranks
+PLACEMENT_SEARCH_LIMIT = 24
+PLACEMENT_PAIR_LIMIT = 1_000_000
+# lclayout's router gives up on a placement of the search after this many iterations,
+# not its own 1000, which took 270 s on one placement of kn_tspc_dff_2. The four
+# central cells route in 13 or fewer.
+SEARCH_ROUTE_ITERATIONS = 100
 
 
 class LayoutError(Exception):
     """The schematic, the layout tool or the post-pass cannot give a cell."""
+
+
+class PlacementError(LayoutError):
+    """lclayout could not route this placement, or its layout breaks a rule of the post-pass."""
 
 
 def _count(device, key):
@@ -91,7 +110,7 @@ def write_lclayout_netlist(schematic, cell, out_path, gate_length_nm):
 
 # lclayout
 
-def run_lclayout(cell, netlist, work, placement=None):
+def run_lclayout(cell, netlist, work, placement=None, route_iterations=None):
     """Run lclayout in `work` and return its raw GDS.
 
     lclayout's routing changed from run to run until both the hash seed was
@@ -117,6 +136,8 @@ def run_lclayout(cell, netlist, work, placement=None):
         if Path(placement).parent.resolve() != work.resolve():
             raise LayoutError(f"placement file {placement} must lie in {work}")
         command += ["--placement-file", Path(placement).name]
+    if route_iterations:
+        command += ["--route-max-iter", str(route_iterations)]
     environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "PYTHONHASHSEED": str(LCLAYOUT_SEED)}
     if "PDK_ROOT" in os.environ:
         environment["PDK_ROOT"] = os.environ["PDK_ROOT"]
@@ -129,10 +150,108 @@ def run_lclayout(cell, netlist, work, placement=None):
         raise LayoutError(f"setarch could not switch address randomisation off for lclayout ({refused.strip()})")
     if result.returncode != 0 or not raw.is_file():
         last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), "no output")
-        raise LayoutError(f"lclayout failed on {cell} (exit {result.returncode}): {last}; see {log}")
+        raise PlacementError(f"lclayout failed on {cell} (exit {result.returncode}): {last}; see {log}")
     if "LVS result: SUCCESS" not in text:
-        raise LayoutError(f"lclayout's own LVS did not pass on {cell}, see {log}")
+        raise PlacementError(f"lclayout's own LVS did not pass on {cell}, see {log}")
     return raw
+
+
+# Placements
+
+def _transistors(netlist, cell):
+    """lclayout's reading of the netlist, so that names and nets match its placement files."""
+    try:
+        transistors, _ = load_transistor_netlist(str(netlist), cell)
+    except Exception as error:
+        raise LayoutError(f"lclayout cannot read {netlist}: {error}") from None
+    return {transistor.name: transistor for transistor in transistors}
+
+
+def read_placement(path, cell, transistors):
+    """A placement file for lclayout, checked against the cell's transistors."""
+    try:
+        placement = json.loads(Path(path).read_text())
+        locations = placement["transistor_locations"]
+        nets = placement["transistor_nets"]
+        name = placement["cell_name"]
+    except OSError as error:
+        raise LayoutError(f"cannot read placement {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError):
+        raise LayoutError(f"{path}: not a placement file with cell_name, transistor_locations "
+                          f"and transistor_nets") from None
+    if name != cell:
+        raise LayoutError(f"{path}: placement of {name}, not of {cell}")
+    if not isinstance(locations, dict) or not isinstance(nets, dict) \
+            or set(locations) != set(transistors) or set(nets) != set(transistors):
+        raise LayoutError(f"{path}: transistors {sorted(locations) if isinstance(locations, dict) else locations} "
+                          f"are not the cell's {sorted(transistors)}")
+    taken = {}
+    for device, transistor in transistors.items():
+        location, terminals = locations[device], nets[device]
+        row = 0 if transistor.channel_type == ChannelType.NMOS else 1
+        if not (isinstance(location, list) and len(location) == 2 and all(type(value) is int for value in location)
+                and location[0] >= 0 and location[1] == row):
+            raise LayoutError(f"{path}: {device} at {location}, not in a column of row {row}")
+        if tuple(location) in taken:
+            raise LayoutError(f"{path}: {device} and {taken[tuple(location)]} both at {location}")
+        taken[tuple(location)] = device
+        if not (isinstance(terminals, list) and len(terminals) == 3 and terminals[1] == transistor.gate_net
+                and sorted(terminals[::2]) == sorted([transistor.source_net, transistor.drain_net])):
+            raise LayoutError(f"{path}: {device} has nets {terminals}, not those of the schematic")
+    return placement
+
+
+def _drawn(placement, transistors):
+    """What a placement draws: each device's place, type, nets and width, whatever its name."""
+    drawn = []
+    for device, (column, row) in placement["transistor_locations"].items():
+        transistor = transistors[device]
+        drawn.append((column, row, transistor.channel_type.name, *placement["transistor_nets"][device],
+                      transistor.channel_width or 0))
+    return tuple(sorted(drawn))
+
+
+def ranked_placements(netlist, cell):
+    """lclayout's two-row placements of the cell, best first by lclayout's own measures.
+
+    Every pair of an optimal N row and an optimal P row that lclayout's Euler placer
+    builds is ranked by its gate matches, wiring length and input-output order, as
+    that placer ranks them, then by what it draws and its device names, so that the
+    order does not follow string hashing. Pairs that draw the same are given once.
+    """
+    transistors = _transistors(netlist, cell)
+
+    # Rows, through lclayout 0.0.18's own private functions
+    rows = []
+    for channel in (ChannelType.NMOS, ChannelType.PMOS):
+        devices = [transistor for transistor in transistors.values() if transistor.channel_type == channel]
+        rows.append(euler_placer._find_optimal_single_row_placements(euler_placer._transistors2graph(devices)))
+    pairs = len(rows[0]) * len(rows[1])
+    if pairs > PLACEMENT_PAIR_LIMIT:
+        raise LayoutError(f"{cell}: the placement search would rank {pairs} pairs of rows, "
+                          f"more than {PLACEMENT_PAIR_LIMIT}")
+
+    inputs = get_cell_inputs(transistors.values())
+    best = {}
+    for lower, upper in itertools.product(*rows):
+        placed = euler_placer._assemble_cell(lower, upper)
+        placement = {
+            "placement_file_version": "0.0",
+            "description": f"lclayout placement of {cell} found by the placement search of knitshift.layout",
+            "cell_name": cell,
+            "transistor_locations": {},
+            "transistor_nets": {},
+        }
+        for transistor, (column, row) in sorted(placed.get_transistor_locations(), key=lambda item: item[1]):
+            placement["transistor_locations"][transistor.name] = [column, row]
+            placement["transistor_nets"][transistor.name] = [transistor.source_net, transistor.gate_net,
+                                                             transistor.drain_net]
+        drawn = _drawn(placement, transistors)
+        matches, wiring, order = euler_placer._cell_quality(placed, inputs, set())
+        rank = (-matches, -wiring, -order, drawn, sorted(placement["transistor_locations"].items()))
+        if drawn not in best or rank < best[drawn][0]:
+            best[drawn] = (rank, placement)
+    return [placement for _, placement in sorted(best.values(), key=lambda item: item[0])]
 
 
 # Template post-pass
@@ -177,6 +296,13 @@ def post_pass(raw_gds, cell_name, schematic, template, tool, out_gds, tap_implan
     height = _um(template.site_height, dbu)
     reference = template.reference
 
+    # Metal2 inside the cell
+    outside = _metal2_near_the_boundary(regions["Metal2.drawing"], template, dbu, width, height)
+    if not outside.is_empty():
+        box = outside.bbox().to_dtype(dbu)
+        raise PlacementError(f"{cell_name}: Metal2 at {box} lies within {template.rules['Mn_b'] / 2:g} um of the "
+                             f"cell boundary or beyond it, where an abutting cell's Metal2 may lie")
+
     # wells, implant, ties and boundary
     nwell_bottom, nwell_top, nwell_over = reference["nwell"]
     nwell = kdb.Region(kdb.Box(-_um(nwell_over, dbu), _um(nwell_bottom, dbu), width + _um(nwell_over, dbu), _um(nwell_top, dbu)))
@@ -220,12 +346,12 @@ def post_pass(raw_gds, cell_name, schematic, template, tool, out_gds, tap_implan
             raise LayoutError(f"{raw_gds}: label {port} is not on Metal1")
         candidates[port] = _pin_candidates(net, regions["Metal2.drawing"], template, sites, dbu, height)
         if not candidates[port]:
-            raise LayoutError(f"{cell_name}: pin {port} covers no Metal1 access point "
-                              f"(x = {template.site_width} i, y = {template.metal1_pitch} j, j in {template.pin_tracks}) "
-                              f"whose vertical Metal2 track is free across the cell")
+            raise PlacementError(f"{cell_name}: pin {port} covers no Metal1 access point "
+                                 f"(x = {template.site_width} i, y = {template.metal1_pitch} j, j in {template.pin_tracks}) "
+                                 f"whose vertical Metal2 track is free across the cell")
     pins = _assign_pins(candidates)
     if pins is None:
-        raise LayoutError(f"{cell_name}: pins {', '.join(candidates)} cannot each have a Metal2 track of their own")
+        raise PlacementError(f"{cell_name}: pins {', '.join(candidates)} cannot each have a Metal2 track of their own")
 
     # write
     layout = kdb.Layout()
@@ -290,10 +416,16 @@ def _fix_metal1_area(metal1, template, dbu, width):
             if grown is not None:
                 break
         if grown is None:
-            raise LayoutError(f"Metal1 island at {polygon.bbox().center().to_dtype(dbu)} is below the "
-                              f"minimum area and has no room to grow")
+            raise PlacementError(f"Metal1 island at {polygon.bbox().center().to_dtype(dbu)} is below the "
+                                 f"minimum area and has no room to grow")
         fixed += grown
     return fixed.merged()
+
+
+def _metal2_near_the_boundary(metal2, template, dbu, width, height):
+    """Metal2 closer to the cell boundary than half the Metal2 spacing, or beyond it."""
+    margin = _um(template.rules["Mn_b"] / 2, dbu)
+    return metal2 - kdb.Region(kdb.Box(margin, margin, width - margin, height - margin))
 
 
 def _metal1_nets(regions):
@@ -384,11 +516,54 @@ def build(cell, tool, build_dir, schematic_path=None):
         raise LayoutError(f"layout tool {tool} is not available for {cell}")
     netlist = work / f"{cell}.sp"
     write_lclayout_netlist(schematic, cell, netlist, round(template.rules["Gat_a"] * 1000))
-    placement = ROOT / "cells" / cell / "place.json"
+    transistors = _transistors(netlist, cell)
+    placement = work / "place.json"
+    own = ROOT / "cells" / cell / "place.json"
+    if own.is_file():
+        read_placement(own, cell, transistors)
+        shutil.copy(own, placement)
+        tried = f"the placement in cells/{cell}/place.json"
+    else:
+        tried = "lclayout's own placement"
+
+    def attempt(route_iterations=None):
+        raw = run_lclayout(cell, netlist, work, placement, route_iterations)
+        return post_pass(raw, cell, schematic, template, LCLAYOUT_VERSION, out_gds, LCLAYOUT_IMPLANTS)
+
+    # A committed placement that fails stops the build, so that a cell never changes its layout unseen.
+    try:
+        return attempt()
+    except PlacementError as error:
+        if own.is_file():
+            raise PlacementError(f"{cell}: {tried} fails: {error}") from None
+        first = error
+
+    # Placement search, skipping the placement that lclayout wrote back
+    used = set()
     if placement.is_file():
-        shutil.copy(placement, work / "place.json")
-    raw = run_lclayout(cell, netlist, work, work / "place.json")
-    return post_pass(raw, cell, schematic, template, LCLAYOUT_VERSION, out_gds, LCLAYOUT_IMPLANTS)
+        used.add(_drawn(read_placement(placement, cell, transistors), transistors))
+    count = 0
+    for candidate in ranked_placements(netlist, cell):
+        drawn = _drawn(candidate, transistors)
+        if drawn in used:
+            continue
+        if count == PLACEMENT_SEARCH_LIMIT:
+            break
+        count += 1
+        used.add(drawn)
+        placement.write_text(json.dumps(candidate, indent=1, sort_keys=True) + "\n")
+        try:
+            out = attempt(SEARCH_ROUTE_ITERATIONS)
+        except PlacementError as error:
+            last = error
+            continue
+        print(f"layout: {cell}: {tried} failed ({first}); placement {count} of the search passes, "
+              f"and {placement} holds it")
+        return out
+    if count == 0:
+        raise PlacementError(f"{cell}: {tried} failed ({first}), and the search has no other placement")
+    raise PlacementError(f"{cell}: {tried} failed ({first}), and so did the next {count} placements of the "
+                         f"search, the last with: {last}")
 
 
 def main(argv=None):

@@ -21,9 +21,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from knitshift import liberty
 from knitshift import schematic as cell_schematic
 from knitshift import template as cell_template
+from knitshift.compare import (LibertyError, attribute, interpolate, name_of, one_group, read_liberty, table,
+                               timing_type)
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 BUILD = PROJECT_ROOT / "build"
@@ -463,14 +464,14 @@ def translate_function(text, names, context):
     return expression
 
 
-def _specify_value(lookup_table, context):
+def _specify_value(lookup_table):
     """The table at the specify point, written so that it lies within the table's values."""
     coordinates = []
     for variable in lookup_table.variables:
         if variable not in SPECIFY_POINT:
-            raise ViewError(f"{lookup_table.where}: {context}: table variable {variable} has no specify point")
+            raise ViewError(f"{lookup_table.where}: table variable {variable} has no specify point")
         coordinates.append(SPECIFY_POINT[variable])
-    value = liberty.interpolate(lookup_table, *coordinates)
+    value = interpolate(lookup_table, *coordinates)
 
     # Six significant figures could round a corner value past the table's range
     low, high = lookup_table.value_range()
@@ -482,54 +483,53 @@ def _specify_value(lookup_table, context):
     return text
 
 
-def _delay(lookup_table, context):
-    text = _specify_value(lookup_table, context)
+def _delay(lookup_table):
+    text = _specify_value(lookup_table)
     if float(text) < 0:
-        raise ViewError(f"{lookup_table.where}: {context}: {lookup_table.kind} is {text} ns at the specify point, "
-                        f"below zero")
+        raise ViewError(f"{lookup_table.where} is {text} ns at the specify point, below zero")
     return text
 
 
 def _related_pins(timing, inputs):
-    related = str(timing.attribute("related_pin", "")).split()
+    related = str(attribute(timing, "related_pin", "")).split()
     if not related:
-        raise ViewError(f"{timing.where}: {liberty.describe(timing)} has no related_pin")
+        raise ViewError(f"{timing.where} has no related_pin")
     for name in related:
         if name not in inputs:
-            raise ViewError(f"{timing.where}: {liberty.describe(timing)} is related to {name}, "
-                            f"which is not an input pin")
+            raise ViewError(f"{timing.where} is related to {name}, which is not an input pin")
     return related
 
 
 def _read_flip_flop(cell, inputs, pin_names):
     """Clock pin, clock edge, state names and next-state function of the cell's ff group, or None."""
-    groups = cell.children("ff")
+    groups = cell.get_groups("ff")
     if not groups:
         return None
     if len(groups) > 1:
-        raise ViewError(f"{groups[1].where}: cell {cell.name} has more than one ff group")
+        raise ViewError(f"{cell.where} has more than one ff group")
     group = groups[0]
-    if len(group.arguments) != 2 or not all(IDENTIFIER.fullmatch(name) for name in group.arguments):
-        raise ViewError(f"{group.where}: {group.title()} does not name two state variables")
-    for name in group.arguments:
+    state = [name_of(name) for name in group.args]
+    if len(state) != 2 or not all(IDENTIFIER.fullmatch(name) for name in state):
+        raise ViewError(f"{group.where} does not name two state variables")
+    for name in state:
         if name in pin_names:
             raise ViewError(f"{group.where}: state variable {name} has the name of a pin")
-    unknown = sorted(set(group.attributes) - FF_ATTRIBUTES)
+    unknown = sorted({item.name for item in group.attributes} - FF_ATTRIBUTES)
     if unknown:
-        raise ViewError(f"{group.where}: {group.title()} has {', '.join(unknown)}, but the model carries only "
+        raise ViewError(f"{group.where} has {', '.join(unknown)}, but the model carries only "
                         f"next_state and clocked_on (no reset or preset)")
-    if group.complex_attributes or group.groups:
-        raise ViewError(f"{group.where}: {group.title()} has entries other than next_state and clocked_on")
+    if group.groups or group.defines:
+        raise ViewError(f"{group.where} has entries other than next_state and clocked_on")
 
-    clocked_on = str(group.attribute("clocked_on"))
+    clocked_on = str(attribute(group, "clocked_on"))
     match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", clocked_on)
     if not match or match.group(2) not in inputs:
         raise ViewError(f"{group.where}: clocked_on {clocked_on!r} is not one input pin or its inverse")
     return {
         "clock": match.group(2),
         "edge": "negedge" if match.group(1) else "posedge",
-        "state": group.arguments,
-        "next_state": str(group.attribute("next_state")),
+        "state": state,
+        "next_state": str(attribute(group, "next_state")),
         "where": group.where,
     }
 
@@ -537,24 +537,26 @@ def _read_flip_flop(cell, inputs, pin_names):
 def _read_pins(cell):
     """Input and output pin names in Liberty order."""
     inputs, outputs = [], []
-    for pin in liberty.pins(cell):
-        if len(pin.arguments) != 1 or not IDENTIFIER.fullmatch(pin.name):
-            raise ViewError(f"{pin.where}: {pin.title()} is not one pin with a Verilog name")
-        direction = pin.attribute("direction")
+    for pin in cell.get_groups("pin"):
+        # A bus pin such as A[3:0] comes as a NameBitSelection, whose text is no identifier
+        name = name_of(pin.args[0]) if len(pin.args) == 1 else ""
+        if not IDENTIFIER.fullmatch(name):
+            raise ViewError(f"{pin.where} is not one pin with a Verilog name")
+        direction = attribute(pin, "direction")
         if direction == "input":
-            inputs.append(pin.name)
+            inputs.append(name)
         elif direction == "output":
-            outputs.append(pin.name)
+            outputs.append(name)
         else:
-            raise ViewError(f"{pin.where}: pin {pin.name} has direction {direction}, not input or output")
+            raise ViewError(f"{pin.where}: pin {name} has direction {direction}, not input or output")
         for group in pin.groups:
-            if group.kind not in {"timing"} | IGNORED_PIN_GROUPS:
-                raise ViewError(f"{group.where}: pin {pin.name} has a {group.kind} group, "
+            if group.group_name not in {"timing"} | IGNORED_PIN_GROUPS:
+                raise ViewError(f"{group.where}: pin {name} has a {group.group_name} group, "
                                 f"which the model cannot carry")
     if not outputs:
-        raise ViewError(f"{cell.where}: cell {cell.name} has no output pin")
+        raise ViewError(f"{cell.where} has no output pin")
     if len(set(inputs + outputs)) != len(inputs) + len(outputs):
-        raise ViewError(f"{cell.where}: cell {cell.name} names a pin twice")
+        raise ViewError(f"{cell.where} names a pin twice")
     return inputs, outputs
 
 
@@ -569,23 +571,21 @@ def _read_paths(cell, inputs, outputs, flip_flop):
     input_names = {name: name for name in inputs}
     paths = []
     for name in outputs:
-        for timing in liberty.pin(cell, name).children("timing"):
-            kind = liberty.timing_type(timing)
-            context = liberty.describe(timing)
+        for timing in one_group(cell, "pin", name).get_groups("timing"):
+            kind = timing_type(timing)
             if kind not in OUTPUT_ARCS:
-                raise ViewError(f"{timing.where}: {context}: the model has no {kind} arc")
+                raise ViewError(f"{timing.where}: the model has no {kind} arc")
             edge = OUTPUT_ARCS[kind]
             condition = None
-            if "when" in timing.attributes:
+            if "when" in timing:
                 if edge:
-                    raise ViewError(f"{timing.where}: {context}: a condition on a clock arc is not modelled")
-                condition = translate_function(timing.attribute("when"), input_names,
-                                               f"{timing.where}: when of {context}")
-            rise = _delay(liberty.table(timing, "cell_rise"), context)
-            fall = _delay(liberty.table(timing, "cell_fall"), context)
+                    raise ViewError(f"{timing.where}: a condition on a clock arc is not modelled")
+                condition = translate_function(attribute(timing, "when"), input_names, f"{timing.where}, when")
+            rise = _delay(table(timing, "cell_rise"))
+            fall = _delay(table(timing, "cell_fall"))
             for related in _related_pins(timing, inputs):
                 if edge and (not flip_flop or (related, edge) != (flip_flop["clock"], flip_flop["edge"])):
-                    raise ViewError(f"{timing.where}: {context}, but the ff is clocked on {_clocked(flip_flop)}")
+                    raise ViewError(f"{timing.where}, but the ff is clocked on {_clocked(flip_flop)}")
                 paths.append({"edge": edge, "related": related, "output": name, "condition": condition,
                               "rise": rise, "fall": fall, "where": timing.where})
 
@@ -604,28 +604,27 @@ def _read_checks(cell, inputs, flip_flop):
     found = {}
     widths = []
     for name in inputs:
-        for timing in liberty.pin(cell, name).children("timing"):
-            kind = liberty.timing_type(timing)
-            context = liberty.describe(timing)
-            if "when" in timing.attributes:
-                raise ViewError(f"{timing.where}: {context}: a condition on a timing check is not modelled")
+        for timing in one_group(cell, "pin", name).get_groups("timing"):
+            kind = timing_type(timing)
+            if "when" in timing:
+                raise ViewError(f"{timing.where}: a condition on a timing check is not modelled")
             if kind == "min_pulse_width":
-                tables = [(table_kind, edge) for table_kind, edge in CONSTRAINT_EDGES if timing.children(table_kind)]
+                tables = [(table_kind, edge) for table_kind, edge in CONSTRAINT_EDGES if timing.get_groups(table_kind)]
                 if not tables:
-                    raise ViewError(f"{timing.where}: {context} has no rise_constraint or fall_constraint table")
+                    raise ViewError(f"{timing.where} has no rise_constraint or fall_constraint table")
                 for table_kind, edge in tables:
-                    widths.append((edge, name, _delay(liberty.table(timing, table_kind), context)))
+                    widths.append((edge, name, _delay(table(timing, table_kind))))
                 continue
             if kind not in CONSTRAINTS:
-                raise ViewError(f"{timing.where}: {context}: the model has no {kind} check")
+                raise ViewError(f"{timing.where}: the model has no {kind} check")
             check, edge = CONSTRAINTS[kind]
             for related in _related_pins(timing, inputs):
                 if not flip_flop or (related, edge) != (flip_flop["clock"], flip_flop["edge"]):
-                    raise ViewError(f"{timing.where}: {context}, but the ff is clocked on {_clocked(flip_flop)}")
+                    raise ViewError(f"{timing.where}, but the ff is clocked on {_clocked(flip_flop)}")
                 entry = found.setdefault((edge, related, name), {})
                 if check in entry:
-                    raise ViewError(f"{timing.where}: {context} is given twice")
-                values = {data_edge: _specify_value(liberty.table(timing, table_kind), context)
+                    raise ViewError(f"{timing.where} is given twice")
+                values = {data_edge: _specify_value(table(timing, table_kind))
                           for table_kind, data_edge in CONSTRAINT_EDGES}
                 entry[check] = (values, timing.where)
 
@@ -642,13 +641,14 @@ def _read_checks(cell, inputs, flip_flop):
 
 def read_model(liberty_path, cell_name):
     """Ports, state, functions, path delays and timing checks of a cell from its Liberty."""
-    library = liberty.read(liberty_path)
-    cell = liberty.cell(library, cell_name)
+    library = read_liberty(liberty_path, cell_name)
+    cell = one_group(library, "cell", cell_name)
     if not IDENTIFIER.fullmatch(cell_name):
         raise ViewError(f"{cell.where}: cell name {cell_name} is not a Verilog identifier")
     for group in cell.groups:
-        if group.kind not in {"pin", "ff"} | IGNORED_CELL_GROUPS:
-            raise ViewError(f"{group.where}: cell {cell_name} has a {group.kind} group, which the model cannot carry")
+        if group.group_name not in {"pin", "ff"} | IGNORED_CELL_GROUPS:
+            raise ViewError(f"{group.where}: cell {cell_name} has a {group.group_name} group, "
+                            f"which the model cannot carry")
 
     inputs, outputs = _read_pins(cell)
     flip_flop = _read_flip_flop(cell, inputs, set(inputs + outputs))
@@ -658,10 +658,10 @@ def read_model(liberty_path, cell_name):
     functions = {}
     function_names = {name: name for name in inputs + list(state)}
     for name in outputs:
-        pin = liberty.pin(cell, name)
-        if "function" not in pin.attributes:
+        pin = one_group(cell, "pin", name)
+        if "function" not in pin:
             raise ViewError(f"{pin.where}: output pin {name} has no function")
-        functions[name] = translate_function(pin.attribute("function"), function_names, f"{pin.where}: pin {name}")
+        functions[name] = translate_function(attribute(pin, "function"), function_names, pin.where)
 
     paths = _read_paths(cell, inputs, outputs, flip_flop)
     checks, widths = _read_checks(cell, inputs, flip_flop)
@@ -752,7 +752,7 @@ def write_verilog(cell, liberty_path, out_path):
     out = build_path(out_path)
     try:
         model = read_model(liberty_path, cell)
-    except liberty.LibertyError as error:
+    except LibertyError as error:
         raise ViewError(str(error)) from None
     text = format_verilog(model, Path(liberty_path).name)
     out.parent.mkdir(parents=True, exist_ok=True)

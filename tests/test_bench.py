@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fresh_folder
+from conftest import CASES, fresh_folder
 from knitshift import bench
 
 NS = bench.NS
@@ -24,6 +24,7 @@ HEADER = """.lib /models/cornerMOSlv.lib mos_tt
 .temp 27
 .param vdd=1.2
 """
+ROLES = 'clock = "CLK"\nedge = "rising"\ndata = "D"\noutput = "Q"\n'
 
 
 @pytest.fixture
@@ -31,15 +32,25 @@ def build(request):
     return fresh_folder(request, "tests-bench")
 
 
-def arguments(build, bench_name, netlist=NETLIST, header=HEADER):
-    """Command line of one bench on a netlist and header written into the build folder; None leaves a file out."""
+def write_roles(root, roles):
+    """cells/CELL/char.toml under root for each cell and text given."""
+    for cell, text in roles.items():
+        folder = root / "cells" / cell
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "char.toml").write_text(text)
+
+
+def arguments(build, bench_name, netlist=NETLIST, header=HEADER, roles=None):
+    """Command line of one bench on a netlist, header and char.toml files written into the build folder;
+    None leaves a file out."""
     netlist_path, header_path = build / "cells.spice", build / "header.spice"
     if netlist is not None:
         netlist_path.write_text(netlist)
     if header is not None:
         header_path.write_text(header)
+    write_roles(build / "root", {CELL: ROLES} if roles is None else roles)
     return [bench_name, "--netlist", str(netlist_path), "--header", str(header_path),
-            "--folder", str(build / "run")]
+            "--folder", str(build / "run"), "--root", str(build / "root")]
 
 
 def run_main(capsys, argv):
@@ -328,13 +339,19 @@ def test_toggle_passes_judges_each_sample(levels, high, low, last, passes):
     assert len(run.measures[0]) == bench.TOGGLE_CYCLES
 
 
-# Q over the run in VDD and the excursion in percent
+# Q over the run in VDD and the excursion in percent, on the side of the other rail or beyond the stored one
 @pytest.mark.parametrize("sharp", [True, False])
 @pytest.mark.parametrize("value, qmin, qmax, excursion", [
     (0, 0.01, 0.15, 15.0),
     (0, -0.02, 0.03, 3.0),
+    (0, -0.03, 0.02, 3.0),
+    (0, -0.0203, 0.0127, 2.03),
     (1, 0.88, 1.01, 12.0),
     (1, 0.97, 1.02, 3.0),
+    (1, 0.98, 1.03, 3.0),
+    (1, 0.9873, 1.0203, 2.03),
+    (0, 0.0, 0.0, 0.0),
+    (1, 1.0, 1.0, 0.0),
 ])
 def test_glitch_excursion_from_the_stored_rail(sharp, value, qmin, qmax, excursion):
     run = FakeRun({"qmin": qmin * VDD, "qmax": qmax * VDD})
@@ -424,7 +441,7 @@ def test_glitch_cell_is_the_greatest_case(monkeypatch, build, worst):
         return excursions[(value, sharp, None if sharp else slew)]
 
     monkeypatch.setattr(bench, "glitch_run", run)
-    monkeypatch.setattr(bench, "clock_max_transition", lambda cell, corner: MAX_TRANSITION)
+    monkeypatch.setattr(bench, "clock_max_transition", lambda cell, corner, root: MAX_TRANSITION)
     assert bench.glitch_cell(FakeRun(), CELL, limits) == 3.0
     assert sorted(seen, key=str) == sorted(((value, sharp, 2e9, slew) for value, sharp, slew in GLITCH_RUNS), key=str)
 
@@ -479,6 +496,29 @@ def test_worst_glitch_bad_cases(excursions):
         bench.worst_glitch(excursions)
 
 
+# Stored value, least and greatest Q in volts
+@pytest.mark.parametrize("value, qmin, qmax", [
+    (0, float("nan"), 0.01),
+    (0, 0.0, float("nan")),
+    (1, float("inf"), 1.2),
+    (1, 1.19, None),
+    (1, "1.19", 1.2),
+    (0, 0.011, 0.01),
+    (1, 1.2, 1.19),
+    (2, 0.0, 0.01),
+    (None, 0.0, 0.01),
+])
+def test_rail_distance_refuses_a_garbled_value(value, qmin, qmax):
+    with pytest.raises(bench.BenchError):
+        bench.rail_distance(value, qmin, qmax, VDD)
+
+
+@pytest.mark.parametrize("values", [{"qmin": float("nan"), "qmax": 0.01}, {"qmin": 0.02, "qmax": 0.01}])
+def test_glitch_run_refuses_a_garbled_value(values):
+    with pytest.raises(bench.BenchError):
+        bench.glitch_run(FakeRun(values), CELL, 0, True, 2e9, None)
+
+
 # Failed or garbled simulations
 
 # ngspice in pipe mode: it answers each echo, and each measure with Q of the stored
@@ -490,7 +530,7 @@ end=0
 while read -r line; do
   case "$line" in
 {fault}
-    "echo retention"*)
+    "echo retention"*|"echo glitch"*)
       case "$line" in *"Q = 1"*) q=1.2; other=0 ;; *) q=0; other=1.2 ;; esac
       case "$line" in *dhold*) end=$other ;; *) end=$q ;; esac
       echo "${{line#echo }}" ;;
@@ -546,6 +586,43 @@ def test_failed_simulation_stops_the_bench(monkeypatch, build, capsys, fault):
     case, reason = FAULTS[fault]
     fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=case))
     code, out, err = run_main(capsys, arguments(build, "retention"))
+    assert code == 1
+    assert out == ""
+    assert reason in err
+
+
+GLITCH_NETLIST = NETLIST + ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
+
+
+def glitch_rows(monkeypatch):
+    """The rows that the glitch bench reads for CELL, which has none in the locked limits."""
+    monkeypatch.setattr(bench, "row_limit", lambda cell, row, limits=None: {"toggle": 2.0, "clock_slope": 0.5}[row])
+    monkeypatch.setattr(bench, "clock_max_transition", lambda cell, corner, root: MAX_TRANSITION)
+
+
+def test_glitch_of_a_q_that_never_moves_is_zero(monkeypatch, build, capsys):
+    # The stand-in holds Q at the stored rail in every run.
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=""))
+    glitch_rows(monkeypatch)
+    code, out, err = run_main(capsys, arguments(build, "glitch", GLITCH_NETLIST) + ["--corner", "typ"])
+    assert code == 0, err
+    assert out == f"{CELL}_excursion_pct = 0\n"
+
+
+# Faults added to the stand-in, and the reason the bench gives
+GLITCH_FAULTS = {
+    "garbled": ('    "meas tran qmax"*) echo "qmax = 0.0.1" ;;', "qmax is not a number"),
+    "missing": ('    "meas tran qmax"*) ;;', "missing from the log: qmax"),
+    "ends_in_a_run": ("    tran*) exit 1 ;;", "ngspice ended with exit 1"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(GLITCH_FAULTS))
+def test_failed_glitch_simulation_stops_the_bench(monkeypatch, build, capsys, fault):
+    case, reason = GLITCH_FAULTS[fault]
+    fake_ngspice(monkeypatch, build, FAKE_NGSPICE.format(fault=case))
+    glitch_rows(monkeypatch)
+    code, out, err = run_main(capsys, arguments(build, "glitch", GLITCH_NETLIST) + ["--corner", "typ"])
     assert code == 1
     assert out == ""
     assert reason in err
@@ -773,7 +850,7 @@ def test_inputs_from_the_signoff_variables(monkeypatch, build, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", argv[4])
     monkeypatch.setenv("SIGNOFF_DIR", argv[6])
     monkeypatch.setattr(bench, "toggle_passes", lambda run, cell, frequency: True)
-    code, out, err = run_main(capsys, ["toggle"])
+    code, out, err = run_main(capsys, ["toggle", "--root", argv[8]])
     assert code == 0, err
     assert out == f"{CELL}_fmax_ghz = 20\n"
     assert (build / "run" / "toggle" / "worker0" / ".spiceinit").is_file()
@@ -820,9 +897,118 @@ def test_figure_lines_refuse_a_value(value):
         bench.figure_lines({f"{CELL}_low_ns": 1000.0, f"{CELL}_high_ns": value})
 
 
+@pytest.mark.parametrize("value", [float("nan"), -1e-9, -1.0, float("inf"), 0, "0", None])
+def test_figure_lines_where_zero_is_a_figure_refuse_a_value(value):
+    with pytest.raises(bench.BenchError, match="is not a positive number or zero"):
+        bench.figure_lines({f"{CELL}_excursion_pct": 2.0, f"kn_other_dff_1_excursion_pct": value}, zero=True)
+
+
+def test_figure_lines_where_zero_is_a_figure():
+    assert bench.figure_lines({f"{CELL}_excursion_pct": 0.0, "kn_other_dff_1_excursion_pct": 2.02784}, zero=True) \
+        == [f"{CELL}_excursion_pct = 0", "kn_other_dff_1_excursion_pct = 2.02784"]
+
+
 def test_figure_lines():
     assert bench.figure_lines({f"{CELL}_low_ns": 1000.0, f"{CELL}_high_ns": 12.3456789}) == \
         [f"{CELL}_low_ns = 1000", f"{CELL}_high_ns = 12.3457"]
+
+
+# Cells the benches refuse
+
+BENCH_NAMES = sorted(bench.BENCHES)
+WRAPPED = "kn_wrapped_dffn_1"
+# The cells inside the wrapper, as stubs
+WRAPPED_PARTS = """.subckt kn_tspc_dff_1 D CLK Q VDD VSS
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_inv_4 Y A VDD VSS
+.ends
+"""
+
+
+def every_search_passes(monkeypatch):
+    for function in ("retention_passes", "toggle_passes", "slope_passes"):
+        monkeypatch.setattr(bench, function, lambda run, cell, *values: True)
+    monkeypatch.setattr(bench, "glitch_cell", lambda run, cell: 1.0)
+
+
+def refused(capsys, argv, name, cell, reason):
+    code, out, err = run_main(capsys, argv)
+    assert code == 1
+    assert out == ""
+    assert err.startswith(f"error: {name}: {cell} is refused: ")
+    assert reason in err
+
+
+@pytest.mark.parametrize("name", BENCH_NAMES)
+def test_falling_edge_wrapper_is_refused(monkeypatch, build, capsys, name):
+    # kn_tspc_dff_1 with an inverted clock has the pins of a flip-flop; its char.toml gives the falling edge.
+    every_search_passes(monkeypatch)
+    netlist = (CASES / f"{WRAPPED}.spice").read_text() + WRAPPED_PARTS
+    roles = {WRAPPED: (CASES / f"{WRAPPED}.toml").read_text(), "kn_tspc_dff_1": ROLES}
+    refused(capsys, arguments(build, name, netlist, roles=roles), name, WRAPPED, "edge 'falling'")
+
+
+@pytest.mark.parametrize("name", BENCH_NAMES)
+def test_cell_without_char_toml_is_refused(monkeypatch, build, capsys, name):
+    every_search_passes(monkeypatch)
+    netlist = (CASES / f"{WRAPPED}.spice").read_text() + WRAPPED_PARTS
+    refused(capsys, arguments(build, name, netlist, roles={"kn_tspc_dff_1": ROLES}), name, WRAPPED,
+            f"no {build / 'root' / 'cells' / WRAPPED / 'char.toml'}")
+
+
+# Pins of the subcircuit, its char.toml, and the reason given
+UNSUPPORTED = {
+    "clock_n_roles": ("D CLK_N Q VDD VSS", ROLES.replace('"CLK"', '"CLK_N"').replace("rising", "falling"),
+                      "clock 'CLK_N'"),
+    "clock_n_pins": ("D CLK_N Q VDD VSS", ROLES, "pins D CLK_N Q VDD VSS"),
+    "slice_roles": ("D0 D1 CLK Y VDD VSS", ROLES.replace('"D"', '["D0", "D1"]').replace('"Q"', '"Y"'),
+                    "data ['D0', 'D1']"),
+    "slice_pins": ("D0 D1 CLK Y VDD VSS", ROLES, "pins D0 D1 CLK Y VDD VSS"),
+    "two_outputs": ("D CLK Q0 Q1 VDD VSS", ROLES.replace('"Q"', '["Q0", "Q1"]'), "output ['Q0', 'Q1']"),
+    "extra_pin": ("D CLK Q QN VDD VSS", ROLES, "pins D CLK Q QN VDD VSS"),
+    "no_edge": ("D CLK Q VDD VSS", ROLES.replace('edge = "rising"\n', ""), "edge None"),
+    "garbled": ("D CLK Q VDD VSS", ROLES.replace('"rising"', '"rising'), "cannot be read"),
+}
+
+
+@pytest.mark.parametrize("name", BENCH_NAMES)
+@pytest.mark.parametrize("case", sorted(UNSUPPORTED))
+def test_unsupported_cell_is_refused_by_name(monkeypatch, build, capsys, name, case):
+    # A supported flip-flop comes first, so the refusal names the other cell.
+    pins, roles, reason = UNSUPPORTED[case]
+    every_search_passes(monkeypatch)
+    netlist = NETLIST + f".subckt kn_odd_1 {pins}\n.ends\n"
+    refused(capsys, arguments(build, name, netlist, roles={CELL: ROLES, "kn_odd_1": roles}), name, "kn_odd_1",
+            reason)
+
+
+@pytest.mark.parametrize("name", BENCH_NAMES)
+def test_kit_cells_are_partners_and_not_refused(monkeypatch, build, capsys, name):
+    every_search_passes(monkeypatch)
+    netlist = NETLIST + ".subckt sg13g2_dfrbpq_1 Q D RESET_B CLK VDD VSS\n.ends\n" + \
+        ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
+    code, out, err = run_main(capsys, arguments(build, name, netlist))
+    assert code == 0, err
+    assert out.startswith(f"{CELL}_") and "sg13g2" not in out
+
+
+@pytest.mark.parametrize("inverter", [bench.CLOCK_INVERTER, bench.LOAD_INVERTER])
+def test_kit_inverter_with_other_pins_is_refused(monkeypatch, build, capsys, inverter):
+    every_search_passes(monkeypatch)
+    netlist = NETLIST.replace("sg13g2_inv_4", "sg13g2_inv_x") + f".subckt {inverter} Y A B VDD VSS\n.ends\n"
+    code, out, err = run_main(capsys, arguments(build, "toggle", netlist))
+    assert code == 1
+    assert out == ""
+    assert f"kit inverter {inverter} has pins Y A B VDD VSS" in err
+
+
+def test_the_cells_of_this_checkout_are_supported():
+    cells = ["kn_tspc_dff_1", "kn_tspc_dff_2", "kn_nstspc_dff_1", "kn_nstspc_dff_2"]
+    pins = {cell: FLIP_FLOP for cell in cells}
+    assert bench.flip_flops(dict(pins, **{name: PINS[name] for name in ("sg13g2_inv_1", "sg13g2_inv_4")})) == \
+        sorted(cells)
 
 
 # Clock-slope schedule

@@ -1,18 +1,23 @@
 """Second figures for the sign-off benches, each at one point of one cell.
 
 Retention is compared with the time that the leakage current into the floating
-node takes to carry its charge to the output inverter's switching point, and the
-toggle rate with the loop delay from the typical Liberty of our cell and the kit's.
+node takes to carry its charge to the output inverter's switching point, the
+toggle rate with the loop delay from the typical Liberty of our cell and the kit's,
+the clock slope with the transition of the clock in the bench's own run, and the
+glitch with the same runs at a finer step, read from Q's waveform.
 """
 
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import fresh_folder
-from knitshift import bench, char, liberty, spice
+from knitshift import bench, char, spice
+from knitshift.compare import attribute, interpolate, one_group, read_liberty, table, timings
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "kn_tspc_dff_1"
@@ -36,7 +41,7 @@ def setup_at(request, corner, cells):
     folder = fresh_folder(request, "tests-bench-figures")
     header = folder / "header.spice"
     header.write_text(spice.header(spice.corner(corner)))
-    return bench.setup_from(extracted(cells, folder), header, folder / "bench")
+    return bench.setup_from(extracted(cells, folder), header, folder / "bench", corner)
 
 
 # Retention
@@ -98,21 +103,21 @@ KIT_TYPICAL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_2
 
 def loop_period(ours, kit, clock_slew):
     """Longest of the two loop delays: Q rising with D falling, and Q falling with D rising."""
-    cell = liberty.cell(ours, CELL)
-    inverter = liberty.cell(kit, INVERTER)
-    output = liberty.timings(liberty.pin(cell, "Q"), related_pin="CLK")[0]
-    setup = liberty.timings(liberty.pin(cell, "D"), "setup_rising", "CLK")[0]
-    inverter_arc = liberty.timings(liberty.pin(inverter, "Y"), related_pin="A")[0]
-    load = float(liberty.pin(inverter, "A").attribute("capacitance"))
-    d_load = float(liberty.pin(cell, "D").attribute("capacitance"))
+    cell = one_group(ours, "cell", CELL)
+    inverter = one_group(kit, "cell", INVERTER)
+    output = timings(one_group(cell, "pin", "Q"), related_pin="CLK")[0]
+    setup = timings(one_group(cell, "pin", "D"), "setup_rising", "CLK")[0]
+    inverter_arc = timings(one_group(inverter, "pin", "Y"), related_pin="A")[0]
+    load = float(attribute(one_group(inverter, "pin", "A"), "capacitance"))
+    d_load = float(attribute(one_group(cell, "pin", "D"), "capacitance"))
 
     periods = []
     for q_edge, d_edge in (("rise", "fall"), ("fall", "rise")):
-        clock_to_q = liberty.interpolate(liberty.table(output, f"cell_{q_edge}"), clock_slew, load)
-        q_slew = liberty.interpolate(liberty.table(output, f"{q_edge}_transition"), clock_slew, load)
-        inverter_delay = liberty.interpolate(liberty.table(inverter_arc, f"cell_{d_edge}"), q_slew, d_load)
-        d_slew = liberty.interpolate(liberty.table(inverter_arc, f"{d_edge}_transition"), q_slew, d_load)
-        setup_time = liberty.interpolate(liberty.table(setup, f"{d_edge}_constraint"), d_slew, clock_slew)
+        clock_to_q = interpolate(table(output, f"cell_{q_edge}"), clock_slew, load)
+        q_slew = interpolate(table(output, f"{q_edge}_transition"), clock_slew, load)
+        inverter_delay = interpolate(table(inverter_arc, f"cell_{d_edge}"), q_slew, d_load)
+        d_slew = interpolate(table(inverter_arc, f"{d_edge}_transition"), q_slew, d_load)
+        setup_time = interpolate(table(setup, f"{d_edge}_constraint"), d_slew, clock_slew)
         periods.append(clock_to_q + inverter_delay + setup_time)
     return max(periods)
 
@@ -130,13 +135,13 @@ def test_toggle_against_clock_to_q_and_setup(request):
         assert not bench.toggle_passes(run, CELL, measured * step ** 2)
 
     # The clock inverter's input ramp is a tenth of the period, from rail to rail.
-    ours = liberty.read(ROOT / "liberty" / f"{CELL}__typ.lib")
-    kit = liberty.read(Path(os.environ["PDK_ROOT"]) / KIT_TYPICAL)
-    inverter = liberty.cell(kit, INVERTER)
-    clock_arc = liberty.timings(liberty.pin(inverter, "Y"), related_pin="A")[0]
-    clock_load = float(liberty.pin(liberty.cell(ours, CELL), "CLK").attribute("capacitance"))
+    ours = read_liberty(ROOT / "liberty" / f"{CELL}__typ.lib")
+    kit = read_liberty(Path(os.environ["PDK_ROOT"]) / KIT_TYPICAL)
+    inverter = one_group(kit, "cell", INVERTER)
+    clock_arc = timings(one_group(inverter, "pin", "Y"), related_pin="A")[0]
+    clock_load = float(attribute(one_group(one_group(ours, "cell", CELL), "pin", "CLK"), "capacitance"))
     source_slew = 0.6 * (1 / measured) / 10 / 1e-9
-    clock_slew = liberty.interpolate(liberty.table(clock_arc, "rise_transition"), source_slew, clock_load)
+    clock_slew = interpolate(table(clock_arc, "rise_transition"), source_slew, clock_load)
 
     expected = 1 / (loop_period(ours, kit, clock_slew) * 1e-9)
     assert 1 / AGREEMENT < measured / expected < AGREEMENT, (measured, expected)
@@ -183,3 +188,277 @@ def test_kept_clock_slope_figures_pass_the_slope_bench(request):
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_agreement_refuses_a_factor_of_two(factor):
     assert not 1 / AGREEMENT < factor < AGREEMENT
+
+
+# Runs of the bench with measures of the test
+
+class Probe:
+    """The runs of a bench with extra measures of the test, each kept with its circuit, waves and extra values."""
+
+    def __init__(self, run, measures=()):
+        self.run = run
+        self.setup = run.setup
+        self.measures = list(measures)
+        self.runs = []
+
+    def __call__(self, circuit, title, waves, stop, step, maxstep, measures):
+        values = self.run(circuit, title, waves, stop, step, maxstep, list(measures) + self.measures)
+        extra = {line.split()[2]: values[line.split()[2]] for line in self.measures}
+        self.runs.append({"circuit": circuit, "waves": waves, "stop": stop, "measures": measures, "extra": extra})
+        return values
+
+
+def clock_transition_measures(vdd, edges):
+    """Measures of the 20% to 80% transition of CLK at each of its first rising and falling edges."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    lines = []
+    for k in range(1, edges + 1):
+        lines.append(f"meas tran clock_rise_{k} TRIG v(clk) VAL={low:.6g} RISE={k} TARG v(clk) VAL={high:.6g} RISE={k}")
+        lines.append(f"meas tran clock_fall_{k} TRIG v(clk) VAL={high:.6g} FALL={k} TARG v(clk) VAL={low:.6g} FALL={k}")
+    return lines
+
+
+# The clock source is straight between its corners, which are breakpoints of the run,
+# so its crossings of 20% and 80% of VDD are exact but for rounding. 1% leaves room for
+# that, and a ramp of the wrong length or an edge left sharp falls far outside.
+SLEW_AGREEMENT = 0.01
+
+
+def slews_agree(measured, figure):
+    return (all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in (measured, figure))
+            and abs(measured / figure - 1) <= SLEW_AGREEMENT)
+
+
+def test_slope_against_the_transition_of_the_clock_it_drove(request):
+    # The bench's search gives the figure, and its own run at the figure measures both edges of CLK.
+    setup = setup_at(request, "typ", [CELL])
+    edges = len(bench.SLOPE_PATTERN)
+    with bench.Simulator(setup, setup.folder / "run") as run:
+        figure = bench.slope_cell(run, CELL)
+        probe = Probe(run, clock_transition_measures(setup.vdd, edges))
+        assert bench.slope_passes(probe, CELL, figure)
+    assert bench.SLOPE_LEAST < figure < bench.SLOPE_GREATEST, figure
+    transitions = probe.runs[0]["extra"]
+    assert len(transitions) == 2 * edges
+    assert all(slews_agree(measured, figure) for measured in transitions.values()), (figure, transitions)
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.0, True), (1.0099, True), (0.9901, True), (1.0101, False),
+                                           (0.9899, False), (2.0, False), (0.5, False)])
+def test_slews_agree(ratio, agrees):
+    figure = 1.5e-9
+    assert slews_agree(figure * ratio, figure) is agrees
+    assert slews_agree(figure, figure / ratio) is agrees
+
+
+@pytest.mark.parametrize("measured", [float("nan"), float("inf"), 0.0, -1.5e-9, None, "1.5e-9"])
+def test_slews_agree_refuses_a_garbled_value(measured):
+    assert not slews_agree(measured, 1.5e-9)
+    assert not slews_agree(1.5e-9, measured)
+
+
+# Glitch
+
+FINE_STEP = 1e-12
+
+# A 1 ps step found the peak of Q up to 0.6 mV above the bench's 10 ps cap (the Benches
+# and characterisation rules, Glitch), 0.05% of VDD. Twice that is allowed. The figure
+# compared is about 2% of VDD, so a factor of 2 is 1% off and the one-sided figure of
+# design review finding R22 0.76% off.
+GLITCH_AGREEMENT = 0.1
+
+
+def glitches_agree(figure, probed):
+    """Whether two excursions in percent of VDD lie within GLITCH_AGREEMENT of each other."""
+    return (all(isinstance(value, float) and math.isfinite(value) and value >= 0 for value in (figure, probed))
+            and abs(figure - probed) <= GLITCH_AGREEMENT)
+
+
+def measure_window(measures):
+    """FROM and TO of a bench's measures, which must all give the same window."""
+    windows = {tuple(float(time) for time in re.findall(r"\b(?:FROM|TO)=(\S+)", line)) for line in measures}
+    if len(windows) != 1 or len(next(iter(windows))) != 2:
+        raise ValueError(f"the measures give no single window: {measures}")
+    return next(iter(windows))
+
+
+def read_waves(path):
+    """Time, Q and CLK of each point of a wrdata file written with one time column."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"{path}: cannot read the line {line!r}")
+        row = tuple(float(word) for word in words)
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}: cannot read the line {line!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds {len(rows)} points")
+    return rows
+
+
+def wave_distance(rows, begin, end, vdd):
+    """Stored rail, that nearest Q at the start of the window, and the largest distance of Q from it
+    in the window, in percent of VDD."""
+    inside = [q for time, q, _ in rows if begin <= time <= end]
+    if len(inside) < 2:
+        raise ValueError(f"{len(inside)} points between {begin:.4e} s and {end:.4e} s")
+    rail = vdd if inside[0] > vdd / 2 else 0.0
+    if abs(inside[0] - rail) > 0.2 * vdd:
+        raise ValueError(f"Q starts the window at {inside[0]:.4g} V, more than 20% of VDD from a rail")
+    return rail, 100 * max(abs(q - rail) for q in inside) / vdd
+
+
+def fine_run(setup, folder, record, clock_edges):
+    """A run of the bench again at FINE_STEP: Q and CLK at each point, and the clock's transitions at its edges."""
+    folder = spice.prepare(folder)
+    path = folder / "waves.txt"
+    measures = clock_transition_measures(setup.vdd, clock_edges)
+    commands = [bench.alter_line(source, wave) for source, wave in record["waves"].items()]
+    commands += [f"tran {FINE_STEP:.6e} {record['stop']:.12e} 0 {FINE_STEP:.6e}", "set wr_singlescale",
+                 f"wrdata {path} v(q) v(clk)", *measures]
+    with spice.Session(folder, "fine", bench.circuit_text(setup, record["circuit"])) as session:
+        transitions = session.measure("\n".join(commands), [line.split()[2] for line in measures])
+    return read_waves(path), transitions
+
+
+def test_glitch_against_a_finer_step(request, monkeypatch):
+    # Every run of the bench at kn_tspc_dff_1 at typ is run again at a 1 ps step, and the
+    # test finds the stored rail and the largest distance from it on Q's waveform itself.
+    setup = setup_at(request, "typ", [CELL, bench.LOAD_INVERTER, bench.CLOCK_INVERTER])
+    runs = []
+    bench_run = bench.glitch_run
+
+    def glitch_run(run, cell, value, sharp, rate, slew):
+        excursion = bench_run(run, cell, value, sharp, rate, slew)
+        runs.append((value, sharp, slew, excursion, run.runs[-1]))
+        return excursion
+
+    monkeypatch.setattr(bench, "glitch_run", glitch_run)
+    with bench.Simulator(setup, setup.folder / "run") as run:
+        figure = bench.glitch_cell(Probe(run), CELL)
+    assert len(runs) == 6
+
+    # The slow edges are the clock-slope row and max_transition, 20% to 80%.
+    slews = {bench.row_limit(CELL, "clock_slope") * bench.NS,
+             char.clock_limit(char.read_cell(CELL), spice.corner("typ"))}
+    assert {slew for _, sharp, slew, _, _ in runs if not sharp} == slews
+
+    probed = []
+    for index, (value, sharp, slew, excursion, record) in enumerate(runs):
+        rows, transitions = fine_run(setup, setup.folder / f"fine{index}", record,
+                                     0 if sharp else bench.GLITCH_CYCLES)
+        rail, distance = wave_distance(rows, *measure_window(record["measures"]), setup.vdd)
+        assert rail == pytest.approx(value * setup.vdd)
+        assert float(record["waves"]["vd"][1]) == pytest.approx(rail)
+        assert glitches_agree(excursion, distance), (value, sharp, slew, excursion, distance)
+        assert all(slews_agree(measured, slew) for measured in transitions.values()), (slew, transitions)
+        probed.append(distance)
+    assert glitches_agree(figure, max(probed)), (figure, probed)
+
+
+# Bench figure and probed figure in percent of VDD
+@pytest.mark.parametrize("figure, probed, agrees", [
+    (2.03, 2.03, True),
+    (2.03, 2.03 + 0.0999, True),
+    (2.03 + 0.0999, 2.03, True),
+    (2.03, 2.03 + 0.1001, False),
+    (2.03 + 0.1001, 2.03, False),
+    (1.27, 2.03, False),
+    (2.03, 1.015, False),
+    (0.0, 0.0, True),
+    (0.0, 0.1001, False),
+])
+def test_glitches_agree(figure, probed, agrees):
+    assert glitches_agree(figure, probed) is agrees
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -0.01, None, "2.03"])
+def test_glitches_agree_refuses_a_garbled_value(value):
+    assert not glitches_agree(value, 2.03)
+    assert not glitches_agree(2.03, value)
+
+
+VDD = 1.2
+
+
+def wave(q_values, clock=0.0):
+    return [(k * 1e-12, q, clock) for k, q in enumerate(q_values)]
+
+
+# Q over the window in volts, the rail found and the distance in percent of VDD
+@pytest.mark.parametrize("q_values, rail, distance", [
+    ([0.0, -0.0243, 0.0152, 0.0], 0.0, 2.025),
+    ([0.0, 0.0152, -0.0243, 0.0], 0.0, 2.025),
+    ([0.0, 0.0243, -0.0152, 0.0], 0.0, 2.025),
+    ([0.0, -0.0152, 0.0243, 0.0], 0.0, 2.025),
+    ([1.2, 1.2243, 1.1848, 1.2], 1.2, 2.025),
+    ([1.2, 1.1848, 1.2243, 1.2], 1.2, 2.025),
+    ([1.2, 1.2152, 1.1757, 1.2], 1.2, 2.025),
+    ([0.0, 0.0, 0.0], 0.0, 0.0),
+    ([1.2, 1.2, 1.2], 1.2, 0.0),
+    ([0.239, 0.0], 0.0, 100 * 0.239 / 1.2),
+])
+def test_wave_distance_takes_both_sides_of_the_rail(q_values, rail, distance):
+    found = wave_distance(wave(q_values), 0.0, 1.0, VDD)
+    assert found == (rail, pytest.approx(distance))
+
+
+def test_wave_distance_keeps_to_the_window():
+    # The points before and after the window are far from the rail.
+    rows = wave([0.6, 0.0, 0.012, 0.0, 0.6])
+    assert wave_distance(rows, 1e-12, 3e-12, VDD) == (0.0, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("rows, begin, end", [
+    (wave([0.0, 0.01]), 5e-12, 6e-12),
+    (wave([0.0]), 0.0, 1.0),
+    (wave([0.6, 0.0]), 0.0, 1.0),
+    (wave([0.241, 0.0]), 0.0, 1.0),
+])
+def test_wave_distance_refuses_a_window_it_cannot_judge(rows, begin, end):
+    with pytest.raises(ValueError):
+        wave_distance(rows, begin, end, VDD)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 0.0 0.0 0.0\n",
+    " 0.0 0.0 0.0\n 1e-12 0.0\n",
+    " 0.0 0.0 0.0\n 1e-12 0.0 0.0 0.0\n",
+    " 0.0 0.0 0.0\n 1e-12 abc 0.0\n",
+    " 0.0 0.0 0.0\n 1e-12 nan 0.0\n",
+])
+def test_read_waves_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_waves(path)
+
+
+def test_read_waves_needs_its_file(tmp_path):
+    with pytest.raises(OSError):
+        read_waves(tmp_path / "waves.txt")
+
+
+def test_read_waves(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" 0.000000e+00  1.000000e-03  0.000000e+00 \n 1.000000e-12 -2.000000e-03  1.200000e+00 \n")
+    assert read_waves(path) == [(0.0, 1e-3, 0.0), (1e-12, -2e-3, 1.2)]
+
+
+@pytest.mark.parametrize("measures", [
+    [],
+    ["meas tran qmin MIN v(q) FROM=1e-09 TO=2e-09", "meas tran qmax MAX v(q) FROM=1e-09 TO=3e-09"],
+    ["meas tran qmin MIN v(q) FROM=1e-09"],
+    ["meas tran qmin MIN v(q) FROM=1e-09 TO=abc"],
+])
+def test_measure_window_refuses_a_garbled_window(measures):
+    with pytest.raises(ValueError):
+        measure_window(measures)
+
+
+def test_measure_window():
+    assert measure_window(["meas tran qmin MIN v(q) FROM=1e-09 TO=2e-09",
+                           "meas tran qmax MAX v(q) FROM=1e-09 TO=2e-09"]) == (1e-9, 2e-9)

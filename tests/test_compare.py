@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from conftest import CASES, fresh_folder
-from knitshift import compare, liberty
+from knitshift import compare
 
 OURS = CASES / "kn_compare_dff_1.lib"
 OUR_CELL = "kn_compare_dff_1"
@@ -128,7 +128,7 @@ def test_missing_kit_when_state(folder):
 
 def test_twice_the_same_when_state(folder):
     path = variant(folder, OURS, 'when : "D&Q";', 'when : "! D & ! Q";')
-    with pytest.raises(compare.CompareError, match=r'pin CLK, internal_power when "!D&!Q": found 2 times, at lines'):
+    with pytest.raises(compare.CompareError, match=r'pin CLK, internal_power when "!D&!Q": found 2 times$'):
         our_figures(path)
 
 
@@ -177,7 +177,7 @@ def test_missing_and_garbled_leakage(folder):
         our_figures(path)
 
     path = variant(folder, OURS, "value : 131;", 'value : "high";', name="garbled_state.lib")
-    with pytest.raises(compare.CompareError, match=r"leakage_power at line \d+: value is 'high', not a number"):
+    with pytest.raises(compare.CompareError, match=r"leakage_power when \"CLK&D&Q\": value is 'high', not a number"):
         our_figures(path)
 
     text = OURS.read_text()
@@ -219,7 +219,7 @@ def test_units_are_converted(folder):
 def test_unit_scales():
     text = ('library (units) { time_unit : "10ps"; voltage_unit : "1mV"; leakage_power_unit : "1nW"; '
             "capacitive_load_unit (1,ff); }")
-    scale = compare.units(liberty.parse(text))
+    scale = compare.units(compare.parse_liberty(text))
 
     # Table energy is in load units times voltage units squared
     assert scale == pytest.approx({"time": 1e-11, "capacitance": 1e-15, "energy": 1e-21, "leakage": 1e-9},
@@ -339,6 +339,16 @@ def test_command_fails_on_a_missing_file(folder, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert f"cannot read Liberty file {ours / f'{OUR_CELL}__fast.lib'}" in captured.err
+
+
+def test_command_fails_on_a_garbled_file(folder, capsys):
+    ours, kit = corner_folders(folder)
+    path = kit / "sg13g2_stdcell_slow_1p08V_125C.lib"
+    path.write_text(path.read_text()[:1000])
+    assert compare.main(["--liberty-dir", str(ours), "--cells", OUR_CELL, "--kit-dir", str(kit)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{path}: liberty-parser cannot read it: the file ends early near line" in captured.err
 
 
 def test_command_fails_on_a_corner_mismatch(folder, capsys):

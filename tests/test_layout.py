@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -199,29 +200,211 @@ def test_build_folder_outside_build(tmp_path):
         layout.build("kn_tspc_dff_1", "lclayout", tmp_path)
 
 
-def _project_copy(name):
-    """A copy of the project under build/, so that its sign-off logs leave the project's alone."""
-    copy = ROOT / "build/tests-layout" / name
+# Placement search
+
+def _netlist(folder, cell="kn_tspc_dff_1", schematic_path=DFF):
+    netlist = folder / f"{cell}.sp"
+    layout.write_lclayout_netlist(cdl.read(schematic_path, cell), cell, netlist, GATE_NM)
+    return netlist
+
+
+def _ranked_in_a_process(netlist, cell, seed):
+    code = ("import json, sys\nfrom knitshift import layout\n"
+            "print(json.dumps(layout.ranked_placements(sys.argv[1], sys.argv[2])))")
+    result = subprocess.run([sys.executable, "-c", code, str(netlist), cell], cwd=ROOT,
+                            env=dict(os.environ, PYTHONHASHSEED=str(seed)), capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_placement_order_does_not_follow_hashing(tmp_path):
+    # kn_tspc_dff_2's fingers draw alike under either name
+    netlist = _netlist(tmp_path, "kn_tspc_dff_2", ROOT / "cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl")
+    first, second = (_ranked_in_a_process(netlist, "kn_tspc_dff_2", seed) for seed in (1, 2))
+    assert first == second
+    assert len(first) == 96 * 96 // 4
+
+
+def test_first_placement_is_lclayouts_own(tmp_path):
+    # as lclayout placed kn_tspc_dff_1 when left to itself
+    placement = layout.ranked_placements(_netlist(tmp_path), "kn_tspc_dff_1")[0]
+    assert placement["transistor_locations"] == {
+        "P5": [0, 1], "P4": [1, 1], "P3": [3, 1], "P1": [4, 1], "P2": [5, 1],
+        "N6": [0, 0], "N5": [1, 0], "N4": [2, 0], "N1": [4, 0], "N3": [5, 0], "N2": [6, 0]}
+    assert placement["transistor_nets"]["P3"] == ["Y", "CLK", "VDD"]
+
+
+def test_fingers_give_each_drawing_once(tmp_path):
+    netlist = _netlist(tmp_path, "kn_tspc_dff_2", ROOT / "cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl")
+    ranked = layout.ranked_placements(netlist, "kn_tspc_dff_2")
+    transistors = layout._transistors(netlist, "kn_tspc_dff_2")
+    drawn = [layout._drawn(placement, transistors) for placement in ranked]
+    assert len(set(drawn)) == len(drawn) == 96 * 96 // 4
+
+
+@pytest.mark.parametrize("limit, passes", [(576, True), (575, False)])
+def test_pair_limit(tmp_path, monkeypatch, limit, passes):
+    monkeypatch.setattr(layout, "PLACEMENT_PAIR_LIMIT", limit)
+    netlist = _netlist(tmp_path)
+    if passes:
+        assert len(layout.ranked_placements(netlist, "kn_tspc_dff_1")) == 576
+    else:
+        with pytest.raises(layout.LayoutError, match="would rank 576 pairs of rows, more than 575"):
+            layout.ranked_placements(netlist, "kn_tspc_dff_1")
+
+
+PLACEMENT = ROOT / "cells/kn_tspc_dff_2/place.json"
+
+
+def _garble(text, change):
+    placement = json.loads(text)
+    change(placement)
+    return json.dumps(placement)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "{", "not a placement file"),
+    (lambda text: _garble(text, lambda data: data.pop("transistor_nets")), "not a placement file"),
+    (lambda text: _garble(text, lambda data: data.update(cell_name="kn_tspc_dff_1")),
+     "placement of kn_tspc_dff_1, not of kn_tspc_dff_2"),
+    (lambda text: _garble(text, lambda data: data["transistor_locations"].pop("N1")), "are not the cell's"),
+    (lambda text: _garble(text, lambda data: data["transistor_locations"].update(
+        N2=data["transistor_locations"]["N1"])), "N2 and N1 both at|N1 and N2 both at"),
+    (lambda text: _garble(text, lambda data: data["transistor_locations"].update(P1=[9, 0])),
+     "P1 at \\[9, 0\\], not in a column of row 1"),
+    (lambda text: _garble(text, lambda data: data["transistor_locations"].update(N1=[5.0, 0])),
+     "N1 at \\[5.0, 0\\], not in a column of row 0"),
+    (lambda text: _garble(text, lambda data: data["transistor_nets"].update(N1=["X", "CLK", "VSS"])),
+     "N1 has nets \\['X', 'CLK', 'VSS'\\], not those of the schematic"),
+])
+def test_garbled_placement_is_refused(tmp_path, change, message):
+    netlist = _netlist(tmp_path, "kn_tspc_dff_2", ROOT / "cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl")
+    transistors = layout._transistors(netlist, "kn_tspc_dff_2")
+    assert layout.read_placement(PLACEMENT, "kn_tspc_dff_2", transistors)["cell_name"] == "kn_tspc_dff_2"
+    garbled = tmp_path / "place.json"
+    garbled.write_text(change(PLACEMENT.read_text()))
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.read_placement(garbled, "kn_tspc_dff_2", transistors)
+
+
+def test_missing_placement_file(tmp_path):
+    with pytest.raises(layout.LayoutError, match="cannot read placement .*nokit.json: No such file"):
+        layout.read_placement(tmp_path / "nokit.json", "kn_tspc_dff_1", {})
+
+
+class FakeTool:
+    """lclayout and the post-pass, passing only the attempts named, with a record of each placement tried."""
+
+    def __init__(self, monkeypatch, passing=(), written_back=None, error=None):
+        self.placements = []
+        self.route_iterations = []
+        self.passing = passing
+        self.written_back = written_back
+        self.error = error
+        monkeypatch.setattr(layout, "run_lclayout", self.run)
+        monkeypatch.setattr(layout, "post_pass", self.post_pass)
+
+    def run(self, cell, netlist, work, placement, route_iterations=None):
+        self.placements.append(json.loads(placement.read_text()) if placement.is_file() else None)
+        self.route_iterations.append(route_iterations)
+        if self.error:
+            raise self.error
+        if len(self.placements) == 1 and self.written_back:
+            placement.write_text(json.dumps(self.written_back))
+        return work / "raw.gds"
+
+    def post_pass(self, raw, cell, schematic, template, tool, out_gds, tap_implants=()):
+        attempt = len(self.placements) - 1
+        if attempt not in self.passing:
+            raise layout.PlacementError(f"attempt {attempt}")
+        Path(out_gds).parent.mkdir(parents=True, exist_ok=True)
+        Path(out_gds).write_text("gds")
+        return out_gds
+
+
+SEARCH_BUILD = ROOT / "build/tests-layout/search"
+
+
+def _dff_1_ranking(tmp_path):
+    return layout.ranked_placements(_netlist(tmp_path), "kn_tspc_dff_1")
+
+
+@pytest.mark.parametrize("limit", [1, 3, layout.PLACEMENT_SEARCH_LIMIT])
+def test_search_stops_at_its_count(tmp_path, monkeypatch, limit):
+    monkeypatch.setattr(layout, "PLACEMENT_SEARCH_LIMIT", limit)
+    tool = FakeTool(monkeypatch)
+    with pytest.raises(layout.PlacementError, match=f"lclayout's own placement failed \\(attempt 0\\), and so did "
+                                                    f"the next {limit} placements of the search, the last with: "
+                                                    f"attempt {limit}$"):
+        layout.build("kn_tspc_dff_1", "lclayout", SEARCH_BUILD)
+    assert tool.placements[0] is None
+    assert tool.placements[1:] == _dff_1_ranking(tmp_path)[:limit]
+    assert tool.route_iterations == [None] + [layout.SEARCH_ROUTE_ITERATIONS] * limit
+    assert not (SEARCH_BUILD / "gds/kn_tspc_dff_1.gds").exists()
+
+
+def test_search_keeps_the_first_that_passes(tmp_path, monkeypatch, capsys):
+    tool = FakeTool(monkeypatch, passing=(3, 4))
+    out = layout.build("kn_tspc_dff_1", "lclayout", SEARCH_BUILD)
+    assert out.read_text() == "gds"
+    assert len(tool.placements) == 4
+    ranked = _dff_1_ranking(tmp_path)
+    assert json.loads((SEARCH_BUILD / "layout/kn_tspc_dff_1/place.json").read_text()) == ranked[2]
+    assert "kn_tspc_dff_1: lclayout's own placement failed (attempt 0); placement 3 of the search passes" \
+           in capsys.readouterr().out
+
+
+def test_search_skips_the_placement_lclayout_wrote_back(tmp_path, monkeypatch):
+    ranked = _dff_1_ranking(tmp_path)
+    tool = FakeTool(monkeypatch, passing=(2,), written_back=ranked[0])
+    layout.build("kn_tspc_dff_1", "lclayout", SEARCH_BUILD)
+    assert tool.placements[1:] == ranked[1:3]
+
+
+def test_own_placement_that_passes_needs_no_search(monkeypatch):
+    tool = FakeTool(monkeypatch, passing=(0,))
+    monkeypatch.setattr(layout, "ranked_placements", None)
+    layout.build("kn_tspc_dff_2", "lclayout", SEARCH_BUILD)
+    assert tool.placements == [json.loads(PLACEMENT.read_text())]
+
+
+def test_own_placement_that_fails_stops_the_build(monkeypatch):
+    tool = FakeTool(monkeypatch, passing=(1,))
+    monkeypatch.setattr(layout, "ranked_placements", None)
+    with pytest.raises(layout.PlacementError, match="the placement in cells/kn_tspc_dff_2/place.json fails: attempt 0"):
+        layout.build("kn_tspc_dff_2", "lclayout", SEARCH_BUILD)
+    assert len(tool.placements) == 1
+
+
+def test_tool_error_is_not_searched_past(monkeypatch):
+    tool = FakeTool(monkeypatch, error=layout.LayoutError("setarch (util-linux) is not on PATH"))
+    with pytest.raises(layout.LayoutError, match="setarch"):
+        layout.build("kn_tspc_dff_1", "lclayout", SEARCH_BUILD)
+    assert len(tool.placements) == 1
+
+
+def test_garbled_own_placement_fails_before_lclayout(monkeypatch, tmp_path):
+    cells = tmp_path / "cells/kn_tspc_dff_2"
+    cells.mkdir(parents=True)
+    (cells / "place.json").write_text(PLACEMENT.read_text().replace('"cell_name": "kn_tspc_dff_2"',
+                                                                    '"cell_name": "kn_tspc_dff_1"'))
+    monkeypatch.setattr(layout, "ROOT", tmp_path)
+    tool = FakeTool(monkeypatch, passing=(0,))
+    with pytest.raises(layout.LayoutError, match="placement of kn_tspc_dff_1, not of kn_tspc_dff_2"):
+        layout.build("kn_tspc_dff_2", "lclayout", SEARCH_BUILD, ROOT / "cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl")
+    assert tool.placements == []
+
+
+def test_resized_cell_is_built_clean():
+    """A re-sized kn_tspc_dff_1 on which lclayout's own placement fails, through make cells in a project copy."""
+    copy = ROOT / "build/tests-layout/resized"
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache"))
-    return copy
-
-
-def test_make_cells_runs_drc_and_lvs():
-    copy = _project_copy("cells-copy")
-    result = _make("cells", "kn_tspc_dff_1", "build", f"PYTHON={sys.executable}", cwd=copy)
+    (copy / "cells/kn_resized_dff_1").mkdir()
+    shutil.copy(CASES / "kn_resized_dff_1.cdl", copy / "cells/kn_resized_dff_1")
+    result = _make("cells", "kn_resized_dff_1", "build", f"PYTHON={sys.executable}",
+                   "TOOL_kn_resized_dff_1=lclayout", cwd=copy)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
-    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF PARTIAL")
-
-
-def test_make_cells_fails_on_a_drc_error():
-    copy = _project_copy("drc-copy")
-    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/metal1_area_fix_skipped.patch")],
-                           cwd=copy, capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-    result = _make("cells", "kn_tspc_dff_1", "build", f"PYTHON={sys.executable}", cwd=copy)
-    assert result.returncode != 0
-    assert "FAIL  drc" in result.stdout and "M1.d" in result.stdout
-    assert "PASS  lvs" in result.stdout
-    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF FAIL")
+    assert "kn_resized_dff_1: lclayout's own placement failed (kn_resized_dff_1: pin D covers no Metal1 access point" \
+           in result.stdout
+    assert "of the search passes" in result.stdout

@@ -128,3 +128,33 @@ def test_lclayout_taps_are_refused(kit_template, tmp_path):
         layout.post_pass(tmp_path / "raw.gds", "kn_tap_1", schematic, kit_template, "test",
                          out, layout.LCLAYOUT_IMPLANTS)
     assert out.read_text() == "stale"
+
+
+@pytest.mark.parametrize("box, near", [
+    ((1000, 2000, 1200, 3675), False), ((1000, 2000, 1200, 3676), True),
+    ((1000, 105, 1200, 1000), False), ((1000, 104, 1200, 1000), True),
+    ((105, 1000, 305, 2000), False), ((104, 1000, 304, 2000), True),
+    ((3535, 1000, 3735, 2000), False), ((3536, 1000, 3736, 2000), True),
+    ((1000, 3500, 1200, 3925), True),
+])
+def test_metal2_keeps_half_its_spacing_from_the_boundary(kit_template, box, near):
+    # M2.b is 0.21 um, so each cell keeps its Metal2 0.105 um inside a 3.84 um wide boundary
+    found = layout._metal2_near_the_boundary(_region(box), kit_template, DBU, 3840, HEIGHT)
+    assert found.is_empty() is not near
+
+
+def test_metal2_over_the_boundary_is_a_placement_error(kit_template, tmp_path):
+    # the Metal2 that lclayout drew over the VDD rail on one placement of kn_tspc_dff_2
+    raw = kdb.Layout()
+    cell = raw.create_cell("kn_over_1")
+    cell.shapes(raw.layer(*kit_template.layer("Metal2.drawing"))).insert(kdb.Box(1055, 2375, 1345, 3925))
+    cell.shapes(raw.layer(*kit_template.layer("prBoundary.boundary"))).insert(kdb.Box(0, 0, 1920, 3780))
+    raw.write(str(tmp_path / "raw.gds"))
+    schematic = {"ports": ["A", "VDD", "VSS"], "directions": {}, "devices": []}
+    out = tmp_path / "out.gds"
+    out.write_text("stale")
+    with pytest.raises(layout.PlacementError, match="kn_over_1: Metal2 at \\(1.055,3.675;1.345,3.925\\) lies within "
+                                                    "0.105 um of the cell boundary or beyond it"):
+        layout.post_pass(tmp_path / "raw.gds", "kn_over_1", schematic, kit_template, "test",
+                         out, layout.LCLAYOUT_IMPLANTS)
+    assert out.read_text() == "stale"

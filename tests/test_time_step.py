@@ -46,7 +46,7 @@ def fine_context(folder, recorded):
                "constraint_slews": char.axis(limit, char.CONSTRAINT_FRACTIONS),
                "loads": [load * PF for load in cell["loads_pf"]], "fine_step": FINE_STEP}
     for axis in ("clock_slews", "constraint_slews", "loads"):
-        assert context[axis] == pytest.approx(recorded[axis], rel=1e-9), f"{axis} differ from the recorded run"
+        assert context[axis] == pytest.approx(recorded[axis], rel=1e-9, abs=0), f"{axis} differ from the recorded run"
     return context
 
 
@@ -112,6 +112,6 @@ def test_constraint_lies_within_the_tolerance_of_the_fine_failure_point(recorded
 
 def test_tolerance_is_the_greater_of_half_a_picosecond_and_one_percent():
     assert tolerance(10 * PS) == ABSOLUTE
-    assert tolerance(-80 * PS) == pytest.approx(0.8 * PS)
+    assert tolerance(-80 * PS) == pytest.approx(0.8 * PS, rel=1e-9, abs=0)
     assert tolerance(50 * PS) == ABSOLUTE
-    assert tolerance(50.1 * PS) == pytest.approx(0.501 * PS)
+    assert tolerance(50.1 * PS) == pytest.approx(0.501 * PS, rel=1e-9, abs=0)

@@ -16,11 +16,11 @@ module kn_tspc_dff_2 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0933783, 0.127854);
-    $setuphold (posedge CLK, posedge D, 0.00151858, 0.0480775, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.147345, -0.0892109, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0880275);
-    $width (negedge CLK, 0.138814);
+    (posedge CLK => (Q : D)) = (0.0954821, 0.11529);
+    $setuphold (posedge CLK, posedge D, 0.00448626, 0.0400946, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.108758, -0.0623375, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0864008);
+    $width (negedge CLK, 0.104972);
   endspecify
 endmodule
 `endcelldefine

@@ -22,7 +22,8 @@ from pathlib import Path
 from knitshift import schematic, spice
 from knitshift.bench import (BELOW, CHANGE_TIMES, HOLD_START, NS, PS, SETTLE, SHORT_PHASE, SHORTEST_HOLD,
                              BenchError, FailsAtStart, bisect, case_name, clock_phases, data_wave,
-                             divides_by_two, least_hold_time, pwl, retention_schedule, worst_glitch)
+                             divides_by_two, least_hold_time, pwl, rail_distance, retention_schedule,
+                             worst_glitch)
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
@@ -280,8 +281,7 @@ def glitch_run(folder, corner, value, driver):
         f".meas tran qmax MAX v(q) FROM={start:.12e} TO={stop:.12e}",
     ]
     result = simulate(folder, driver, corner, deck, values, measures)
-    excursion = result["qmax"] if value == 0 else vdd - result["qmin"]
-    return round(100 * excursion / vdd, 2)
+    return round(rail_distance(value, result["qmin"], result["qmax"], vdd), 2)
 
 
 def glitch(corner, cdl, build=BUILD):

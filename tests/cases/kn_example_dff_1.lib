@@ -1,4 +1,4 @@
-/* Test library for the Liberty reader and the Verilog model generator: one
+/* Test library for the Verilog model generator: one
    rising-edge flip-flop with 2 x 2 tables, written in the style of the kit's
    sg13g2_stdcell Liberty. The numbers are chosen for hand figures, not measured. */
 

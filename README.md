@@ -23,7 +23,7 @@ make test
 
 `make help` lists the same targets, and CELLS defaults to every drawn cell. signoff/cell.toml shares the views of signoff/knitshift.toml (signoff/library.toml) and names one cell, because `signoff run --only` selects checks but not cells. The project's sign-off is always the whole `signoff run signoff/knitshift.toml`.
 
-Each cell is laid out by lclayout 0.0.18 with our technology file (tech/sg13g2_lclayout.py) and then passed through our template post-pass (knitshift.layout). lclayout's routing changes from run to run unless both the hash seed and the address layout are fixed, so it always runs with hash seed 0 under `setarch "$(uname -m)" -R`. Other seeds route differently. The datasheet says how a device's `ng` and `m` are drawn.
+Each cell is laid out by lclayout 0.0.18 with our technology file (tech/sg13g2_lclayout.py) and then passed through our template post-pass (knitshift.layout). lclayout's routing changes from run to run unless both the hash seed and the address layout are fixed, so it always runs with hash seed 0 under `setarch "$(uname -m)" -R`. Other seeds route differently. A cell may carry cells/CELL/place.json, and a build whose placement file fails stops. A cell without one that fails with lclayout's own placement is tried with lclayout's other two-row placements in a fixed order, at most 24 of them, and the first that passes the post-pass is kept in build/layout/CELL/place.json, which the build names. That search only applies the post-pass's rules, so `make cells` then runs the kit's DRC and LVS on the result. The datasheet says how a device's `ng` and `m` are drawn.
 
 ## Characterisation
 
@@ -61,10 +61,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | cell | function | layout tool | state |
 |---|---|---|---|
-| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, the logic, liberty and arcs checks of its Liberty and Verilog, and its spec rows of retention, toggle, clock slope and glitch at three corners, in signoff; the block is open |
-| kn_tspc_dff_2 | the same, double output drive | lclayout, with cells/kn_tspc_dff_2/place.json | as kn_tspc_dff_1 |
-| kn_nstspc_dff_1 | rising-edge D flip-flop, NSTSPC core with our keeper on qn | lclayout | as kn_tspc_dff_1 |
-| kn_nstspc_dff_2 | the same, double output drive | lclayout, with cells/kn_nstspc_dff_2/place.json | as kn_tspc_dff_1 |
+| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, the logic, liberty and arcs checks of its Liberty and Verilog, and its spec rows of retention, toggle, clock slope and glitch at three corners, in signoff; the arcs item of leakage state CLK&D&Q at typ and fast is open, because signoff's operating point moves a floating node (signoff/pending); the block is open |
+| kn_tspc_dff_2 | the same, double output drive | lclayout, with cells/kn_tspc_dff_2/place.json | as kn_tspc_dff_1, with no leakage item open |
+| kn_nstspc_dff_1 | rising-edge D flip-flop, NSTSPC core with our keeper on qn | lclayout | as kn_tspc_dff_1, with no leakage item open |
+| kn_nstspc_dff_2 | the same, double output drive | lclayout, with cells/kn_nstspc_dff_2/place.json | as kn_tspc_dff_1, with the leakage item of CLK&D&Q open at typ and slow |
 
 Every other cell of the library is listed in signoff/pending until it is built. doc/datasheet.md describes each cell.
 
@@ -75,7 +75,7 @@ Every other cell of the library is listed in signoff/pending until it is built. 
 | cells/CELL/CELL.cdl | schematic |
 | cells/CELL/char.toml | the cell's pins, loads and clock-slope figures for characterisation |
 | tech/sg13g2_lclayout.py | lclayout technology file, read from the kit's files |
-| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, Liberty reader, ngspice runner, characteriser |
+| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, ngspice runner, characteriser, benches and the comparison with the kit |
 | lef/, liberty/, verilog/ | committed LEF, Liberty and Verilog, copied from build/ by `make views` |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |

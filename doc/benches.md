@@ -11,13 +11,14 @@ The figures of each flip-flop that Liberty cannot carry come from our own benche
 
 signoff runs each bench as `.venv/bin/python -m knitshift.bench BENCH` once at each corner, a [[bench]] of signoff/knitshift.toml. The command simulates every flip-flop of `$SIGNOFF_NETLIST`, which holds the cells of the bench as `signoff extract` writes them, with the models, temperature and supply of `$SIGNOFF_HEADER`, and the tolerances of signoff's own decks. It runs one ngspice thread a run, as many runs at once as it has cores, and prints `CELL_FIGURE = VALUE` lines once every search has ended. A bench exits non-zero when any of its simulations fails, a value is missing or garbled, or a search fails at its passing end, and it then prints no figure at all. The same command runs outside signoff with `--netlist`, `--header` and `--folder`.
 
-Each search is a bisection on a log scale with a fixed number of steps, and its upper end is tried first, except for the clock-high holds below. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
+Each search first tries the values in the table below in turn, and then bisects on a log scale, with a fixed number of steps, between the last passing value and the first failing one. The toggle and slope searches try the lower end first and then the upper end. The retention search tries the upper end first with the clock low, and climbs a ladder of short holds with the clock high (see Retention). A cell that fails at the lower end stops the bench. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
 
-| bench | searched between | steps | printed at the upper end |
-|---|---|---|---|
-| retention | 1 ns and 1 us of hold | 10 | 1000 |
-| toggle | 1 GHz and 20 GHz | 8 | 20 |
-| slope | 0.02 ns and 10 ns | 8 | 10 |
+| bench | searched between | tried first, in turn | steps | printed at the upper end |
+|---|---|---|---|---|
+| retention, clock low | 1 ns and 1 us of hold | 1 us, then 1 ns if 1 us fails | 10 | 1000 |
+| retention, clock high | 1 ns and 1 us of hold | 1 ns, 3 ns and 1 us, up to the first that fails | 10 | 1000 |
+| toggle | 1 GHz and 20 GHz | 1 GHz, then 20 GHz | 8 | 20 |
+| slope | 0.02 ns and 10 ns | 0.02 ns, then 10 ns | 8 | 10 |
 
 ## Retention
 
@@ -37,6 +38,8 @@ Each worker runs its cases in one ngspice process for each cell. The process loa
 
 The cell divides by two, with Q fed back to D through kn_clkinv_4, or through sg13g2_inv_4 until that cell exists. The clock reaches CLK through a second sg13g2_inv_4, whose source has ramps of a tenth of the period. A clock frequency passes only if Q, sampled at each falling edge of that source, is within 20% of a rail and alternates for 8 cycles after 3 cycles of settling. Counting Q edges is not enough, because a broken divider can give the right number of edges with the wrong sequence. CELL_fmax_ghz is the highest passing frequency, found by bisection. The bench is compared once with CLK to Q plus setup from the typical Liberty.
 
+This bench and the other three support only a rising-edge flip-flop with clock CLK, data D and output Q, and they read each cell's roles from cells/CELL/char.toml (under the folder given with `--root`, by default the checkout). Before any run, a bench refuses by name, and exits non-zero, a cell whose char.toml is missing or gives another edge or other roles, and a cell whose subcircuit has pins other than D, CLK, Q, VDD and VSS. The kit's cells in the netlist are the partners of the benches and are not refused. Without this check, a falling-edge wrapper of kn_tspc_dff_1 ran through the toggle bench as a rising-edge flip-flop, was sampled on the wrong phase and printed a figure with exit 0 (Design review, finding R25).
+
 The runs of a cell share one ngspice process, and the time step is left to ngspice's error control at the tolerances of the decks. The earlier cap of a fiftieth of the period hardly bound, and both gave the same figures for the four central cells at all three corners. With a cap of a five-hundredth of the period, kn_tspc_dff_1 at typ still passes one bisection step below its figure and fails two steps above it (tests/test_bench_figures.py).
 
 ## Clock slope
@@ -45,7 +48,7 @@ Both clock edges are slowed together, and D changes to the opposite value in the
 
 The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats. The criterion is capture on the right edge, as the clock-slope row states. Close to the limit Q may still move almost to VDD/2 without crossing it, 41% to 49% of VDD for kn_tspc_dff_1 (case B3). max_transition on CLK is therefore half of the figure, and the glitch bench holds Q within 20% of VDD there.
 
-The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly.
+The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly. A test measures that transition on CLK in the bench's own run at its figure (see Second figures).
 
 The runs of a cell share one ngspice process, and the time step is left to ngspice's error control. The earlier cap, the greater of 20 ps and a two-hundredth of the ramp, gave the same figures for ten of the twelve cells and corners, and one bisection step more for kn_tspc_dff_2 at slow and at fast. At the three points compared close to the limit, both put the peak of Q up to 6 mV away from where a 2 ps step puts it, the cap below and the error control above, while one bisection step moves it by 40 to 60 mV. The error control therefore errs on the strict side. tests/test_bench_figures.py requires that, for kn_tspc_dff_1 at typ at its clock-slope figure, a 5 ps step changes the least margin of Q from VDD/2 by less than one bisection step does.
 
@@ -53,18 +56,23 @@ The runs of a cell share one ngspice process, and the time step is left to ngspi
 
 The glitch bench runs at every corner. Q drives one sg13g2_inv_1 input and nothing else, the least load that a Q drives in use, because a light load shows a large excursion. An unloaded Q shows more (case B5). D is held at the stored value, so every active edge stores the same value again. The clock runs for a fixed number of cycles, for both stored values, once at the rate of the toggle row with sharp edges, and with flat phases of 1 ns once at the transition of the clock-slope row and once at the cell's max_transition on CLK at that corner. The excursion grows steeply with the transition, so the largest transition that the Liberty allows is run as well (case B4). A 0.5 ns transition from 20% to 80% is an 833 ps ramp from rail to rail, which does not fit in the 250 ps phases of a 2 GHz clock, so the two runs cannot share one rate.
 
-CELL_excursion_pct is the largest distance of Q from the rail of its stored value, as a percentage of VDD, over the last four of six clock cycles. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
+CELL_excursion_pct is the largest distance of Q from the rail of its stored value, on either side of that rail, as a percentage of VDD, over the last four of six clock cycles. A Q that goes beyond its rail counts as much as one that moves towards the other rail. The bench on commit 127f8c1 took only the side towards the other rail, and on the netlist and header of signoff's last glitch run at typ it printed 1.27% for kn_tspc_dff_1, where the same run with both sides prints 2.03%, because Q stored low dips to -24.3 mV (Design review, finding R22). A Q that never leaves its rail gives a figure of 0, which the bench prints. No locked row holds this limit, so signoff/knitshift.toml adds a row CELL_glitch with a maximum of 20. The last two stages of each flip-flop are sized to meet it. The bench reads the rate and the transition from the cell's rows CELL_toggle and CELL_clock_slope of the locked limits and max_transition from cells/CELL/char.toml as knitshift.char does, and the sharp edges come through sg13g2_inv_4 as in the toggle bench.
 
 The runs of a cell share one ngspice process for the sharp edges and another for the slow ones, and the time step stays at most 10 ps. The excursion is the peak of Q over the time points, and without the cap ngspice's own steps found it up to 0.25 mV lower (kn_tspc_dff_2 at slow). A 1 ps step finds it up to 0.6 mV higher than 10 ps does, or 0.05% of VDD, in the two runs compared.
 
 ## Second figures
 
-Two tests in tests/test_bench_figures.py compare the benches with figures found another way, each at one point and within a factor of 1.25 either way, so that a factor of 2 or a swapped edge fails.
+Four tests in tests/test_bench_figures.py compare the benches with figures found another way, each at one point, tightly enough that a factor of 2 or a swapped edge fails. tests/test_leakage.py compares every leakage state that signoff's arcs check cannot judge with a longer hold of the same state.
 
-| bench | point | second figure |
-|---|---|---|
-| retention | kn_tspc_dff_1 at slow, clock low, Q = 1 stored, D low during the hold, searched up to 100 us | qn floats low and leaks up to the switching point of the output inverter. The hold is the sum over 20 equal voltage steps up to that point of C dV / I, with the current into qn from operating points with qn held by a source, and its capacitance from a small-signal analysis at 100 MHz at the same points. Both come from the extracted netlist |
-| toggle | kn_tspc_dff_1 at typ | 1 / (CLK to Q + inverter delay + setup), the longer of the two loops (Q rising with D falling, and Q falling with D rising), from our typical Liberty and the kit's typical Liberty of sg13g2_inv_4 |
+| bench | point | second figure | agreement |
+|---|---|---|---|
+| retention | kn_tspc_dff_1 at slow, clock low, Q = 1 stored, D low during the hold, searched up to 100 us | qn floats low and leaks up to the switching point of the output inverter. The hold is the sum over 20 equal voltage steps up to that point of C dV / I, with the current into qn from operating points with qn held by a source, and its capacitance from a small-signal analysis at 100 MHz at the same points. Both come from the extracted netlist | within a factor of 1.25 |
+| toggle | kn_tspc_dff_1 at typ | 1 / (CLK to Q + inverter delay + setup), the longer of the two loops (Q rising with D falling, and Q falling with D rising), from our typical Liberty and the kit's typical Liberty of sg13g2_inv_4 | within a factor of 1.25 |
+| slope | kn_tspc_dff_1 at typ, at the figure of the bench's search | the 20% to 80% transition of CLK at each of the 13 rising and 13 falling edges, measured by ngspice in the bench's own run at its figure | within 1% |
+| glitch | kn_tspc_dff_1 at typ, each of the six runs of the bench | the same circuit and waves again at a 1 ps maximum step. The test takes the stored rail from Q at the start of the bench's window and the largest distance of Q from it, on either side, from Q's waveform at every point. In the slow runs it also measures the clock's 20% to 80% transition at every edge | within 0.1% of VDD for each run and for the figure, and each transition within 1% of the clock-slope row or max_transition |
+| leakage | every state of every cell and corner whose operating point keeps Q but draws more than the held state | the same state held 20 ns instead of 2 ns, its mean power over the last 5 ns (tests/test_leakage.py, on the figures of `make lib`) | within a factor of 1.5 |
+
+The clock source is straight between its corners, which are breakpoints of the run, so its measured transition differs from the figure by rounding only. 1% therefore catches a ramp of the wrong length and an edge left sharp. A 1 ps step finds the peak of Q up to 0.6 mV, or 0.05% of VDD, above the glitch bench's 10 ps cap (see Glitch), and the glitch test allows twice that. Its figure is about 2% of VDD, so a factor of 2 is 1% of VDD away, and the one-sided figure of finding R22 0.76%.
 
 The capacitance is taken at each step, because close to the switching point the output inverter's gain multiplies the capacitance between its gate and drain several times over.
 
@@ -85,13 +93,19 @@ Two kinds of run keep a forced step, because error control alone missed that tes
 | pin capacitance | one figure a pin | charge from the pin's source over each edge divided by VDD, the mean over both levels of the other input and every slew |
 | setup and hold, D rising and falling | 3 x 3 | the search below |
 | minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
-| leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck |
+| leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck, or the held state's transient where that operating point is not the held state (below) |
 
 The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's clock-slope figure at that corner, and at most the kit's largest slew of 2.5074 ns. The clock-slope figures are those of the sign-off slope bench on the extracted netlist, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
 
 The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
 
-Where the operating point loses the stored value, because a floating node settles elsewhere, the leakage of that state is the transient's mean supply power over the 0.5 ns before the operating point would be taken. Where the operating point keeps the value, a floating node that it moves to the middle of the supply shows as crossover current, as it does in signoff's deck.
+### Leakage
+
+Each of the eight states (clock level, D and stored value) is reached by a transient with the load of the delay tables. The clock's last edge comes at 1 ns for a clock-high state and at 3 ns for a clock-low one, D changes to its level 0.5 ns after that edge where it differs from the stored value, and the node voltages 2 ns after the edge seed the operating point, as in signoff's own leakage deck. The operating point's power from the supply, the clock and D is the figure of a state when the operating point keeps Q and draws no more than the held state. The held state's power is the transient's mean power from the same three sources over the 0.5 ns that end 2 ns after the edge.
+
+A dynamic flip-flop does not hold every state at DC. Where the operating point loses Q, or lets a floating node settle where both stacks of a gate conduct, the Liberty figure is the held state's transient power instead. At typ, kn_tspc_dff_1 with CLK, D and Q high holds node y at 1.17 V in the transient and draws 217 pW, while the operating point puts y at 0.70 V and draws 7.30 uW. At fast, the TSPC cells do the same with the clock low on node qn, which the falling clock edge leaves above VDD. The figures file records, for each state, both powers, the nodes that the operating point moved by more than a tenth of VDD and the method.
+
+Each state that takes the transient is held again ten times as long, and its mean power over the last 5 ns of the 20 ns is a second figure. Where the operating point kept Q, that second figure must lie within a factor of 1.5 of the Liberty figure, because signoff's arcs check compares those states with its own operating point and this comparison stands in for it (tests/test_leakage.py). The states that the operating point loses are not compared by signoff, and their second figure is recorded only. In many states the supply current still falls after 2 ns, roughly as the inverse of the time, while floating nodes settle from the edge, so those figures lie above what a long hold draws.
 
 ### Setup, hold and pulse width
 
