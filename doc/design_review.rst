@@ -133,9 +133,9 @@ Findings
      - kn_tspc_dff_1 at typ, state CLK&D&Q: the operating point lets floating node y settle at 0.70 V and reads 7.30 uW, while the held state draws 217 pW in a transient. That one state made cell_leakage_power 0.92 uW, 1800 times the kit flip-flop's.
      - serious
      - A state whose operating point loses Q or draws more than the held state takes the held state's transient figure. Where signoff's arcs check then disagrees, the item stays open with a 'tool:' row of signoff/pending, and the same state held ten times as long must give a figure within a factor of 1.5. An empty or garbled node file fails the characterisation.
-     - tests/test_leakage.py, with the node files, the choice of method, the factor just met and just missed, and every crossover state of ``make lib`` against its longer hold. Five states that miss the factor are listed in signoff/pending.
+     - tests/test_leakage.py, with the node files, the choice of method, the factor just met and just missed, and every crossover state of ``make lib`` against its longer hold. Seven states that miss the factor are listed in signoff/pending (project:char:leakage_hold).
    * - R24. Liberty was read by a parser of our own
-     - knitshift/liberty.py (442 lines) read every Liberty file, while liberty-parser, the package the brief names, was pinned and unused.
+     - knitshift/liberty.py (442 lines) read every Liberty file, while liberty-parser was pinned in pyproject.toml and unused.
      - minor
      - knitshift.compare and the Verilog writer read Liberty with liberty-parser, and our reader is removed. liberty-parser reads every Liberty file of the project and the kit, and the Verilog models and comparison tables came out byte for byte the same.
      - tests/test_verilog.py and tests/test_compare.py. Three cases that liberty-parser accepts or misreads are listed in signoff/pending (project:liberty).

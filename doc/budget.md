@@ -153,3 +153,37 @@ The bench rows were run on commit 1fcb9d2 under `taskset -c 2,3` as `signoff sim
 The step rows of the whole CI are read from the times at which each step wrote its files. pytest includes tests/test_time_step.py, which runs four tables of kn_tspc_dff_1 again at a 1 ps step and took 6.7 core-minutes alone in a run on eight cores.
 
 This change was to bring the characterisation of the four cells at three corners to at most 15 core-minutes, the four benches over three corners to at most 20, and the whole CI to at most 35 minutes of wall time on two cores. The benches and the CI meet theirs. The characterisation takes 17.5 core-minutes, 2.5 over its figure, and stays listed as project:char:budget. The code before this change took 29.5 core-minutes for the same twelve characterisations run the same way, so the new one is 1.7 times cheaper, not the three and a half times that the 51.9 core-minutes of the earlier measurement asked for. That measurement was made with six other cores busy, and here the code before this change took 1.97 core-minutes for kn_tspc_dff_1 at typ, where it took 3.47 then. The forced steps of the reference runs and of the hold searches, and the stopping bracket of 0.5 ps in place of 2 ps or 5%, cost much of what error control, the shared preset and the seeded searches saved.
+
+## Repairs from the review of the central cells
+
+This change takes leakage from the held state where the operating point leaves it, adds second figures to the slope and glitch benches, reads Liberty with liberty-parser, gives kn_tspc_dff_2 a new placement and adds a placement search. All figures below come from a fresh clone of commit 9ecb3f6 with an empty HOME.
+
+The characterisation rows were run under `taskset -c 2,3`, one `python -m knitshift.char --cell CELL --corner CORNER --out build/liberty` after another, after the whole CI had built the cells, while pytest ran on four other cores. Each operating point of the leakage states now runs in a deck of its own, which takes about 0.1 s, and each state is held a second time for 20 ns.
+
+| cell | corner | wall time | core-minutes |
+|---|---|---|---|
+| kn_tspc_dff_1 | typ | 33 s | 1.08 |
+| kn_tspc_dff_1 | slow | 45 s | 1.50 |
+| kn_tspc_dff_1 | fast | 36 s | 1.18 |
+| kn_tspc_dff_2 | typ | 45 s | 1.49 |
+| kn_tspc_dff_2 | slow | 51 s | 1.67 |
+| kn_tspc_dff_2 | fast | 38 s | 1.24 |
+| kn_nstspc_dff_1 | typ | 54 s | 1.76 |
+| kn_nstspc_dff_1 | slow | 56 s | 1.86 |
+| kn_nstspc_dff_1 | fast | 44 s | 1.44 |
+| kn_nstspc_dff_2 | typ | 58 s | 1.91 |
+| kn_nstspc_dff_2 | slow | 66 s | 2.16 |
+| kn_nstspc_dff_2 | fast | 57 s | 1.88 |
+| all twelve | | 9.7 min | 19.2 |
+
+That is 1.7 core-minutes more than the 17.5 of commit 6342070. The leakage runs account for at most a few seconds a cell and corner, and the rest lies within the spread of runs on a shared machine, which was not measured apart.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI, `bash .ci/run` under `taskset -c 0,1` | 1468 s | 44.3 |
+| of which set-up and `make cells-build` | 55 s | |
+| of which `make lib` | 602 s | |
+| of which `signoff run` | 377 s | |
+| of which pytest (973 tests, 10 expected failures) | 430 s | |
+
+The step rows are read from the times at which each step wrote its files. `signoff run` grew by the fault metal1_area_fix_skipped, a rebuild of kn_tspc_dff_1 with one DRC run. In pytest, the test of the re-sized cell builds it through `make cells` with the kit's DRC and LVS (42 s on four cores), the glitch test at a 1 ps step takes 24 s and the slope test 10 s, while the two `make cells` tests that ran the kit's DRC are gone. liberty-parser reads the kit's typical Liberty in about 0.7 s where our reader took 0.35 s. CI ends within 25 minutes on two cores.

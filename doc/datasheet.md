@@ -31,36 +31,36 @@ The widths were chosen by comparing nine trial width sets with the toggle, slope
 
 ### Schematic figures
 
-These are schematic figures from the sizing benches in benches/sizing, run on the CDL above with the kit's ngspice models. The sign-off figures on the extracted netlist follow them. Every figure table in this datasheet was made by the benches as they stand with this change, which run ngspice at a relative tolerance of 1e-4 and search the retention cases of doc/benches.md. The width trials quoted as reasons were run with earlier versions of the benches, at ngspice's default tolerance and, for retention, with one D change time.
+These are schematic figures from the sizing benches in benches/sizing, run on the CDL above with the kit's ngspice models at a relative tolerance of 1e-4. The sign-off figures on the extracted netlist follow them. The schematic tables of all four cells were made by the commands given with each table on the code of commit 9ecb3f6, and so were the retention figures beyond 1 us below, with `--limit-ns 10000000` and `--bench retention-plain`. The sizing retention bench runs the seven D changes of the Retention section of the Benches and characterisation rules, but not the two fast-clock cases of the sign-off bench. The width trials quoted as reasons were run with earlier versions of the benches, at ngspice's default tolerance and, for retention, with one D change time.
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | least |
 |---|---|---|---|---|---|
 | toggle, highest clock | at least 2 GHz | 6.11 GHz | 3.77 GHz | 9.42 GHz | 3.77 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.61% | 1.41% | 1.89% | 1.89%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 2.58% | 2.38% | 2.89% | 2.89%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 2.94 ns | 5.83 ns | 1.25 ns | 1.25 ns, fast |
 | clock slope, full ramp | | 4.89 ns | 9.71 ns | 2.08 ns | 2.08 ns, fast |
 
 Each row was made by `.venv/bin/python benches/sizing/run.py --bench BENCH` with BENCH toggle, retention, glitch or slope, which runs all three corners. The methods are as follows.
 
 - Toggle: a divide-by-two loop with Q through sg13g2_inv_1 back to D and the clock through sg13g2_inv_4. A clock passes only if Q, sampled just before each of 16 rising edges, alternates and is within 20% of a rail. The highest clock is found by bisection on a log scale from 0.5 to 20 GHz in 10 steps.
-- Retention: for each clock level and each stored value, the cases of doc/benches.md, with D changed at one of six times in the 50 ns opposite level or just after the hold starts, and 50 ns of clock low after a clock-high hold. Q must keep the stored value until the next rising edge and take the value D had at that edge within 0.5 ns. Each case is found by bisection on a log scale from 1 ns to 1 us in 10 steps, and the figure is the least over the cases.
-- Glitch: Q stored at 0 with D = 0 and at 1 with D = 1, 2 fF on Q, the clock running with 1 ns phases, once through sg13g2_inv_4 and once as a straight ramp of 0.5 ns (20% to 80%) at CLK. The figure is the largest excursion of Q from its rail after the first two cycles.
+- Retention: for each clock level and each stored value, the cases of the Retention section of the Benches and characterisation rules, with D changed at one of six times in the 50 ns opposite level or just after the hold starts, and 50 ns of clock low after a clock-high hold. Q must keep the stored value until the next rising edge and take the value D had at that edge within 0.5 ns. Each case is found by bisection on a log scale from 1 ns to 1 us in 10 steps, and the figure is the least over the cases.
+- Glitch: Q stored at 0 with D = 0 and at 1 with D = 1, 2 fF on Q, the clock running with 1 ns phases, once through sg13g2_inv_4 and once as a straight ramp of 0.5 ns (20% to 80%) at CLK. The figure is the largest distance of Q from its stored rail, on either side of it, after the first two cycles.
 - Clock slope: a straight clock ramp at CLK, both edges equal. D takes the value to be stored in the middle of each low phase and the opposite value in the middle of each high phase, for the stored sequence 0, 1, 1, 0, 0, 1, 0. Q must hold each stored value from 0.5 ns after its rising edge until the next rising edge, and through it when the value repeats. The limit is found by bisection on a log scale from 0.02 to 10 ns in 10 steps.
 
 The retention benches stop at 1 us. Run further with `--limit-ns 10000000`, the same bench gives the least clock-low hold as 9.37 us and the least clock-high hold as 3.70 us, both at slow (typ 96.2 us and 26.9 us, fast 145 us and 39.9 us). The clock-high figure comes from the case with Q = 1 and D changed to 0, in which x floats low. With D held instead (`--bench retention-plain`), the clock-high hold is above 10 ms at every corner.
 
 ### Sign-off figures
 
-These figures come from the sign-off benches of doc/benches.md, which signoff runs on the netlist of `signoff extract` at each corner. The tables were printed by `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` after the whole `signoff run` on the change that ran each bench in one ngspice process, and are copied here unchanged. A figure at the upper end of a search is given as above that end. The retention table gives, for each clock level, the longest hold at the hottest corner and the least over all corners with the corner that gave it. The sign-off toggle bench feeds Q back through sg13g2_inv_4 and the sizing bench through sg13g2_inv_1, so the two toggle figures do not compare directly.
+These figures come from the sign-off benches of the Benches and characterisation rules, which signoff runs on the netlist of `signoff extract` at each corner. The sign-off and retention tables of all four cells were printed by `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` after the whole `signoff run` on commit 9ecb3f6, and are copied here unchanged. A figure at the upper end of a search is given as above that end. The retention table gives, for each clock level, the longest hold at the hottest corner and the least over all corners with the corner that gave it. The sign-off toggle bench feeds Q back through sg13g2_inv_4 and the sizing bench through sg13g2_inv_1, so the two toggle figures do not compare directly.
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
 |---|---|---|---|---|---|
 | toggle, highest clock | at least 2 GHz | 4.85 GHz | 2.97 GHz | 7.48 GHz | 2.97 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.27% | 1.16% | 1.47% | 1.47%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 2.03% | 1.80% | 2.32% | 2.32%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 6.01 ns | 1.24 ns | 1.24 ns, fast |
 
 ### Retention
@@ -84,7 +84,7 @@ The layout is generated by lclayout 0.0.18 with tech/sg13g2_lclayout.py and pass
 | gate area on CLK (ANTENNAGATEAREA) | 0.26 um2 | 0.2418 um2 |
 | diffusion area on Q (ANTENNADIFFAREA) | 1.0509 um2 | 0.6324 um2 |
 
-The kit has no flip-flop without reset, so sg13g2_dfrbpq_1, a static flip-flop with reset, is the nearest kit cell. Our area and wiring capacitance are the figures of `signoff run signoff/knitshift.toml` (lvs and pex) on the layout of this issue. The antenna areas are those of lef/kn_tspc_dff_1.lef, measured on the GDS by knitshift.views, and the kit's are those of its LEF. Delay, power and leakage against the kit's are in the section on characterisation against the kit's flip-flop.
+The kit has no flip-flop without reset, so sg13g2_dfrbpq_1, a static flip-flop with reset, is the nearest kit cell. Our area and wiring capacitance are the figures of `signoff run signoff/knitshift.toml` (lvs and pex) on commit 9ecb3f6. The antenna areas are those of lef/kn_tspc_dff_1.lef, measured on the GDS by knitshift.views, and the kit's are those of its LEF. Delay, power and leakage against the kit's are in the section on characterisation against the kit's flip-flop.
 
 ## kn_tspc_dff_2
 
@@ -116,11 +116,11 @@ Three width sets were compared with the toggle, glitch and slope benches at all 
 | toggle, highest clock | at least 2 GHz | 6.67 GHz | 4.01 GHz | 10.46 GHz | 4.01 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.27% | 1.27% | 1.49% | 1.49%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 2.11% | 2.01% | 2.30% | 2.30%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.55 ns | 1.33 ns | 1.33 ns, fast |
 | clock slope, full ramp | | 4.95 ns | 9.25 ns | 2.22 ns | 2.22 ns, fast |
 
-The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl`. Run further with `--limit-ns 10000000` at each corner, the retention bench gives the least clock-low hold as 15.7 us and the least clock-high hold as 3.88 us, both at slow (typ 150 us and 28.2 us, fast 73.7 us and 41.8 us).
+The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_tspc_dff_2/kn_tspc_dff_2.cdl` on the code of commit 9ecb3f6. Run further with `--limit-ns 10000000` at each corner, the retention bench gives the least clock-low hold as 15.7 us and the least clock-high hold as 3.88 us, both at slow (typ 150 us and 28.2 us, fast 73.7 us and 41.8 us).
 
 ### Sign-off figures
 
@@ -128,11 +128,11 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | worst |
 |---|---|---|---|---|---|
-| toggle, highest clock | at least 2 GHz | 4.69 GHz | 2.80 GHz | 7.48 GHz | 2.80 GHz, slow |
+| toggle, highest clock | at least 2 GHz | 5.65 GHz | 3.38 GHz | 8.82 GHz | 3.38 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.57% | 1.47% | 1.54% | 1.57%, typ |
-| clock slope, 20% to 80% | at least 0.5 ns | 2.97 ns | 5.58 ns | 1.30 ns | 1.30 ns, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.70% | 1.57% | 1.91% | 1.91%, fast |
+| clock slope, 20% to 80% | at least 0.5 ns | 2.83 ns | 5.45 ns | 1.24 ns | 1.24 ns, fast |
 
 ### Retention
 
@@ -143,14 +143,14 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 
 ### Layout
 
-lclayout's own placement routes D on Metal2 over the pin's own track, so the post-pass finds no access point for D. cells/kn_tspc_dff_2/place.json puts P2, P1 and P3 in columns 4 to 6, and with it the cell routes without Metal2.
+lclayout's own placement routes D on Metal2 over the pin's own track, so the post-pass finds no access point for D. cells/kn_tspc_dff_2/place.json puts P1 and N1, the two gates of D, in the last column, so that one straight poly line joins them, and the cell routes without Metal2. An earlier placement put them between the clock gates of P2 and P3, so that the clock's poly crossed their column and D went around it on Metal1 and poly beside x and y. That route carried 1.54 fF of wiring on D, where the new one carries 0.35 fF (`signoff extract` of both layouts at typ, sum of the wiring capacitors on D), at the same width. The sign-off slope bench gives the new layout a clock-slope figure of 2.83 ns at typ, 5.45 ns at slow and 1.24 ns at fast, against 2.97, 5.58 and 1.30 ns for the earlier one, and cells/kn_tspc_dff_2/char.toml follows it. The capacitance of pin D at typ fell from 2.85 fF to 1.46 fF in Liberty, and the sign-off toggle figure at typ rose from 4.69 to 5.65 GHz.
 
 | figure | kn_tspc_dff_2 | sg13g2_dfrbpq_2 |
 |---|---|---|
 | width | 8.64 um (18 sites) | 13.44 um (28 sites) |
 | area | 32.66 um2 | 50.80 um2 |
 | devices | 11, two of them with two fingers | 32 |
-| wiring capacitance | 5.60 fF | |
+| wiring capacitance | 3.96 fF | |
 | gate area on D | 0.1092 um2 | 0.1092 um2 |
 | gate area on CLK | 0.2834 um2 | 0.2418 um2 |
 | diffusion area on Q | 1.5438 um2 | 0.7161 um2 |
@@ -173,12 +173,12 @@ The table compares the paper's circuit with three changes, each sized like the c
 
 | circuit | transistors | retention low, typ / slow / fast | retention high, typ / slow / fast | toggle at slow | glitch, worst corner | clock slope at fast |
 |---|---|---|---|---|---|---|
-| paper's circuit (study/kn_nstspc_dff_1_paper.cdl) | 13 | 7.62 / 9.39 / 2.71 ns | below 1 ns at every corner | 3.49 GHz | 1.78%, fast | fails at 0.02 ns |
-| keeper MK, 0.30 um (the cell) | 14 | above 1 us at every corner | above 1 us at every corner | 3.12 GHz | 1.80%, fast | 2.04 ns |
+| paper's circuit (study/kn_nstspc_dff_1_paper.cdl) | 13 | 7.62 / 9.39 / 2.71 ns | below 1 ns at every corner | 3.49 GHz | 2.84%, typ | fails at 0.02 ns |
+| keeper MK, 0.30 um (the cell) | 14 | above 1 us at every corner | above 1 us at every corner | 3.12 GHz | 2.94%, typ | 2.04 ns |
 | foot next to tc (study/kn_nstspc_dff_1_foot.cdl) | 13 | 18.56 / 20.67 / 6.31 ns | below 1 ns at every corner | fails at 0.5 GHz | 21.63%, fast | fails at 0.02 ns |
 | MQ6 at 0.26 um length (study/kn_nstspc_dff_1_long.cdl) | 13 | 17.23 / 10.53 / 8.20 ns | below 1 ns at every corner | 2.97 GHz | 5.83%, fast | fails at 0.02 ns |
 
-Every figure was made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl CDL` with BENCH retention, toggle, glitch or slope, on the CDL of each row. The clock-high holds of the three rejected circuits are reported below 1 ns because the stored high Q is lost in the 50 ns clock-low level that follows every clock-high hold, not in the hold itself. The slope bench changes D in the clock-low phase, so it fails on the same loss at any clock edge. Moving the foot next to tc keeps x from reaching tc while CLK is low, but at the rising edge tc shares its charge with the discharged n5 and, through MQN, pulls c down, so the cell stores wrong values. A longer MQ6 leaks less, but it does not stop the charge sharing.
+Every figure was made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl CDL` with BENCH retention, toggle, glitch or slope, on the CDL of each row and the code of commit 9ecb3f6. A search that fails at its passing end prints no figure and is given as failing there. The clock-high holds of the three rejected circuits are reported below 1 ns because the stored high Q is lost in the 50 ns clock-low level that follows every clock-high hold, not in the hold itself. The slope bench changes D in the clock-low phase, so it fails on the same loss at any clock edge. Moving the foot next to tc keeps x from reaching tc while CLK is low, but at the rising edge tc shares its charge with the discharged n5 and, through MQN, pulls c down, so the cell stores wrong values. A longer MQ6 leaks less, but it does not stop the charge sharing.
 
 The keeper was tried 0.15 um wide at lengths from 0.13 um to 1 um, and 0.30 um and 0.42 um wide at 0.13 um, each with retention above 1 us on both levels at fast. At 0.13 um long, the toggle rate at slow was 3.24 GHz at 0.15 um, 3.12 GHz at 0.30 um and 2.95 GHz at 0.42 um. The trial netlists are not kept. lclayout draws every gate 0.13 um long, and at 0.15 um it places the diffusion contact below the channel, where it breaks the kit's Act.b and pSD.d rules next to the VSS tie. 0.30 um is the narrowest width whose contacts fit inside its diffusion, so it was chosen.
 
@@ -198,17 +198,17 @@ All devices are sg13_lv_nmos or sg13_lv_pmos, one finger, L = 0.13 um. The first
 
 ### Schematic figures
 
-These are schematic figures from the sizing benches in benches/sizing, made by the commands above on cells/kn_nstspc_dff_1/kn_nstspc_dff_1.cdl. The methods are those of kn_tspc_dff_1, with the retention cases of doc/benches.md.
+These are schematic figures from the sizing benches in benches/sizing, made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_nstspc_dff_1/kn_nstspc_dff_1.cdl` on the code of commit 9ecb3f6. The methods are those of kn_tspc_dff_1.
 
 | figure | limit | typ (tt, 1.20 V, 25 C) | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) | least |
 |---|---|---|---|---|---|
 | toggle, highest clock | at least 2 GHz | 5.12 GHz | 3.12 GHz | 7.98 GHz | 3.12 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.65% | 1.61% | 1.80% | 1.80%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 2.94% | 2.82% | 2.71% | 2.94%, typ |
 | clock slope, 20% to 80% | at least 0.5 ns | 5.29 ns | above 10 ns | 2.04 ns | 2.04 ns, fast |
 
-tests/test_nstspc.py runs the retention bench at fast, searched up to 50 ns, on the cell and on the paper's circuit. The cell must hold 50 ns on both levels, and the paper's circuit must lose its state within 50 ns on at least one level, as the architecture predicts. The fault tc_cut of signoff/knitshift.toml cuts tc from MQN in a copy of the cell and expects that test of the cell to fail.
+tests/test_nstspc.py runs the retention bench at fast, searched up to 50 ns, on the cell and on the paper's circuit. The cell must hold 50 ns on both levels, and the paper's circuit must lose its state within 50 ns on at least one level, as the architecture predicts. The fault tc_cut of signoff/knitshift.toml cuts tc from MQN in a copy of the cell and expects signoff's logic check to fail on the rebuilt cell. In CI on 127f8c1 it did, with Q at 0 V where the model gives 1 in 11 of 23 steps at typ.
 
 ### Sign-off figures
 
@@ -219,7 +219,7 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 | toggle, highest clock | at least 2 GHz | 4.37 GHz | 2.67 GHz | 6.82 GHz | 2.67 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.06% | 0.910% | 1.18% | 1.18%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.96% | 1.73% | 2.10% | 2.10%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 6.31 ns | above 10 ns | 2.39 ns | 2.39 ns, fast |
 
 ### Retention
@@ -243,7 +243,7 @@ The layout is generated by lclayout 0.0.18 and the template post-pass, like that
 | gate area on CLK | 0.3146 um2 | 0.26 um2 | 0.2418 um2 |
 | diffusion area on Q | 1.0509 um2 | 1.0509 um2 | 0.6324 um2 |
 
-The area and wiring capacitance are the figures of `signoff run signoff/knitshift.toml` on the layout of this change, and the antenna areas those of lef/kn_nstspc_dff_1.lef.
+The area and wiring capacitance are the figures of `signoff run signoff/knitshift.toml` on commit 9ecb3f6, and the antenna areas those of lef/kn_nstspc_dff_1.lef.
 
 ## kn_nstspc_dff_2
 
@@ -264,10 +264,10 @@ kn_nstspc_dff_2 is kn_nstspc_dff_1, keeper included, with double output drive. I
 | toggle, highest clock | at least 2 GHz | 5.27 GHz | 3.35 GHz | 8.16 GHz | 3.35 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.59% | 1.51% | 1.53% | 1.59%, typ |
+| glitch, largest Q excursion | at most 20% of VDD | 2.44% | 2.34% | 2.38% | 2.44%, typ |
 | clock slope, 20% to 80% | at least 0.5 ns | 5.45 ns | above 10 ns | 2.12 ns | 2.12 ns, fast |
 
-The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_nstspc_dff_2/kn_nstspc_dff_2.cdl`.
+The rows were made by `.venv/bin/python benches/sizing/run.py --bench BENCH --cdl cells/kn_nstspc_dff_2/kn_nstspc_dff_2.cdl` on the code of commit 9ecb3f6.
 
 ### Sign-off figures
 
@@ -278,7 +278,7 @@ The figures and the retention quote come from the same run as those of kn_tspc_d
 | toggle, highest clock | at least 2 GHz | 4.63 GHz | 2.93 GHz | 7.23 GHz | 2.93 GHz, slow |
 | retention, clock low | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
 | retention, clock high | at least 50 ns | above 1 us | above 1 us | above 1 us | above 1 us at every corner |
-| glitch, largest Q excursion | at most 20% of VDD | 1.02% | 0.908% | 1.11% | 1.11%, fast |
+| glitch, largest Q excursion | at most 20% of VDD | 1.82% | 1.66% | 1.92% | 1.92%, fast |
 | clock slope, 20% to 80% | at least 0.5 ns | 6.46 ns | above 10 ns | 2.45 ns | 2.45 ns, fast |
 
 ### Retention
@@ -302,7 +302,7 @@ lclayout's own placement leaves pin Q with no free Metal2 track. cells/kn_nstspc
 | gate area on CLK | 0.338 um2 | 0.2418 um2 |
 | diffusion area on Q | 1.5438 um2 | 0.7161 um2 |
 
-The areas and wiring capacitances of both double-drive cells are the figures of `signoff run signoff/knitshift.toml` on the layouts of this change, and the antenna areas those of their LEF files.
+The areas and wiring capacitances of both double-drive cells are the figures of `signoff run signoff/knitshift.toml` on commit 9ecb3f6, and the antenna areas those of their LEF files.
 
 ## Liberty and Verilog views
 
@@ -316,13 +316,13 @@ Each central cell has a Liberty library at every corner, liberty/CELL__typ.lib, 
 
 max_transition is half of the clock-slope figure of the sign-off slope bench on the extracted netlist at that corner, and at most 2.5074 ns, the kit's largest slew. The figures are kept, rounded down, in cells/CELL/char.toml. The delay, power and constraint tables stop at max_transition, and the delay tables at max_capacitance.
 
-Two choices follow finding R9 of the architecture's design review. The clock's internal power is given separately for D low and D high, each with Q equal to D, with `when` "!D&!Q" and "D&Q", because a TSPC flip-flop discharges and precharges its node y on every clock cycle only while D is low. Each of the eight leakage states is defined by CLK, D and the stored Q, and is measured like signoff's own leakage deck, at the operating point seeded from the node voltages 2 ns after the last clock edge. Where that operating point keeps the stored value but moves a floating node towards the middle of the supply, the figure holds the crossover current of the gate that node drives. In kn_tspc_dff_1 at typ, the state CLK&D&Q reads 7.30 uW in Liberty, because floating node y settles at 0.70 V in the operating point and turns on the pull-up of qn against the N latch, while the transient draws 175 pW 2 ns after the edge (build/char/kn_tspc_dff_1__typ.json of `make lib` on this change). A state whose operating point loses the stored value is given by the transient's supply power over the 0.5 ns before that time, and signoff does not compare such a state. build/char/CELL__CORNER.json gives the transient figure of every state beside the Liberty one.
+Two choices follow finding R9 of the architecture's design review. The clock's internal power is given separately for D low and D high, each with Q equal to D, with `when` "!D&!Q" and "D&Q", because a TSPC flip-flop discharges and precharges its node y on every clock cycle only while D is low. Each of the eight leakage states is defined by CLK, D and the stored Q. Its figure is that of signoff's own leakage deck, the operating point seeded from the node voltages 2 ns after the last clock edge, where that operating point keeps Q and draws no more than the held state. Otherwise it is the held state's mean power in the transient over the 0.5 ns that end at that time (finding R23 of the design review). In kn_tspc_dff_1 at typ, the state CLK&D&Q reads 217 pW in Liberty, because the cell holds floating node y at 1.17 V and draws that much, while the operating point lets y settle at 0.70 V, turns on the pull-up of qn against the N latch and draws 7.30 uW (build/char/kn_tspc_dff_1__typ.json of `make lib` on commit 9ecb3f6). The Leakage section of the Benches and characterisation rules gives the method and the second figure of each such state, and build/char/CELL__CORNER.json gives both powers of every state with the nodes that the operating point moved.
 
 The Verilog model is written from the typical Liberty by `python -m knitshift.views verilog`. Its register starts at X, as the cell does at power-up, and takes D on the rising edge of CLK. Its specify block gives CLK to Q and the setup, hold and pulse-width checks from the typical tables at an input slew of 0.05 ns and a load of 5 fF. Icarus Verilog ignores the timing checks.
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` on the change that searched each constraint to 0.5 ps, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` on commit 9ecb3f6, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
@@ -334,7 +334,7 @@ This section compares the Liberty of the four central flip-flops with that of sg
 
 sg13g2_dfrbpq_1 is not an equal comparison. It has an asynchronous reset and a static master-slave latch pair, so its delay, capacitance and leakage carry the devices of the reset, and its latches keep their state at any clock level, which ours do only for the retention times given above. Each ratio is ours over the kit's, so a negative ratio means that the two constraints have opposite signs. Our clock energy with D = 1 is near zero because no precharged node of ours is discharged in that state, and the clock's gate charge comes from the clock's driver, not from VDD. The rise_power of that state is negative and its fall_power positive and nearly equal, so over a cycle the supply gives about as much as it takes back.
 
-Our leakage figures are taken at the operating point seeded from the state 2 ns after the last clock edge, as signoff's own leakage deck does. The node voltages of a transient at that time seed the operating point of each state. A floating node has no DC path, so the operating point may move it, and a state whose floating node the operating point moves shows the crossover current of the gates on that node. Where the operating point loses the stored value, the state's figure is instead the mean supply power of the transient over the last 0.5 ns before that time. knitshift.char describes the method with its function leakage(). cell_leakage_power is the mean of the eight states in our Liberty, so it follows the greatest state, which lies far above the kit's, while our least states lie below the kit's.
+Our leakage figures follow the Leakage section of the Benches and characterisation rules. A state whose DC operating point keeps Q and draws no crossover current takes the operating point's figure, as signoff's own leakage deck does. The other states take the power that the cell draws 2 ns after the edge in a transient, which in many states still includes the current of floating nodes settling after the edge and falls further over a longer hold. cell_leakage_power is the mean of the eight states in our Liberty.
 
 Made by `python -m knitshift.compare --liberty-dir build/liberty` from kn_tspc_dff_1__typ.lib, kn_tspc_dff_2__typ.lib, kn_nstspc_dff_1__typ.lib, kn_nstspc_dff_2__typ.lib, kn_tspc_dff_1__slow.lib, kn_tspc_dff_2__slow.lib, kn_nstspc_dff_1__slow.lib, kn_nstspc_dff_2__slow.lib, kn_tspc_dff_1__fast.lib, kn_tspc_dff_2__fast.lib, kn_nstspc_dff_1__fast.lib, kn_nstspc_dff_2__fast.lib in build/liberty and sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib, sg13g2_stdcell_fast_1p32V_m40C.lib in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib.
 
@@ -344,58 +344,58 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 259.6 | 180.8 (0.696) | 144.4 (0.556) | 181.3 (0.698) | 144.9 (0.558) |
-| CLK to Q, Q falling | ps | 246.8 | 181.7 (0.736) | 169.5 (0.687) | 216.8 (0.878) | 202.6 (0.821) |
-| setup, D rising | ps | 126.1 | 5.327 (0.0422) | 2.931 (0.0232) | 23.27 (0.185) | 13.13 (0.104) |
-| setup, D falling | ps | 120.7 | 148.2 (1.23) | 177.0 (1.47) | 139.9 (1.16) | 140.4 (1.16) |
-| hold, D rising | ps | -71.56 | 57.68 (-0.806) | 59.24 (-0.828) | 58.96 (-0.824) | 69.75 (-0.975) |
-| hold, D falling | ps | -42.82 | -89.92 (2.10) | -116.5 (2.72) | -81.18 (1.90) | -81.41 (1.90) |
-| CLK capacitance | fF | 2.770 | 3.720 (1.34) | 3.557 (1.28) | 4.113 (1.48) | 4.307 (1.55) |
-| clock energy per cycle, D = 0 | fJ | 20.81 | 10.80 (0.519) | 12.69 (0.610) | 11.25 (0.540) | 13.75 (0.661) |
-| clock energy per cycle, D = 1 | fJ | 31.43 | 0.003059 (0.0000973) | -0.005448 (-0.000173) | -0.002889 (-0.0000919) | -0.003558 (-0.000113) |
-| leakage, cell_leakage_power | pW | 510.5 | 919600 (1800) | 1050000 (2060) | 963700 (1890) | 1052000 (2060) |
-| leakage, least state | pW | 443.2 | 169.1 (0.382) | 252.4 (0.569) | 154.2 (0.348) | 133.0 (0.300) |
-| leakage, greatest state | pW | 593.7 | 7299000 (12300) | 8134000 (13700) | 7624000 (12800) | 8384000 (14100) |
-| least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&!D&Q |
-| greatest leakage state | | !CLK&D&RESET_B&!Q | CLK&D&Q | CLK&D&Q | CLK&D&Q | CLK&D&Q |
+| CLK to Q, Q rising | ps | 259.6 | 180.8 (0.696) | 146.7 (0.565) | 181.3 (0.698) | 144.9 (0.558) |
+| CLK to Q, Q falling | ps | 246.8 | 181.7 (0.736) | 156.3 (0.633) | 216.8 (0.878) | 202.6 (0.821) |
+| setup, D rising | ps | 126.1 | 5.327 (0.0422) | 5.873 (0.0466) | 23.27 (0.185) | 13.13 (0.104) |
+| setup, D falling | ps | 120.7 | 148.2 (1.23) | 137.8 (1.14) | 139.9 (1.16) | 140.4 (1.16) |
+| hold, D rising | ps | -71.56 | 57.68 (-0.806) | 51.49 (-0.720) | 58.96 (-0.824) | 69.75 (-0.975) |
+| hold, D falling | ps | -42.82 | -89.92 (2.10) | -84.13 (1.96) | -81.18 (1.90) | -81.41 (1.90) |
+| CLK capacitance | fF | 2.770 | 3.720 (1.34) | 3.452 (1.25) | 4.113 (1.48) | 4.307 (1.55) |
+| clock energy per cycle, D = 0 | fJ | 20.81 | 10.80 (0.519) | 10.86 (0.522) | 11.25 (0.540) | 13.75 (0.661) |
+| clock energy per cycle, D = 1 | fJ | 31.43 | 0.003059 (0.0000973) | -0.003927 (-0.000125) | -0.002889 (-0.0000919) | -0.003558 (-0.000113) |
+| leakage, cell_leakage_power | pW | 510.5 | 6573 (12.9) | 11080 (21.7) | 2546 (4.99) | 3162 (6.19) |
+| leakage, least state | pW | 443.2 | 169.1 (0.382) | 252.4 (0.569) | 154.2 (0.348) | 120.5 (0.272) |
+| leakage, greatest state | pW | 593.7 | 32170 (54.2) | 31940 (53.8) | 13230 (22.3) | 17950 (30.2) |
+| least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&D&Q |
+| greatest leakage state | | !CLK&D&RESET_B&!Q | !CLK&!D&Q | !CLK&!D&Q | CLK&D&!Q | CLK&D&!Q |
 
 ### slow, 1.08 V, 125 C
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 387.9 | 271.0 (0.699) | 211.7 (0.546) | 272.3 (0.702) | 212.3 (0.547) |
-| CLK to Q, Q falling | ps | 374.9 | 279.4 (0.745) | 258.5 (0.690) | 327.6 (0.874) | 303.1 (0.809) |
-| setup, D rising | ps | 207.0 | 10.65 (0.0515) | 5.162 (0.0249) | 18.97 (0.0916) | 11.27 (0.0545) |
-| setup, D falling | ps | 187.1 | 208.8 (1.12) | 254.6 (1.36) | 204.6 (1.09) | 205.3 (1.10) |
-| hold, D rising | ps | -114.3 | 81.35 (-0.711) | 84.02 (-0.735) | 87.73 (-0.767) | 103.6 (-0.906) |
-| hold, D falling | ps | -57.85 | -120.9 (2.09) | -50.24 (0.868) | -113.9 (1.97) | -114.6 (1.98) |
-| CLK capacitance | fF | 2.587 | 3.616 (1.40) | 3.446 (1.33) | 3.991 (1.54) | 4.178 (1.62) |
-| clock energy per cycle, D = 0 | fJ | 16.72 | 8.939 (0.534) | 10.41 (0.622) | 9.100 (0.544) | 11.15 (0.667) |
-| clock energy per cycle, D = 1 | fJ | 29.35 | 0.006185 (0.000211) | -0.003305 (-0.000113) | -0.001275 (-0.0000434) | -0.001999 (-0.0000681) |
-| leakage, cell_leakage_power | pW | 2384 | 221700 (93.0) | 227600 (95.5) | 244100 (102) | 235300 (98.7) |
-| leakage, least state | pW | 2038 | 762.8 (0.374) | 1271 (0.623) | 755.1 (0.370) | 977.2 (0.479) |
-| leakage, greatest state | pW | 2901 | 1703000 (587) | 1721000 (593) | 1820000 (627) | 1829000 (631) |
-| least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&!D&Q |
-| greatest leakage state | | !CLK&D&RESET_B&!Q | CLK&D&Q | CLK&D&Q | CLK&D&Q | CLK&D&Q |
+| CLK to Q, Q rising | ps | 387.9 | 271.0 (0.699) | 216.1 (0.557) | 272.3 (0.702) | 212.3 (0.547) |
+| CLK to Q, Q falling | ps | 374.9 | 279.4 (0.745) | 236.0 (0.630) | 327.6 (0.874) | 303.1 (0.809) |
+| setup, D rising | ps | 207.0 | 10.65 (0.0515) | 11.08 (0.0536) | 18.97 (0.0916) | 11.27 (0.0545) |
+| setup, D falling | ps | 187.1 | 208.8 (1.12) | 192.3 (1.03) | 204.6 (1.09) | 205.3 (1.10) |
+| hold, D rising | ps | -114.3 | 81.35 (-0.711) | 70.59 (-0.617) | 87.73 (-0.767) | 103.6 (-0.906) |
+| hold, D falling | ps | -57.85 | -120.9 (2.09) | -112.7 (1.95) | -113.9 (1.97) | -114.6 (1.98) |
+| CLK capacitance | fF | 2.587 | 3.616 (1.40) | 3.340 (1.29) | 3.991 (1.54) | 4.178 (1.62) |
+| clock energy per cycle, D = 0 | fJ | 16.72 | 8.939 (0.534) | 8.886 (0.531) | 9.100 (0.544) | 11.15 (0.667) |
+| clock energy per cycle, D = 1 | fJ | 29.35 | 0.006185 (0.000211) | -0.0008364 (-0.0000285) | -0.001275 (-0.0000434) | -0.001999 (-0.0000681) |
+| leakage, cell_leakage_power | pW | 2384 | 8350 (3.50) | 9531 (4.00) | 4889 (2.05) | 5819 (2.44) |
+| leakage, least state | pW | 2038 | 762.8 (0.374) | 1271 (0.623) | 755.1 (0.370) | 808.0 (0.396) |
+| leakage, greatest state | pW | 2901 | 39690 (13.7) | 39170 (13.5) | 17080 (5.89) | 23160 (7.99) |
+| least leakage state | | CLK&!D&!RESET_B&!Q | CLK&!D&!Q | CLK&!D&!Q | !CLK&!D&!Q | CLK&D&Q |
+| greatest leakage state | | !CLK&D&RESET_B&!Q | !CLK&!D&Q | !CLK&!D&Q | CLK&D&!Q | CLK&D&!Q |
 
 ### fast, 1.32 V, -40 C
 
 | figure | unit | sg13g2_dfrbpq_1 | kn_tspc_dff_1 | kn_tspc_dff_2 | kn_nstspc_dff_1 | kn_nstspc_dff_2 |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 105.5 (0.595) | 128.0 (0.721) | 105.6 (0.595) |
-| CLK to Q, Q falling | ps | 172.0 | 123.8 (0.720) | 115.4 (0.671) | 145.5 (0.846) | 135.6 (0.788) |
-| setup, D rising | ps | 85.79 | -0.2056 (-0.00240) | 0.5295 (0.00617) | 32.44 (0.378) | 16.16 (0.188) |
-| setup, D falling | ps | 74.79 | 106.3 (1.42) | 122.9 (1.64) | 100.4 (1.34) | 98.84 (1.32) |
-| hold, D rising | ps | -51.19 | 46.14 (-0.901) | 45.54 (-0.890) | 44.36 (-0.867) | 48.40 (-0.946) |
-| hold, D falling | ps | -27.77 | -67.20 (2.42) | -85.34 (3.07) | -54.16 (1.95) | -54.31 (1.96) |
-| CLK capacitance | fF | 2.993 | 3.834 (1.28) | 3.678 (1.23) | 4.251 (1.42) | 4.453 (1.49) |
-| clock energy per cycle, D = 0 | fJ | 25.71 | 13.37 (0.520) | 15.79 (0.614) | 14.00 (0.545) | 16.93 (0.658) |
-| clock energy per cycle, D = 1 | fJ | 38.64 | -0.0004471 (-0.0000116) | -0.006654 (-0.000172) | -0.001373 (-0.0000355) | 0.03426 (0.000887) |
-| leakage, cell_leakage_power | pW | 1055 | 2407000 (2280) | 9619000 (9110) | 851100 (806) | 1676000 (1590) |
-| leakage, least state | pW | 915.6 | 207.0 (0.226) | 529.8 (0.579) | 290.9 (0.318) | 485.0 (0.530) |
-| leakage, greatest state | pW | 1183 | 6517000 (5510) | 32120000 (27100) | 6779000 (5730) | 13170000 (11100) |
-| least leakage state | | !CLK&D&!RESET_B&!Q | CLK&!D&Q | CLK&!D&!Q | !CLK&!D&!Q | !CLK&!D&!Q |
-| greatest leakage state | | CLK&D&RESET_B&!Q | CLK&D&Q | !CLK&D&!Q | CLK&D&Q | CLK&D&Q |
+| CLK to Q, Q rising | ps | 177.5 | 128.1 (0.722) | 107.3 (0.604) | 128.0 (0.721) | 105.6 (0.595) |
+| CLK to Q, Q falling | ps | 172.0 | 123.8 (0.720) | 107.1 (0.623) | 145.5 (0.846) | 135.6 (0.788) |
+| setup, D rising | ps | 85.79 | -0.2056 (-0.00240) | 0.3876 (0.00452) | 32.44 (0.378) | 16.16 (0.188) |
+| setup, D falling | ps | 74.79 | 106.3 (1.42) | 99.91 (1.34) | 100.4 (1.34) | 98.84 (1.32) |
+| hold, D rising | ps | -51.19 | 46.14 (-0.901) | 42.45 (-0.829) | 44.36 (-0.867) | 48.40 (-0.946) |
+| hold, D falling | ps | -27.77 | -67.20 (2.42) | -62.46 (2.25) | -54.16 (1.95) | -54.31 (1.96) |
+| CLK capacitance | fF | 2.993 | 3.834 (1.28) | 3.574 (1.19) | 4.251 (1.42) | 4.453 (1.49) |
+| clock energy per cycle, D = 0 | fJ | 25.71 | 13.37 (0.520) | 13.56 (0.527) | 14.00 (0.545) | 16.93 (0.658) |
+| clock energy per cycle, D = 1 | fJ | 38.64 | -0.0004471 (-0.0000116) | -0.004806 (-0.000124) | -0.001373 (-0.0000355) | 0.03426 (0.000887) |
+| leakage, cell_leakage_power | pW | 1055 | 9263 (8.78) | 9911 (9.39) | 3166 (3.00) | 46980 (44.5) |
+| leakage, least state | pW | 915.6 | 350.5 (0.383) | 512.5 (0.560) | 290.9 (0.318) | 485.0 (0.530) |
+| leakage, greatest state | pW | 1183 | 27330 (23.1) | 27290 (23.1) | 12180 (10.3) | 204200 (173) |
+| least leakage state | | !CLK&D&!RESET_B&!Q | CLK&D&Q | CLK&!D&Q | !CLK&!D&!Q | !CLK&!D&!Q |
+| greatest leakage state | | CLK&D&RESET_B&!Q | !CLK&!D&Q | !CLK&!D&Q | CLK&D&!Q | CLK&!D&Q |
 
 ## Multiple fingers and multipliers
 
