@@ -137,12 +137,12 @@ Findings
    * - R24. Liberty was read by a parser of our own
      - knitshift/liberty.py (442 lines) read every Liberty file, while liberty-parser was pinned in pyproject.toml and unused.
      - minor
-     - knitshift.compare and the Verilog writer read Liberty with liberty-parser, and our reader is removed. liberty-parser reads every Liberty file of the project and the kit, and the Verilog models and comparison tables came out byte for byte the same.
+     - knitshift.compare and the Verilog writer read Liberty with liberty-parser, through the small layer knitshift.liberty_files that names the file and group in each message, and our reader is removed. liberty-parser reads every Liberty file of the project and the kit, and the Verilog models and comparison tables came out byte for byte the same.
      - tests/test_verilog.py and tests/test_compare.py. Three cases that liberty-parser accepts or misreads are listed in signoff/pending (project:liberty).
    * - R25. The characteriser, the benches, the datasheet and the Verilog writer knew only a rising-edge D, CLK, Q flip-flop
      - The toggle bench ran a wrapper of kn_tspc_dff_1 with an inverter on its clock as if it were rising-edge, sampled the wrong phase and printed 4.52 GHz with exit 0 in our run of the old code (4.58 GHz in the review's).
      - serious
-     - Not fixed in full. knitshift.char and the four benches refuse by name a cell whose char.toml gives another edge or other pins, or that has none. The pin roles and function in char.toml come with the next cells.
+     - Not fixed in full. knitshift.char and the four benches, which read char.toml through knitshift.char, refuse by name a cell whose char.toml gives another edge or other pins, or that has none. The pin roles and function in char.toml come with the next cells.
      - tests/test_bench.py with tests/cases/kn_wrapped_dffn_1.spice, tests/test_char.py, and project:char:pin_roles, which stands for the rest.
 
 Cases from a second review of the plan

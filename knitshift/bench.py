@@ -43,8 +43,6 @@ LONGEST_HOLD = 1000 * NS
 FLIP_FLOP_PINS = {"D", "CLK", "Q", "VDD", "VSS"}
 INVERTER_PINS = {"A", "Y", "VDD", "VSS"}
 KIT_PREFIX = "sg13g2_"
-# The only roles of cells/CELL/char.toml that the benches support
-ROLES = {"clock": "CLK", "edge": "rising", "data": "D", "output": "Q"}
 CLOCK_INVERTER = "sg13g2_inv_4"
 LOAD_INVERTER = "sg13g2_inv_1"
 
@@ -297,18 +295,11 @@ def subcircuits(netlist):
 
 
 def check_roles(cell, root=PROJECT_ROOT):
-    """Refuse a cell whose cells/CELL/char.toml is missing or gives roles that the benches do not support."""
-    path = Path(root) / "cells" / cell / "char.toml"
-    if not path.is_file():
-        raise BenchError(f"{cell} is refused: it has no {path}, so its pin roles are unknown")
+    """Refuse a cell whose cells/CELL/char.toml is missing or gives roles that knitshift.char does not support."""
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{cell} is refused: {path} cannot be read: {error}") from None
-    for role, supported in ROLES.items():
-        if data.get(role) != supported:
-            raise BenchError(f"{cell} is refused: {path} gives {role} {data.get(role)!r}, "
-                             f"and the benches support only {supported!r}")
+        char.read_cell(cell, Path(root))
+    except char.CharError as error:
+        raise BenchError(f"{cell} is refused: {error}") from None
 
 
 def flip_flops(pins, root=PROJECT_ROOT):

@@ -101,7 +101,6 @@ LONGER_HOLD = 10
 LEAKAGE_AGREEMENT = 1.5
 
 
-
 class CharError(Exception):
     """The characterisation cannot run or gives no valid figure."""
 
@@ -325,30 +324,11 @@ class Table:
         clock, data, load, end = self.preset
         self.state = []
         waves = self.transient([(clock, data, load)], end, QUIET_STEP, 0.0, False, nodes=True)
-        path = self.folder / f"{self.name}_run{self.count - 1}.nodes"
-        if not path.is_file():
-            raise CharError(f"{path} was not written")
-        for line in path.read_text().splitlines():
-            words = line.replace("=", " ").split()
-            if not words or words[0] != ".ic":
-                continue
-            if len(words) != 3 or not (words[1].startswith("v(") and words[1].endswith(")")):
-                raise CharError(f"{path}: cannot read the line {line.strip()!r}")
-            node = words[1][2:-1]
-            for port in ("clk", "d", "q"):
-                if node == f"{port}0":
-                    node = f"{port}{{copy}}"
-            if node.startswith("x0."):
-                node = "x{copy}." + node[3:]
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise CharError(f"{path}: cannot read the line {line.strip()!r}") from None
-            if "{copy}" in node:
-                self.state.append((node, value))
-        if not any(node.startswith("x{copy}.") for node, _ in self.state) or \
-                not any(node == "q{copy}" for node, _ in self.state):
-            raise CharError(f"{path} holds no node voltages of the cell")
+        for node, value in read_nodes(self.folder / f"{self.name}_run{self.count - 1}.nodes").items():
+            if node in ("clk0", "d0", "q0"):
+                self.state.append((node[:-1] + "{copy}", value))
+            elif node.startswith("x0."):
+                self.state.append(("x{copy}." + node[3:], value))
         return waves
 
     def run(self, copies, stop, max_step, nodes=False, whole=False, windows=()):
@@ -1020,8 +1000,8 @@ def constraint_table(context, name):
 LEAKAGE_STATES = [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
 
 
-def read_nodes(path, prefix=""):
-    """Node voltages of a wrnodev file, by node name without the prefix; every line must read."""
+def read_nodes(path):
+    """Node voltages of a wrnodev file by node name; every line must read."""
     if not path.is_file():
         raise CharError(f"{path} was not written")
     voltages = {}
@@ -1037,9 +1017,7 @@ def read_nodes(path, prefix=""):
             raise CharError(f"{path}: cannot read the line {line.strip()!r}") from None
         if not math.isfinite(value):
             raise CharError(f"{path}: cannot read the line {line.strip()!r}")
-        node = words[1][2:-1]
-        if node.startswith(prefix):
-            voltages[node[len(prefix):]] = value
+        voltages[words[1][2:-1]] = value
     if not any(node.startswith("x0.") for node in voltages) or "q0" not in voltages:
         raise CharError(f"{path} holds no node voltages of the cell")
     return voltages

@@ -23,8 +23,8 @@ import klayout.db as kdb
 
 from knitshift import schematic as cell_schematic
 from knitshift import template as cell_template
-from knitshift.compare import (LibertyError, attribute, interpolate, name_of, one_group, read_liberty, table,
-                               timing_type)
+from knitshift.liberty_files import (LibertyError, attribute, interpolate, name_of, one_group, read_liberty,
+                                     table, timing_type)
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 BUILD = PROJECT_ROOT / "build"

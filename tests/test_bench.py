@@ -24,7 +24,8 @@ HEADER = """.lib /models/cornerMOSlv.lib mos_tt
 .temp 27
 .param vdd=1.2
 """
-ROLES = 'clock = "CLK"\nedge = "rising"\ndata = "D"\noutput = "Q"\n'
+ROLES = ('clock = "CLK"\nedge = "rising"\ndata = "D"\noutput = "Q"\n'
+         'loads_pf = [0.001, 0.004, 0.012, 0.03, 0.07]\n[clock_slope_ns]\ntyp = 2.0\n')
 
 
 @pytest.fixture
@@ -947,7 +948,7 @@ def test_falling_edge_wrapper_is_refused(monkeypatch, build, capsys, name):
     every_search_passes(monkeypatch)
     netlist = (CASES / f"{WRAPPED}.spice").read_text() + WRAPPED_PARTS
     roles = {WRAPPED: (CASES / f"{WRAPPED}.toml").read_text(), "kn_tspc_dff_1": ROLES}
-    refused(capsys, arguments(build, name, netlist, roles=roles), name, WRAPPED, "edge 'falling'")
+    refused(capsys, arguments(build, name, netlist, roles=roles), name, WRAPPED, "edge 'falling' is not characterised")
 
 
 @pytest.mark.parametrize("name", BENCH_NAMES)
@@ -955,21 +956,22 @@ def test_cell_without_char_toml_is_refused(monkeypatch, build, capsys, name):
     every_search_passes(monkeypatch)
     netlist = (CASES / f"{WRAPPED}.spice").read_text() + WRAPPED_PARTS
     refused(capsys, arguments(build, name, netlist, roles={"kn_tspc_dff_1": ROLES}), name, WRAPPED,
-            f"no {build / 'root' / 'cells' / WRAPPED / 'char.toml'}")
+            f"unknown cell {WRAPPED!r}: no cells/{WRAPPED}/char.toml")
 
 
 # Pins of the subcircuit, its char.toml, and the reason given
 UNSUPPORTED = {
-    "clock_n_roles": ("D CLK_N Q VDD VSS", ROLES.replace('"CLK"', '"CLK_N"').replace("rising", "falling"),
-                      "clock 'CLK_N'"),
+    "clock_n_roles": ("D CLK_N Q VDD VSS", ROLES.replace('"CLK"', '"CLK_N"'),
+                      "has clock, data and output pins CLK_N, D, Q"),
+    "falling_roles": ("D CLK_N Q VDD VSS", ROLES.replace("rising", "falling"), "edge 'falling' is not characterised"),
     "clock_n_pins": ("D CLK_N Q VDD VSS", ROLES, "pins D CLK_N Q VDD VSS"),
     "slice_roles": ("D0 D1 CLK Y VDD VSS", ROLES.replace('"D"', '["D0", "D1"]').replace('"Q"', '"Y"'),
-                    "data ['D0', 'D1']"),
+                    "has clock, data and output pins CLK, ['D0', 'D1'], Y"),
     "slice_pins": ("D0 D1 CLK Y VDD VSS", ROLES, "pins D0 D1 CLK Y VDD VSS"),
-    "two_outputs": ("D CLK Q0 Q1 VDD VSS", ROLES.replace('"Q"', '["Q0", "Q1"]'), "output ['Q0', 'Q1']"),
+    "two_outputs": ("D CLK Q0 Q1 VDD VSS", ROLES.replace('"Q"', '["Q0", "Q1"]'), "has clock, data and output pins CLK, D, ['Q0', 'Q1']"),
     "extra_pin": ("D CLK Q QN VDD VSS", ROLES, "pins D CLK Q QN VDD VSS"),
-    "no_edge": ("D CLK Q VDD VSS", ROLES.replace('edge = "rising"\n', ""), "edge None"),
-    "garbled": ("D CLK Q VDD VSS", ROLES.replace('"rising"', '"rising'), "cannot be read"),
+    "no_edge": ("D CLK Q VDD VSS", ROLES.replace('edge = "rising"\n', ""), "edge is missing"),
+    "garbled": ("D CLK Q VDD VSS", ROLES.replace('"rising"', '"rising'), "char.toml: Illegal character"),
 }
 
 

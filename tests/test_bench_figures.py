@@ -17,7 +17,7 @@ import pytest
 
 from conftest import fresh_folder
 from knitshift import bench, char, spice
-from knitshift.compare import attribute, interpolate, one_group, read_liberty, table, timings
+from knitshift.liberty_files import attribute, interpolate, one_group, read_liberty, table, timings
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "kn_tspc_dff_1"

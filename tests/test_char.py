@@ -5,7 +5,7 @@ import pytest
 
 from conftest import fresh_folder
 from knitshift import char, spice
-from knitshift.compare import attribute, one_group, read_liberty, table, timing_type, timings
+from knitshift.liberty_files import attribute, one_group, read_liberty, table, timing_type, timings
 from knitshift.views import BUILD
 
 

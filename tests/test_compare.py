@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from conftest import CASES, fresh_folder
-from knitshift import compare
+from knitshift import compare, liberty_files
 
 OURS = CASES / "kn_compare_dff_1.lib"
 OUR_CELL = "kn_compare_dff_1"
@@ -219,7 +219,7 @@ def test_units_are_converted(folder):
 def test_unit_scales():
     text = ('library (units) { time_unit : "10ps"; voltage_unit : "1mV"; leakage_power_unit : "1nW"; '
             "capacitive_load_unit (1,ff); }")
-    scale = compare.units(compare.parse_liberty(text))
+    scale = compare.units(liberty_files.parse_liberty(text))
 
     # Table energy is in load units times voltage units squared
     assert scale == pytest.approx({"time": 1e-11, "capacitance": 1e-15, "energy": 1e-21, "leakage": 1e-9},

@@ -48,11 +48,6 @@ def test_node_file_is_read(tmp_path):
     assert voltages["q0"] == 1.2
 
 
-def test_node_file_with_prefix(tmp_path):
-    text = NODES.replace("v(", "v(xs3.") + ".ic v(xs4.x0.y) = 0.2\n"
-    assert char.read_nodes(write(tmp_path, text), "xs3.")["x0.y"] == 1.1693
-
-
 @pytest.mark.parametrize("text, message", [
     ("", "holds no node voltages"),
     ("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n", "holds no node voltages"),
@@ -153,7 +148,7 @@ def test_crossover_state_agrees_with_longer_hold(cell, corner, name):
     entry = states[name]
     if entry["method"] != "transient, crossover at the operating point":
         return
-    assert char.agrees(entry["power_w"], entry["longer_power_w"], char.LEAKAGE_AGREEMENT), \
+    assert char.leakage_disagreements([entry]) == [], \
         f"{entry['power_w'] * 1e12:.1f} pW held 2 ns, {entry['longer_power_w'] * 1e12:.1f} pW held 20 ns"
 
 

@@ -8,8 +8,8 @@ import pytest
 from conftest import CASES, fresh_folder
 from knitshift import template as cell_template
 from knitshift import views
-from knitshift.compare import (LibertyError, attribute, interpolate, one_group, parse_liberty, read_liberty, table,
-                               timings)
+from knitshift.liberty_files import (LibertyError, attribute, interpolate, one_group, parse_liberty, read_liberty,
+                                     table, timings)
 
 DFF = CASES / "kn_example_dff_1.lib"
 DFFN = CASES / "kn_example_dffn_1.lib"

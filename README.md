@@ -75,7 +75,7 @@ Every other cell of the library is listed in signoff/pending until it is built. 
 | cells/CELL/CELL.cdl | schematic |
 | cells/CELL/char.toml | the cell's pins, loads and clock-slope figures for characterisation |
 | tech/sg13g2_lclayout.py | lclayout technology file, read from the kit's files |
-| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, ngspice runner, characteriser, benches and the comparison with the kit |
+| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, Liberty access through liberty-parser, ngspice runner, characteriser, benches and the comparison with the kit |
 | lef/, liberty/, verilog/ | committed LEF, Liberty and Verilog, copied from build/ by `make views` |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
