@@ -3,7 +3,7 @@ Design review
 
 Before any work, three reviewers who had no part in the plan worked failing cases against it, one in ordinary operation, one at limits, errors and mode changes, and one against the budgets. Most cases were shown with small ngspice or lclayout trials on schematic-level or trial netlists, not on the project's cells. Each finding below changed the architecture, and no requirement was eased.
 
-Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells. R20 came from the review of the central cells, with a profile of the characteriser, and R21 to R25 from a later review of the central cells that ran them as a user would and read the code and tests.
+Findings R16 to R19 came later, from a review of the first landing that built it as a new user would and routed kn_tspc_dff_1 in an OpenROAD block with the kit's cells. R20 came from the review of the central cells, with a profile of the characteriser, and R21 to R25 from a later review of the central cells that ran them as a user would and read the code and tests. R26 to R30 came from one fresh reviewer of the block plan, with an Icarus trial on our generated models and a Python model of the checker.
 
 The last column names the test or run that covers each fix. Where the part that carries it is not built yet, the column says so and gives the row of signoff/pending that stands for it.
 
@@ -144,6 +144,31 @@ Findings
      - serious
      - Not fixed in full. knitshift.char and the four benches, which read char.toml through knitshift.char, refuse by name a cell whose char.toml gives another edge or other pins, or that has none. The pin roles and function in char.toml come with the next cells.
      - tests/test_bench.py with tests/cases/kn_wrapped_dffn_1.spice, tests/test_char.py, and project:char:pin_roles, which stands for the rest.
+   * - R26. The divider's reset stopped the word clock, so the generator never filled
+     - With D = NOR(Q, RST), CLKW made one edge in 40 CLK cycles of reset, and the generator read xxxxxxx at the release and 40 cycles later, so SER_OUT stayed X. In silicon a power-up of all zeros would have locked it.
+     - serious
+     - The divider has its own reset RST_DIV, released first, and RST is held at least eight CLKW cycles after it. The divider's feedback comes from divider_shadow, a copy on the same clock, because clock tree synthesis crashed on the CLKW net feeding its own source (doc/block.md).
+     - The cocotb test on the RTL and the routed netlist (tests/test_block.py), checks 1 (CLKW rose 10 times in 20 CLK cycles of RST) and 2 (1111111 at each release).
+   * - R27. The serial loop was timed by nothing, and the receiver sampled where SER_OUT changes
+     - At fast the multiplexer's select-to-output delay is 57 to 103 ps against a hold of 23 to 51 ps for our sampler, and the falling sampler's clock passes a kit inverter, so its margin is about -14 to +60 ps at zero skew. Clock tree synthesis puts the select ahead of the flip-flops, and Icarus at zero delay receives the right bit by event order.
+     - serious
+     - Not fixed in full. block/constraint.sdc gives SER_OUT an output delay and SER_IN an input delay at both edges of CLK with a loop delay of a quarter period, both referred to the clock at our own flip-flops, and the cocotb loop applies the same delay. The block meets setup and hold at slow and fast with them at a 3.6 ns period. The simulation with the flow's SDF and the rate search come with the block's timing issue.
+     - ``make block`` in CI (reports/6_finish.rpt, no setup or hold violation), check 9 of the cocotb test, the arrivals at the final select in doc/block.md, and project:block:sdf and project:block:sta_rate, which stand for the rest.
+   * - R28. The checker's start window was shorter than the latency from the generator to the checker
+     - The ones that fill the generator during reset break the recurrence, and with a latency of 8 bits or more the Python model set ERR at the first checked bit. A test that looks at ERR only during reset would pass.
+     - serious
+     - The latency was counted through the RTL edge by edge (doc/block.md), five CLKW cycles or 20 bits, and the start counter arms the checker after as many CLKW edges. The test requires ERR low after every release.
+     - The cocotb test, checks 5 and 7, on both netlists. A scratch copy with a window of four words set ERR 19 bits after the release.
+   * - R29. An all-zero stream passed the checker
+     - SER_IN held low satisfies 0 = 0 XOR 0 for ever, so a dead link reads as free of errors.
+     - serious
+     - A history of seven zeros also sets ERR.
+     - The cocotb test, check 8 (ERR rose 23 bits after the release with SER_IN held low), on both netlists.
+   * - R30. The flow read none of our Liberty and repaired at one corner
+     - On the ihp-sg13g2 platform LIB_FILES is the kit's typical Liberty plus ADDITIONAL_TYP_LIBS only, so synthesis cannot resolve our cells from ADDITIONAL_LIBS, and adding our Verilog models instead lets Yosys build kit flip-flops in their place. Hold repair at typ leaves fast hold violations that no period can fix.
+     - serious
+     - block/config.mk passes our Liberty through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS with CORNERS = "slow fast", and no model of ours is a flow source.
+     - tests/test_block_flow.py (synthesis without our Liberty fails on a kn cell), ``make block`` in CI, and signoff's routed check, which finds every row cell in the routed block.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -422,3 +447,60 @@ Findings while the benches were built
      - minor
      - Every instance is joined by pin name.
      - tests/test_bench.py, test_clock_and_feedback_inverters_are_joined_by_pin_name.
+
+Findings on the block as built
+------------------------------
+
+Before the block landed, one fresh reviewer was given the Block section of the architecture, findings R14 and R26 to R30 and the block as built, with its three departures from the letter of the plan (the divider's copy, the release of dont_touch for the clock tree and the loop constraints). The reviewer ran the flow, OpenSTA and Icarus on a copy of the project, among them an SDF simulation of the routed block that the project does not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1\. SER_IN's window came from a path that cannot move SER_OUT
+     - The SDC gave SER_IN 0.0 to 0.6 ns after the clock at ser_out_first/CLK, from the path through ser_out_hold, whose change reaches the multiplexer while the other input is selected. SER_OUT moves only with the select, 0.06 to 0.16 ns after that clock, so STA stopped at a period of 3.4 ns where the loop itself works down to about 1.3 ns.
+     - serious
+     - Not fixed in full. The window is now the select path's, 0.0 to 0.2 ns, read from the routed block and rounded outward. A check of the window on each build, and timing of the loop on the routed block, come with the rate search.
+     - ``make block`` in CI (no setup or hold violation at 3.6 ns), doc/block.md, and project:block:loop_window.
+   * - B2\. The start window fails a perfect link with a loop of one CLK period or more
+     - At a 3.6 ns period ERR rose 20 to 23 bits after each release with a loop delay of 3.6 ns or more, and stayed low up to 3.5 ns, at every release phase. The window tolerates one position of the received bits, not none, as doc/block.md first said.
+     - serious
+     - The window stays equal to the latency at the stated loop delay, as R28 asks, and doc/block.md states the largest loop delay it covers and how to size it for a longer loop.
+     - The cocotb tests loop_delay_below_one_period (7/8 of the period, ERR low) and loop_delay_past_one_period (9/8, ERR set), on the RTL and the routed netlist.
+   * - B3\. A release of RST near a rising edge of CLK sets ERR
+     - In the SDF simulation at slow, a release from about 30 ps before to 70 ps after a rising edge of CLK let the generator's fill and the start counter's reset take RST at different CLKW edges, and ERR rose 19 to 20 bits later. The SDC gave RST one input delay of 0.2 periods, at which STA sees no failure.
+     - minor
+     - RST must change a quarter period after a rising edge of CLK. The SDC states that delay, which is where the test releases it, and doc/block.md says why.
+     - project:block:sdf, which asks for the SDF run with RST at both ends of its window.
+   * - B4\. SER_OUT's output delay is easier than the loop
+     - It leaves out the samplers' setup (0.175 ns) and hold (0.070 ns) and refers the falling-edge check to rx_rise/CLK, whose clock arrives 0.049 ns before rx_fall's at slow, so its select-path slack of 0.755 ns stands against a real margin of 0.580 ns. The stricter SER_IN check hid this.
+     - minor
+     - Left for the rate search, which times the loop as one check.
+     - project:block:loop_window.
+   * - B5\. The early select was said to cost no margin
+     - doc/block.md said each multiplexer input changes half a cycle after it is deselected. It changes 0.14 to 0.40 ns after, and that margin is what keeps SER_OUT free of glitches. No check holds it.
+     - minor
+     - The text is corrected and gives the margins of this build.
+     - doc/block.md and project:block:select_margin.
+   * - B6\. The routed simulation checks connections, not timing
+     - The kit's models have no delays and the flow writes no SDF. Icarus 13 reads OpenSTA's write_sdf after four edits, and then the loop works at 3.6 ns at both corners with SER_OUT changing 0.43 to 0.49 ns (slow) and 0.18 to 0.20 ns (fast) after CLK, as STA gives.
+     - minor
+     - The SDF run comes with the block's timing issue.
+     - project:block:sdf.
+   * - B7\. The flow hooks had no tests
+     - Nothing tested that post_cts.tcl stops on a changed or removed cell or that dont_touch.tcl stops on a netlist without our cells.
+     - minor
+     - Tests added. The check of a missing supply after global_connect has no test, because global_connect joins every VDD and VSS pin first, and we built no cell that it misses.
+     - tests/test_block_flow.py, on the placed block of ``make block``.
+   * - B8\. SER_IN cannot be buffered
+     - The flow logs RSZ-0085, because both loads of SER_IN are dont_touch, so the port drives the two samplers directly.
+     - minor
+     - None needed for the loop, whose input delay includes the port's load. doc/block.md says so.
+     - The flow's log of global placement.
+
+The reviewer found sound the dont_touch marks at every stage (all 36 instances, with their cells equal to the RTL's), the divider and its copy (a disagreement heals at the next CLK edge without a runt pulse), the timing of the select paths as data despite set_sense, and the margins of the loop at 3.6 ns, which are larger than every slack the SDC gives.

@@ -9,7 +9,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages and the Python package `knitshift` with its pinned dependencies into `.venv`. `make test` builds and characterises the cells, runs the whole sign-off, prints the open items and runs pytest. CI runs the same two commands (`.ci/run`).
+`make setup` installs the Debian packages and the Python package `knitshift` with its pinned dependencies into `.venv`. `make test` builds and characterises the cells, places and routes the demonstration block, runs the whole sign-off, prints the open items and runs pytest, which includes the block's loop test on its RTL and its routed netlist. CI runs the same two commands (`.ci/run`).
 
 ## Building cells
 
@@ -24,6 +24,14 @@ make test
 `make help` lists the same targets, and CELLS defaults to every drawn cell. signoff/cell.toml shares the views of signoff/knitshift.toml (signoff/library.toml) and names one cell, because `signoff run --only` selects checks but not cells. The project's sign-off is always the whole `signoff run signoff/knitshift.toml`.
 
 Each cell is laid out by lclayout 0.0.18 with our technology file (tech/sg13g2_lclayout.py) and then passed through our template post-pass (knitshift.layout). lclayout's routing changes from run to run unless both the hash seed and the address layout are fixed, so it always runs with hash seed 0 under `setarch "$(uname -m)" -R`. Other seeds route differently. A cell may carry cells/CELL/place.json, and a build whose placement file fails stops. A cell without one that fails with lclayout's own placement is tried with lclayout's other two-row placements in a fixed order, at most 24 of them, and the first that passes the post-pass is kept in build/layout/CELL/place.json, which the build names. That search only applies the post-pass's rules, so `make cells` then runs the kit's DRC and LVS on the result. The datasheet says how a device's `ng` and `m` are drawn.
+
+## Demonstration block
+
+```
+make block
+```
+
+places and routes kn_link_blk, a PRBS7 generator, 4:1 serialiser and checking receiver built of our flip-flops and the kit's cells, with OpenROAD-flow-scripts and its ihp-sg13g2 platform (found at `$FLOW_HOME`). It writes under build/block only, starting afresh each time, and ends with a picture of the routed layout drawn by KLayout, build/block/kn_link_blk.png. The block uses the committed LEF and Liberty and the GDS under build/gds, which it builds first when missing. signoff's routed check reads its final database and GDS. `.venv/bin/python -m pytest tests/test_block.py` runs the cocotb loop test on the RTL and on the routed netlist. doc/block.md describes the design, its constraints and its results.
 
 ## Characterisation
 
@@ -50,7 +58,9 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`.
 | signoff | the project's sign-off (`signoff run signoff/knitshift.toml`) |
 | KLayout, Magic, Netgen | the kit's DRC and LVS, run by signoff |
 | ngspice | simulation, run by signoff and by our benches |
-| Icarus Verilog | the tests of the generated Verilog models, and signoff's logic check |
+| Icarus Verilog | the tests of the generated Verilog models, the block's cocotb loop test, and signoff's logic check |
+| OpenROAD-flow-scripts with OpenROAD, Yosys and KLayout | `make block`, at `$FLOW_HOME` |
+| cocotb 2.1.0 | the block's loop test, installed by `make setup` |
 | lclayout 0.0.18 | cell placement and routing, installed by `make setup` |
 | setarch (util-linux) | runs lclayout with address randomisation off, installed by `make setup` |
 | patch | applies the planted test bugs of tests/faults to copies of the project, installed by `make setup` |
@@ -61,7 +71,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | cell | function | layout tool | state |
 |---|---|---|---|
-| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, the logic, liberty and arcs checks of its Liberty and Verilog, and its spec rows of retention, toggle, clock slope and glitch at three corners, in signoff; the arcs item of leakage state CLK&D&Q at typ and fast is open, because signoff's operating point moves a floating node (signoff/pending); the block is open |
+| kn_tspc_dff_1 | rising-edge D flip-flop, conventional TSPC core | lclayout | passes the kit's DRC (run by signoff without antenna rules, and without density rules on cells), abutment, LVS, LEF and originality, the logic, liberty and arcs checks of its Liberty and Verilog, and its spec rows of retention, toggle, clock slope and glitch at three corners, in signoff; the arcs item of leakage state CLK&D&Q at typ and fast is open, because signoff's operating point moves a floating node (signoff/pending); it is placed and routed in kn_link_blk, which passes signoff's routed check |
 | kn_tspc_dff_2 | the same, double output drive | lclayout, with cells/kn_tspc_dff_2/place.json | as kn_tspc_dff_1, with no leakage item open |
 | kn_nstspc_dff_1 | rising-edge D flip-flop, NSTSPC core with our keeper on qn | lclayout | as kn_tspc_dff_1, with no leakage item open |
 | kn_nstspc_dff_2 | the same, double output drive | lclayout, with cells/kn_nstspc_dff_2/place.json | as kn_tspc_dff_1, with the leakage item of CLK&D&Q open at typ and slow |
@@ -75,7 +85,8 @@ Every other cell of the library is listed in signoff/pending until it is built. 
 | cells/CELL/CELL.cdl | schematic |
 | cells/CELL/char.toml | the cell's pins, loads and clock-slope figures for characterisation |
 | tech/sg13g2_lclayout.py | lclayout technology file, read from the kit's files |
-| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, Liberty access through liberty-parser, ngspice runner, characteriser, benches and the comparison with the kit |
+| knitshift/ | template reader, layout post-pass, LEF and Verilog writers, Liberty access through liberty-parser, ngspice runner, characteriser, benches, the comparison with the kit and the PRBS7 model of the block |
+| block/ | the block's RTL, flow configuration and hooks, SDC, picture script and cocotb test |
 | lef/, liberty/, verilog/ | committed LEF, Liberty and Verilog, copied from build/ by `make views` |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
