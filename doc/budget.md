@@ -187,3 +187,21 @@ That is 1.7 core-minutes more than the 17.5 of commit 6342070. The leakage runs 
 | of which pytest (973 tests, 10 expected failures) | 430 s | |
 
 The step rows are read from the times at which each step wrote its files. `signoff run` grew by the fault metal1_area_fix_skipped, a rebuild of kn_tspc_dff_1 with one DRC run. In pytest, the test of the re-sized cell builds it through `make cells` with the kit's DRC and LVS (42 s on four cores), the glitch test at a 1 ps step takes 24 s and the slope test 10 s, while the two `make cells` tests that ran the kit's DRC are gone. liberty-parser reads the kit's typical Liberty in about 0.7 s where our reader took 0.35 s. CI ends within 25 minutes on two cores.
+
+## The demonstration block
+
+This change adds `make block`, signoff's routed check and the cocotb loop test. The figures come from a fresh clone of commit c4afb3e with an empty HOME. The whole CI row is `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`, and its step rows are read from the times at which each step wrote its files. The other rows were run afterwards in the same clone, each alone under `/usr/bin/time` and `taskset -c 0,1`, with the machine's other cores idle.
+
+| step | command | wall time | core-minutes | plan |
+|---|---|---|---|---|
+| place and route the block, with its picture | `make block` | 70 s | 1.39 | 6 |
+| routed check | `signoff run signoff/knitshift.toml --only routed` | 12.9 s | 0.33 | |
+| cocotb tests on the RTL | `pytest tests/test_block.py -k test_rtl` | 2.0 s | 0.03 | |
+| cocotb tests on the routed netlist | `pytest tests/test_block.py -k test_routed` | 2.1 s | 0.04 | |
+| whole CI | `bash .ci/run` | 1537 s | 45.7 | |
+| of which set-up, `make cells-build` and `make lib` | | 630 s | | |
+| of which `make block` | | 59 s | | |
+| of which `signoff run` | | 374 s | | |
+| of which pytest (1162 tests, 10 expected failures) | | 470 s | | |
+
+The block has 105 cells besides its 125 fill cells, against the plan's 150, and `make block` took 1.39 core-minutes of the plan's 6. The cocotb rows include the start of pytest and the compilation by Icarus, and each simulation runs three cocotb tests over about 3.4 us of simulated time. pytest also runs tests/test_block_flow.py, whose synthesis without our Liberty and OpenROAD runs on the placed block take a few seconds. CI ends within 26 minutes on two cores.
