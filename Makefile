@@ -21,6 +21,7 @@ SIGNOFF_CONFIG := signoff/knitshift.toml
 BLOCK_WORK := $(abspath $(BUILD))/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/kn_link_blk/base
 BLOCK_CORES ?= $(shell nproc)
+
 APT_PACKAGES := make util-linux patch
 
 .PHONY: help setup cells cells-build check-cells lib views block test clean
@@ -33,7 +34,7 @@ help:
 	@echo "make lib CELLS=\"...\"           extract and characterise each cell at every corner into $(BUILD)/liberty, and write its Verilog model"
 	@echo "make block                     place and route the demonstration block kn_link_blk into $(BUILD)/block, with a picture of it"
 	@echo "make views                     copy the built LEF, Liberty and Verilog into lef/, liberty/ and verilog/ for a commit"
-	@echo "make test                      build and characterise, run the whole sign-off, print signoff/pending and run pytest"
+	@echo "make test                      build and characterise, place and route the block, run the whole sign-off, print signoff/pending and run pytest"
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \

@@ -1,6 +1,8 @@
 import os
 import subprocess
 
+import pytest
+
 from conftest import fresh_folder
 from knitshift.views import BUILD
 
@@ -44,24 +46,19 @@ def instance(name):
     return f"[[ord::get_db_block] findInst {name}]"
 
 
-def test_post_cts_stops_on_a_changed_cell(request):
+@pytest.mark.parametrize("change, message", [
+    ("{ser_even_first} swapMaster [[ord::get_db] findMaster kn_tspc_dff_1]",
+     "post_cts.tcl: clock tree synthesis changed ser_even_first from kn_nstspc_dff_1 to kn_tspc_dff_1"),
+    ("odb::dbInst_destroy {rx_word_3}", "post_cts.tcl: clock tree synthesis removed rx_word_3"),
+])
+def test_post_cts_stops_on_a_changed_cell(request, change, message):
     code, output = run_hooks(request, [
         f"source {ROOT / 'block/cts_release.tcl'}",
-        f"{instance('ser_even_first')} swapMaster [[ord::get_db] findMaster kn_tspc_dff_1]",
+        change.format(ser_even_first=instance("ser_even_first"), rx_word_3=instance("rx_word_3")),
         f"source {ROOT / 'block/post_cts.tcl'}",
     ])
     assert code != 0
-    assert "post_cts.tcl: clock tree synthesis changed ser_even_first from kn_nstspc_dff_1 to kn_tspc_dff_1" in output
-
-
-def test_post_cts_stops_on_a_removed_cell(request):
-    code, output = run_hooks(request, [
-        f"source {ROOT / 'block/cts_release.tcl'}",
-        f"odb::dbInst_destroy {instance('rx_word_3')}",
-        f"source {ROOT / 'block/post_cts.tcl'}",
-    ])
-    assert code != 0
-    assert "post_cts.tcl: clock tree synthesis removed rx_word_3" in output
+    assert message in output
 
 
 def test_release_and_mark_again(request):
