@@ -79,7 +79,7 @@ block:
 	  test -f $(BUILD)/gds/$$cell.gds || $(MAKE) --no-print-directory $(BUILD)/lef/$$cell.lef || exit 1; done
 	rm -rf $(BLOCK_WORK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	  KNITSHIFT_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
+	  KNITSHIFT_ROOT=$(CURDIR) KNITSHIFT_GDS=$(abspath $(BUILD))/gds WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
 	$(PYTHON) block/picture.py --gds $(BLOCK_RESULTS)/6_final.gds \
 	  --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp --out $(BLOCK_WORK)/kn_link_blk.png
 

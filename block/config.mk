@@ -1,5 +1,5 @@
 # OpenROAD-flow-scripts configuration of kn_link_blk on ihp-sg13g2.
-# The Makefile's block target passes KNITSHIFT_ROOT and WORK_HOME.
+# The Makefile's block target passes KNITSHIFT_ROOT, KNITSHIFT_GDS and WORK_HOME.
 
 export DESIGN_NAME = kn_link_blk
 export DESIGN_NICKNAME = kn_link_blk
@@ -14,7 +14,10 @@ export ADDITIONAL_LEFS = $(sort $(wildcard $(KNITSHIFT_ROOT)/lef/kn_*.lef))
 export ADDITIONAL_TYP_LIBS = $(sort $(wildcard $(KNITSHIFT_ROOT)/liberty/kn_*__typ.lib))
 export ADDITIONAL_SLOW_LIBS = $(sort $(wildcard $(KNITSHIFT_ROOT)/liberty/kn_*__slow.lib))
 export ADDITIONAL_FAST_LIBS = $(sort $(wildcard $(KNITSHIFT_ROOT)/liberty/kn_*__fast.lib))
-export ADDITIONAL_GDS = $(sort $(wildcard $(KNITSHIFT_ROOT)/build/gds/kn_*.gds))
+export ADDITIONAL_GDS = $(sort $(wildcard $(KNITSHIFT_GDS)/kn_*.gds))
+ifeq ($(ADDITIONAL_GDS),)
+  $(error no knitshift GDS in KNITSHIFT_GDS "$(KNITSHIFT_GDS)"; make block builds it)
+endif
 export CORNERS = slow fast
 
 # Hooks: dont_touch on our cells except while the clock tree is built,

@@ -95,6 +95,15 @@ def make_cell(tmp_path, kit_template):
     return make
 
 
+def verilog_models():
+    """Our generated Verilog models and the kit's cell models, read in place, for Icarus."""
+    models = sorted((BUILD.parent / "verilog").glob("kn_*.v"))
+    if not models:
+        raise FileNotFoundError(f"no Verilog models of ours in {BUILD.parent / 'verilog'}")
+    kit = cell_template.kit_root() / "libs.ref/sg13g2_stdcell/verilog"
+    return [*models, kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+
+
 def fresh_folder(request, group):
     """An empty folder build/GROUP/TEST for the running test."""
     folder = BUILD / group / re.sub(r"[^\w.-]+", "_", request.node.name)

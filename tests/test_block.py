@@ -5,8 +5,7 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 from cocotb_tools.runner import get_runner
 
-from conftest import fresh_folder
-from knitshift import template as cell_template
+from conftest import fresh_folder, verilog_models
 from knitshift.views import BUILD
 
 ROOT = BUILD.parent
@@ -28,11 +27,10 @@ class BlockSimError(Exception):
 
 
 def sources(netlist):
-    models = sorted((ROOT / "verilog").glob("kn_*.v"))
-    if not models:
-        raise BlockSimError(f"no Verilog models of ours in {ROOT / 'verilog'}")
-    kit = cell_template.kit_root() / "libs.ref/sg13g2_stdcell/verilog"
-    return [*models, kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v", netlist]
+    try:
+        return [*verilog_models(), netlist]
+    except FileNotFoundError as error:
+        raise BlockSimError(str(error)) from None
 
 
 def read_results(path, expected):

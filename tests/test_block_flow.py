@@ -9,21 +9,31 @@ from knitshift.views import BUILD
 ROOT = BUILD.parent
 
 
-def test_synthesis_without_our_liberty_fails(request):
-    """No Verilog model of ours is a flow source, so synthesis needs our Liberty (design review R30)."""
+def run_synthesis(request, *settings):
+    """Run the flow's synthesis of the block into a fresh folder, with settings after the usual ones."""
     flow = os.environ.get("FLOW_HOME")
     assert flow, "FLOW_HOME must name OpenROAD-flow-scripts"
     work = fresh_folder(request, "tests-block-flow")
-
     result = subprocess.run(
         ["make", "-f", f"{flow}/Makefile", f"DESIGN_CONFIG={ROOT / 'block/config.mk'}", f"KNITSHIFT_ROOT={ROOT}",
-         f"WORK_HOME={work}", "NUM_CORES=1", "ADDITIONAL_TYP_LIBS=", "ADDITIONAL_SLOW_LIBS=", "ADDITIONAL_FAST_LIBS=",
-         "synth"],
+         f"KNITSHIFT_GDS={BUILD / 'gds'}", f"WORK_HOME={work}", "NUM_CORES=1",
+         *(setting.format(work=work) for setting in settings), "synth"],
         capture_output=True, text=True, cwd=ROOT)
+    return work, result.returncode, result.stdout + result.stderr
 
-    assert result.returncode != 0
-    assert "Module `\\kn_" in result.stdout + result.stderr
-    assert "is not part of the design" in result.stdout + result.stderr
+
+def test_synthesis_without_our_liberty_fails(request):
+    """No Verilog model of ours is a flow source, so synthesis needs our Liberty (design review R30)."""
+    _, code, output = run_synthesis(request, "ADDITIONAL_TYP_LIBS=", "ADDITIONAL_SLOW_LIBS=", "ADDITIONAL_FAST_LIBS=")
+    assert code != 0
+    assert "Module `\\kn_" in output
+    assert "is not part of the design" in output
+
+
+def test_flow_without_our_gds_stops(request):
+    work, code, output = run_synthesis(request, "KNITSHIFT_GDS={work}")
+    assert code != 0
+    assert f'no knitshift GDS in KNITSHIFT_GDS "{work}"' in output
 
 
 # Hooks of the flow, on the placed block that make block leaves

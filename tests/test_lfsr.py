@@ -3,9 +3,8 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, fresh_folder
+from conftest import CASES, fresh_folder, verilog_models
 from knitshift import lfsr
-from knitshift import template as cell_template
 from knitshift.views import BUILD
 
 ROOT = BUILD.parent
@@ -113,9 +112,7 @@ def test_offset_refused(stream, window, limit, message):
 
 def simulate_block(folder):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
-    kit = cell_template.kit_root() / "libs.ref/sg13g2_stdcell/verilog"
-    sources = [*sorted((ROOT / "verilog").glob("kn_*.v")), kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v",
-               ROOT / "block/kn_link_blk.v", BENCH]
+    sources = [*verilog_models(), ROOT / "block/kn_link_blk.v", BENCH]
     program = folder / "bench.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
