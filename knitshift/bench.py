@@ -1,8 +1,9 @@
 """Sign-off benches of the flip-flops: retention, toggle, clock slope and glitch.
 
-signoff runs `python -m knitshift.bench BENCH` once for each corner as a [[bench]]
-command. The bench simulates every cell of ours in $SIGNOFF_NETLIST with
-$SIGNOFF_HEADER and prints one figure a cell as CELL_FIGURE = VALUE. The kit's cells
+signoff runs `python -m knitshift.bench BENCH` as a [[bench]] command for each corner,
+and again at each temperature that a row's `at` names. The bench simulates every cell
+of ours in $SIGNOFF_NETLIST with $SIGNOFF_HEADER and prints each figure of a cell as
+CELL_FIGURE = VALUE. The kit's cells
 in the netlist are the partners of the benches. A cell whose char.toml gives pin
 roles or an edge that the benches do not support, or that has no char.toml, is
 refused by name. A refused cell, a failed simulation, a missing or garbled value, or
@@ -27,6 +28,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from knitshift import char, spice
+from knitshift.liberty_files import LibertyError, attribute, one_group, read_liberty
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
@@ -766,9 +768,35 @@ def slope_cell(run, cell):
     return SLOPE_GREATEST if slew is None else slew
 
 
+def liberty_clock_limit(cell, corner, root=PROJECT_ROOT):
+    """max_transition on the clock pin in the committed Liberty of the corner, liberty/CELL__CORNER.lib."""
+    if not corner:
+        raise BenchError("the slope bench needs the corner (--corner or $SIGNOFF_CORNER) "
+                         "for the max_transition of each cell")
+    path = Path(root) / "liberty" / f"{cell}__{corner}.lib"
+    try:
+        clock = char.read_cell(cell, Path(root))["clock"]
+        library = read_liberty(path, cell)
+        unit = attribute(library, "time_unit")
+        limit = attribute(one_group(one_group(library, "cell", cell), "pin", clock), "max_transition")
+    except (char.CharError, LibertyError) as error:
+        raise BenchError(str(error)) from None
+    if unit != "1ns":
+        raise BenchError(f"{path}: time_unit is {unit!r}, not 1ns")
+    if not (isinstance(limit, float) and math.isfinite(limit) and limit > 0):
+        raise BenchError(f"{path}: max_transition on {clock} is not a positive number: {limit!r}")
+    return limit * NS
+
+
 def slope(setup, cells):
+    """The clock-slope figure of each cell, and that figure over the max_transition on CLK of the corner's Liberty."""
+    limits = {cell: liberty_clock_limit(cell, setup.corner, setup.root) for cell in cells}
     slews = parallel(setup, slope_cell, cells)
-    return {f"{cell}_clk_slew_ns": slew / NS for cell, slew in zip(cells, slews)}
+    figures = {}
+    for cell, slew in zip(cells, slews):
+        figures[f"{cell}_clk_slew_ns"] = slew / NS
+        figures[f"{cell}_clk_slew_ratio"] = slew / limits[cell]
+    return figures
 
 
 # Glitch
@@ -931,7 +959,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="corner of the header, for the glitch bench (default $SIGNOFF_CORNER)")
+                        help="corner of the header, for the max_transition that the slope and glitch benches "
+                             "read (default $SIGNOFF_CORNER)")
     parser.add_argument("--root", default=PROJECT_ROOT, type=Path,
                         help="folder whose cells/CELL/char.toml give the pin roles (default this checkout)")
     args = parser.parse_args(argv)

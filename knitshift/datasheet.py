@@ -1,20 +1,22 @@
 """Datasheet tables of the flip-flops from signoff's spec/values.csv.
 
 Each cell gets a table of its sign-off bench figures on the extracted netlist at every
-corner of the locked limits, and the retention quote of doc/benches.md. A bench that
-passes at the upper end of its search prints that end, and the tables quote it as
-"above" the end.
+corner of the locked limits, the retention quote of doc/benches.md, and its clock-slope
+figure over max_transition on CLK at each temperature of that row's range. A bench
+that passes at the upper end of its search prints that end, and the tables quote it
+as "above" the end.
 """
 
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 from knitshift import spice
-from knitshift.bench import LONGEST_HOLD, NS, SLOPE_GREATEST, TOGGLE_HIGHEST
+from knitshift.bench import LONGEST_HOLD, NS, SLOPE_GREATEST, TOGGLE_HIGHEST, BenchError, liberty_clock_limit
 
 CONFIG = spice.PROJECT_ROOT / "signoff" / "knitshift.toml"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -28,6 +30,8 @@ ROWS = (
     ("glitch", "glitch, largest Q excursion", math.inf),
     ("clock_slope", "clock slope, 20% to 80%", float(f"{SLOPE_GREATEST / NS:.6g}")),
 )
+# Row of each cell judged at the temperatures of its `at`, with the corner's process and supply
+RANGE_ROW = "clock_slope_range"
 
 
 class DatasheetError(Exception):
@@ -41,8 +45,25 @@ def read_toml(path):
         raise DatasheetError(f"cannot read {path}: {error}") from None
 
 
+def place(where, corners):
+    """Corner and temperature of a where field, CORNER or CORNER temp=T; the temperature is None for CORNER."""
+    corner, _, rest = where.partition(" ")
+    if corner not in corners:
+        raise DatasheetError(f"{where!r} is not a corner of the limits")
+    if not rest:
+        return corner, None
+    found = re.fullmatch(r"temp=(\S+)", rest)
+    try:
+        temp = float(found.group(1)) if found else math.nan
+    except ValueError:
+        temp = math.nan
+    if not math.isfinite(temp):
+        raise DatasheetError(f"{where!r} is not a corner with a temperature")
+    return corner, temp
+
+
 def read_values(path, corners):
-    """Value, unit and netlist of each row and corner of a values.csv."""
+    """Value, unit and netlist of each row at each corner, and at each temperature of a row's at."""
     try:
         with open(path, newline="") as file:
             reader = csv.reader(file)
@@ -65,11 +86,12 @@ def read_values(path, corners):
             value = math.nan
         if not math.isfinite(value):
             raise DatasheetError(f"{path}, line {number}: {field['value']!r} is not a finite number")
-        if field["where"] not in corners:
-            raise DatasheetError(f"{path}, line {number}: {field['where']!r} is not a corner of the limits")
-        key = (field["row"], field["where"])
+        try:
+            key = (field["row"], *place(field["where"], corners))
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}, line {number}: {error}") from None
         if key in values:
-            raise DatasheetError(f"{path}, line {number}: {key[0]} at {key[1]} is given twice")
+            raise DatasheetError(f"{path}, line {number}: {key[0]} at {field['where']} is given twice")
         values[key] = (value, field["unit"], field["netlist"])
     return values
 
@@ -83,6 +105,8 @@ def number(value, end):
 
 
 def quantity(text, unit):
+    if not unit:
+        return text
     return f"{text}%" if unit == "%" else f"{text} {unit}"
 
 
@@ -113,9 +137,9 @@ def cell_figures(cell, values, corners, specs, path):
             raise DatasheetError(f"no spec row {name} with one min or max and a unit")
         at = {}
         for corner in corners:
-            if (name, corner) not in values:
+            if (name, corner, None) not in values:
                 raise DatasheetError(f"{path}: no row {name} at {corner}")
-            value, unit, netlist = values[(name, corner)]
+            value, unit, netlist = values[(name, corner, None)]
             if unit != entry["unit"] or netlist != "layout":
                 raise DatasheetError(f"{path}: {name} at {corner} is in {unit} on {netlist}, "
                                      f"not in {entry['unit']} on layout")
@@ -124,6 +148,55 @@ def cell_figures(cell, values, corners, specs, path):
             at[corner] = value
         figures[suffix] = (bounds[0], entry[bounds[0]], entry["unit"], end, at)
     return figures
+
+
+def range_figures(cell, values, corners, specs, path, root):
+    """Limit, temperatures, and the max_transition on CLK, the search's end and the value at each temperature
+    of every corner, of the cell's clock-slope row over temperature."""
+    name = f"{cell}_{RANGE_ROW}"
+    entry = specs.get(name, {})
+    temps = entry.get("at", {}).get("temp") if isinstance(entry.get("at"), dict) else None
+    if (not isinstance(entry.get("min"), (int, float)) or "max" in entry or not isinstance(temps, list) or not temps
+            or not all(isinstance(temp, (int, float)) for temp in temps)):
+        raise DatasheetError(f"no spec row {name} with one min and a list of temperatures")
+    temps = sorted(float(temp) for temp in temps)
+    rows = {}
+    for corner in corners:
+        try:
+            limit = liberty_clock_limit(cell, corner, root)
+        except BenchError as error:
+            raise DatasheetError(str(error)) from None
+        # The ratio is printed to six significant digits, as the search's end must be.
+        end = float(f"{SLOPE_GREATEST / limit:.6g}")
+        at = {}
+        for temp in temps:
+            if (name, corner, temp) not in values:
+                raise DatasheetError(f"{path}: no row {name} at {corner} temp={temp:g}")
+            value, unit, netlist = values[(name, corner, temp)]
+            if unit or netlist != "layout":
+                raise DatasheetError(f"{path}: {name} at {corner} temp={temp:g} is in {unit!r} on {netlist}, "
+                                     f"not a plain number on layout")
+            if value > end:
+                raise DatasheetError(f"{path}: {name} at {corner} temp={temp:g} is {value:g}, "
+                                     f"beyond the search's end {end:g}")
+            at[temp] = value
+        rows[corner] = (limit, end, at)
+    return entry["min"], temps, rows
+
+
+def range_table(minimum, temps, rows, corners):
+    heads = [f"{temp:g} C" for temp in temps]
+    lines = ["### Clock slope over temperature", "",
+             "| corner | limit | max_transition on CLK | " + " | ".join(heads) + " | least |",
+             "|---" * (len(heads) + 4) + "|"]
+    for name, (limit, end, at) in rows.items():
+        corner = corners[name]
+        least = min(at.values())
+        where = [f"{temp:g} C" for temp, value in at.items() if value == least]
+        where = " at every temperature" if len(where) == len(at) else ", " + " and ".join(where)
+        lines.append(f"| {name} ({corner.process}, {corner.vdd:.2f} V) | at least {minimum:g} | {limit / NS:g} ns | "
+                     + " | ".join(figure(at[temp], "", end) for temp in temps) + f" | {figure(least, '', end)}{where} |")
+    return lines + [""]
 
 
 def cell_tables(cell, figures, corners, hottest):
@@ -146,8 +219,8 @@ def cell_tables(cell, figures, corners, hottest):
     return lines + [""]
 
 
-def datasheet(path, cells=None, limits=spice.LIMITS, config=CONFIG):
-    """Markdown tables of the given cells, by default the library's."""
+def datasheet(path, cells=None, limits=spice.LIMITS, config=CONFIG, root=spice.PROJECT_ROOT):
+    """Markdown tables of the given cells, by default the library's, with max_transition from root's liberty/."""
     try:
         corners = spice.corners(limits)
     except spice.SimulationError as error:
@@ -172,6 +245,7 @@ def datasheet(path, cells=None, limits=spice.LIMITS, config=CONFIG):
     lines = []
     for cell in cells:
         lines += cell_tables(cell, cell_figures(cell, values, corners, specs, path), corners, hottest)
+        lines += range_table(*range_figures(cell, values, corners, specs, path, root), corners)
     return "\n".join(lines)
 
 

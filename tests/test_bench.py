@@ -41,17 +41,35 @@ def write_roles(root, roles):
         (folder / "char.toml").write_text(text)
 
 
+# The example Liberty with a max_transition of 0.1 ns on CLK, and of 0.3 ns on D so that the pins differ.
+_before_clock, _clock = (CASES / "kn_example_dff_1.lib").read_text().replace("kn_example_dff_1", CELL).split(
+    "pin (CLK)")
+EXAMPLE_LIBERTY = _before_clock.replace("max_transition : 0.1;", "max_transition : 0.3;") + "pin (CLK)" + _clock
+EXAMPLE_CLOCK_LIMIT = 0.1 * NS
+
+
+def write_liberty(root, corner="typ", text=EXAMPLE_LIBERTY):
+    """liberty/CELL__CORNER.lib under root, as the slope bench reads it."""
+    folder = root / "liberty"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{CELL}__{corner}.lib").write_text(text)
+
+
 def arguments(build, bench_name, netlist=NETLIST, header=HEADER, roles=None):
     """Command line of one bench on a netlist, header and char.toml files written into the build folder;
-    None leaves a file out."""
+    None leaves a file out. The slope bench also gets the corner typ and its Liberty."""
     netlist_path, header_path = build / "cells.spice", build / "header.spice"
     if netlist is not None:
         netlist_path.write_text(netlist)
     if header is not None:
         header_path.write_text(header)
     write_roles(build / "root", {CELL: ROLES} if roles is None else roles)
-    return [bench_name, "--netlist", str(netlist_path), "--header", str(header_path),
+    argv = [bench_name, "--netlist", str(netlist_path), "--header", str(header_path),
             "--folder", str(build / "run"), "--root", str(build / "root")]
+    if bench_name == "slope":
+        write_liberty(build / "root")
+        argv += ["--corner", "typ"]
+    return argv
 
 
 def run_main(capsys, argv):
@@ -124,8 +142,8 @@ def test_retention_held_just_past_the_shortest_hold_prints_1(monkeypatch, build,
     ("toggle", "toggle_passes", bench.TOGGLE_HIGHEST, f"{CELL}_fmax_ghz = 20"),
     ("toggle", "toggle_passes", 1.001 * bench.TOGGLE_LOWEST, f"{CELL}_fmax_ghz = 1"),
     ("toggle", "toggle_passes", 0.999 * bench.TOGGLE_LOWEST, None),
-    ("slope", "slope_passes", bench.SLOPE_GREATEST, f"{CELL}_clk_slew_ns = 10"),
-    ("slope", "slope_passes", 1.001 * bench.SLOPE_LEAST, f"{CELL}_clk_slew_ns = 0.02"),
+    ("slope", "slope_passes", bench.SLOPE_GREATEST, f"{CELL}_clk_slew_ns = 10\n{CELL}_clk_slew_ratio = 100"),
+    ("slope", "slope_passes", 1.001 * bench.SLOPE_LEAST, f"{CELL}_clk_slew_ns = 0.02\n{CELL}_clk_slew_ratio = 0.2"),
     ("slope", "slope_passes", 0.999 * bench.SLOPE_LEAST, None),
 ])
 def test_search_bounds_through_the_command(monkeypatch, build, capsys, name, function, threshold, line):
@@ -460,9 +478,73 @@ def test_glitch_unknown_corner(corner):
         bench.clock_max_transition("kn_tspc_dff_1", corner)
 
 
-def test_glitch_max_transition_is_that_of_the_liberty():
-    assert bench.clock_max_transition("kn_tspc_dff_1", "fast") == pytest.approx(0.6195 * NS)
-    assert bench.clock_max_transition("kn_tspc_dff_1", "slow") == pytest.approx(2.5074 * NS)
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("cell", ["kn_tspc_dff_1", "kn_tspc_dff_2", "kn_nstspc_dff_1", "kn_nstspc_dff_2"])
+def test_glitch_max_transition_is_that_of_the_liberty(cell, corner):
+    # The Liberty gives max_transition to 0.1 ps.
+    assert bench.clock_max_transition(cell, corner) == pytest.approx(bench.liberty_clock_limit(cell, corner),
+                                                                     abs=0.05 * bench.PS)
+
+
+# max_transition on CLK, which the slope bench divides its figure by
+
+def test_slope_ratio_takes_the_liberty_of_the_corner(monkeypatch, build, capsys):
+    monkeypatch.setattr(bench, "slope_passes", lambda run, cell, value: value <= 0.5 * NS)
+    argv = arguments(build, "slope")
+    write_liberty(build / "root", "fast", EXAMPLE_LIBERTY.replace("max_transition : 0.1;", "max_transition : 0.2;"))
+    argv[argv.index("--corner") + 1] = "fast"
+    code, out, err = run_main(capsys, argv)
+    assert code == 0, err
+    found = figures(out)
+    assert 0.5 / 1.02 < found[f"{CELL}_clk_slew_ns"] <= 0.5
+    assert found[f"{CELL}_clk_slew_ratio"] == pytest.approx(found[f"{CELL}_clk_slew_ns"] / 0.2, rel=1e-5)
+
+
+# Change to the example Liberty, or None to leave it out, and the reason the slope bench gives
+SLOPE_LIBERTY_FAULTS = {
+    "missing": (None, "cannot read Liberty file"),
+    "other_cell": (EXAMPLE_LIBERTY.replace(CELL, "kn_other_dff_1"), f"no cell {CELL}"),
+    "no_limit": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", ""), "has no attribute max_transition"),
+    "zero": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", "max_transition : 0;"), "not a positive number"),
+    "negative": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", "max_transition : -0.1;"),
+                 "not a positive number"),
+    "text": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", 'max_transition : "fast";'),
+             "not a positive number"),
+    "two_points": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", "max_transition : 0.1.1;"),
+                   "not a positive number"),
+    "no_colon": (EXAMPLE_LIBERTY.replace("max_transition : 0.1;", "max_transition 0.1;"), "cannot read it"),
+    "picoseconds": (EXAMPLE_LIBERTY.replace('time_unit : "1ns";', 'time_unit : "1ps";'), "not 1ns"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(SLOPE_LIBERTY_FAULTS))
+def test_slope_stops_on_a_bad_clock_limit(monkeypatch, build, capsys, fault):
+    text, reason = SLOPE_LIBERTY_FAULTS[fault]
+    ran = []
+    monkeypatch.setattr(bench, "slope_passes", lambda run, cell, value: ran.append(value) or True)
+    argv = arguments(build, "slope")
+    liberty = build / "root" / "liberty" / f"{CELL}__typ.lib"
+    if text is None:
+        liberty.unlink()
+    else:
+        liberty.write_text(text)
+    code, out, err = run_main(capsys, argv)
+    assert code == 1
+    assert out == ""
+    assert reason in err
+    assert not ran
+
+
+def test_slope_needs_the_corner(monkeypatch, build, capsys):
+    monkeypatch.setattr(bench, "slope_passes", lambda run, cell, value: True)
+    argv = arguments(build, "slope")
+    at = argv.index("--corner")
+    del argv[at:at + 2]
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    code, out, err = run_main(capsys, argv)
+    assert code == 1
+    assert out == ""
+    assert "needs the corner" in err
 
 
 @pytest.mark.parametrize("limits", [

@@ -257,6 +257,55 @@ def test_slews_agree_refuses_a_garbled_value(measured):
     assert not slews_agree(1.5e-9, measured)
 
 
+# Clock slope over temperature
+
+HOT_CELL = "kn_nstspc_dff_1"
+# 10%, 30%, 50% and 90% of the flat high level, and seven times from 10% to 90% of the falling ramp
+SECOND_HIGH_FRACTIONS = (0.1, 0.3, 0.5, 0.9)
+SECOND_RAMP_FRACTIONS = tuple(0.1 + 0.8 * k / 6 for k in range(7))
+# Alternating values after the first: 44 edges, so that each of the 11 change times meets
+# each stored value twice.
+SECOND_PATTERN = [1] + [(k + 1) % 2 for k in range(1, 45)]
+
+
+def liberty_clock_limit_by_hand(cell, corner):
+    """max_transition in the CLK pin group of the committed Liberty, read from its text."""
+    text = (ROOT / "liberty" / f"{cell}__{corner}.lib").read_text()
+    found = re.findall(r"pin \(CLK\) \{[^{}]*?max_transition : ([0-9.]+);", text)
+    assert len(found) == 1, found
+    return float(found[0]) * bench.NS
+
+
+@pytest.mark.xfail(strict=True, reason="knitshift:spec:kn_nstspc_dff_1_clock_slope_range")
+def test_slope_ratio_at_the_hot_end_of_the_fast_range(request, monkeypatch):
+    # The ratio against the Liberty's max_transition read by hand, and the figure against the
+    # schedule of eleven D change times over 44 edges, at ff, 1.32 V and 125 C.
+    fast = spice.corner("fast")
+    folder = fresh_folder(request, "tests-bench-figures")
+    header = folder / "header.spice"
+    header.write_text(spice.header(spice.Corner(fast.name, fast.process, fast.vdd, 125.0)))
+    setup = bench.setup_from(extracted([HOT_CELL], folder), header, folder / "bench", "fast")
+    figures = bench.slope(setup, [HOT_CELL])
+    figure = figures[f"{HOT_CELL}_clk_slew_ns"] * bench.NS
+    limit = liberty_clock_limit_by_hand(HOT_CELL, "fast")
+    assert abs(figures[f"{HOT_CELL}_clk_slew_ratio"] / (figure / limit) - 1) < 1e-9
+
+    monkeypatch.setattr(bench, "SLOPE_HIGH_FRACTIONS", SECOND_HIGH_FRACTIONS)
+    monkeypatch.setattr(bench, "SLOPE_RAMP_FRACTIONS", SECOND_RAMP_FRACTIONS)
+    monkeypatch.setattr(bench, "SLOPE_PATTERN", SECOND_PATTERN)
+    with bench.Simulator(setup, setup.folder / "second") as run:
+        assert bench.slope_passes(run, HOT_CELL, limit)
+        assert bench.slope_passes(run, HOT_CELL, figure / AGREEMENT)
+        assert not bench.slope_passes(run, HOT_CELL, figure * AGREEMENT)
+
+
+def test_second_slope_schedule_meets_each_change_time_with_both_values():
+    changes = len(SECOND_HIGH_FRACTIONS) + len(SECOND_RAMP_FRACTIONS)
+    assert changes == 11
+    met = {(k % changes, SECOND_PATTERN[k + 1]) for k in range(len(SECOND_PATTERN) - 1)}
+    assert len(SECOND_PATTERN) - 1 == 44 and len(met) == 22
+
+
 # Glitch
 
 FINE_STEP = 1e-12

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from conftest import fresh_folder
-from knitshift import datasheet, spice
+from knitshift import bench, datasheet, spice
 
 CELL = "kn_tspc_dff_1"
 HEADER = "row,where,value,unit,netlist"
@@ -20,19 +20,29 @@ FIGURES = {
 }
 
 
+# Clock-slope figure over max_transition on CLK at -40, 25 and 125 C
+TEMPS = (-40, 25, 125)
+RANGE = {"typ": (3.1728, 2.2594, 2.0005), "slow": (3.4, 2.9, 2.3954), "fast": (2.0011, 2.5, 3.0)}
+
+
 @pytest.fixture
 def folder(request):
     return fresh_folder(request, "tests-datasheet")
 
 
 def lines(cell=CELL, corners=("typ", "slow", "fast"), **changes):
-    """Value lines of one cell, with changes given as ROW_CORNER=VALUE."""
+    """Value lines of one cell, with changes given as ROW_CORNER=VALUE, or range_CORNER_TEMP=VALUE for the
+    clock-slope row over temperature."""
     found = []
     for row, figures in FIGURES.items():
         for corner, value in zip(("typ", "slow", "fast"), figures):
             value = changes.get(f"{row}_{corner}", value)
             if corner in corners:
                 found.append(f"{cell}_{row},{corner},{value},{UNITS[row]},layout")
+    for corner in corners:
+        for temp, value in zip(TEMPS, RANGE[corner]):
+            value = changes.get(f"range_{corner}_{temp}", value)
+            found.append(f"{cell}_clock_slope_range,{corner} temp={temp},{value},,layout")
     return found
 
 
@@ -154,6 +164,80 @@ def test_two_hottest_corners_fail(folder):
     (folder / "limits.toml").write_text(limits)
     with pytest.raises(datasheet.DatasheetError, match="share the highest temperature"):
         datasheet.datasheet(write(folder, lines()), [CELL], limits=folder / "limits.toml")
+
+
+# Clock slope over temperature
+
+def clock_limit_ns(corner):
+    return bench.liberty_clock_limit(CELL, corner) / bench.NS
+
+
+def test_range_table_gives_each_temperature(folder, capsys):
+    code, out, err = run(capsys, write(folder, lines()))
+    assert (code, err) == (0, "")
+    assert "| corner | limit | max_transition on CLK | -40 C | 25 C | 125 C | least |" in out
+    assert table_row(out, "typ (tt, 1.20 V)") == [
+        "typ (tt, 1.20 V)", "at least 2", f"{clock_limit_ns('typ'):g} ns", "3.17", "2.26", "2.00", "2.00, 125 C"]
+    assert table_row(out, "fast (ff, 1.32 V)")[3:] == ["2.00", "2.50", "3.00", "2.00, -40 C"]
+
+
+@pytest.mark.parametrize("cold, hot, least", [(2.1, 2.4, "2.10, -40 C"), (2.4, 2.1, "2.10, 125 C")])
+def test_range_least_over_the_temperatures(folder, capsys, cold, hot, least):
+    changes = {"range_slow_-40": cold, "range_slow_25": 3.0, "range_slow_125": hot}
+    code, out, _ = run(capsys, write(folder, lines(**changes)))
+    assert code == 0
+    assert table_row(out, "slow (ss, 1.08 V)")[6] == least
+
+
+def test_range_at_the_end_of_the_slope_search_reads_above(folder, capsys):
+    end = float(f"{bench.SLOPE_GREATEST / bench.NS / clock_limit_ns('slow'):.6g}")
+    changes = {"range_slow_-40": end, "range_slow_25": end, "range_slow_125": end}
+    code, out, _ = run(capsys, write(folder, lines(**changes)))
+    assert code == 0
+    assert table_row(out, "slow (ss, 1.08 V)")[3:] == [f"above {end:g}"] * 3 + [f"above {end:g} at every temperature"]
+
+
+def test_range_beyond_the_end_of_the_slope_search_fails(folder, capsys):
+    end = bench.SLOPE_GREATEST / bench.NS / clock_limit_ns("slow")
+    code, out, err = run(capsys, write(folder, lines(**{"range_slow_25": round(end * 1.001, 4)})))
+    assert (code, out) == (1, "")
+    assert "beyond the search's end" in err
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_range_missing_at_a_temperature_fails(folder, capsys, temp):
+    body = [line for line in lines() if not line.startswith(f"{CELL}_clock_slope_range,fast temp={temp},")]
+    code, out, err = run(capsys, write(folder, body))
+    assert (code, out) == (1, "")
+    assert f"no row {CELL}_clock_slope_range at fast temp={temp:g}" in err
+
+
+@pytest.mark.parametrize("where", ["fast temp=hot", "fast temp=", "fast vdd=1.2", "fast temp=nan", "nokit temp=25"])
+def test_garbled_temperature_fails(folder, capsys, where):
+    code, out, err = run(capsys, write(folder, lines() + [f"{CELL}_clock_slope_range,{where},2.5,,layout"]))
+    assert (code, out) == (1, "")
+    assert "is not a corner" in err
+
+
+def test_range_row_given_twice_fails(folder, capsys):
+    code, out, err = run(capsys, write(folder, lines() + [f"{CELL}_clock_slope_range,typ temp=25.0,2.5,,layout"]))
+    assert (code, out) == (1, "")
+    assert f"{CELL}_clock_slope_range at typ temp=25.0 is given twice" in err
+
+
+def test_range_with_a_unit_fails(folder, capsys):
+    body = [line.replace(",,layout", ",ns,layout") for line in lines()]
+    code, out, err = run(capsys, write(folder, body))
+    assert (code, out) == (1, "")
+    assert "not a plain number on layout" in err
+
+
+def test_range_without_its_liberty_fails(folder, capsys, tmp_path):
+    root = tmp_path / "root"
+    (root / "cells" / CELL).mkdir(parents=True)
+    (root / "cells" / CELL / "char.toml").write_text((spice.PROJECT_ROOT / "cells" / CELL / "char.toml").read_text())
+    with pytest.raises(datasheet.DatasheetError, match="cannot read Liberty file"):
+        datasheet.datasheet(write(folder, lines()), [CELL], root=root)
 
 
 # Failures

@@ -47,7 +47,7 @@ characterises one cell at one corner on build/extracted/CELL.spice, running `sig
 python -m knitshift.bench retention --netlist CELLS.spice --header HEADER.spice --folder DIR [--corner typ] [--root DIR]
 ```
 
-runs one sign-off bench (retention, toggle, slope or glitch) on every flip-flop of a netlist and prints one figure a cell. Each cell of ours must be a rising-edge flip-flop with pins D, CLK and Q, as its cells/CELL/char.toml under `--root` (by default the checkout) states, and any other cell is refused by name. signoff runs the four benches at every corner with its own netlist and header, and the spec rows judge the figures. The methods are in the Benches and characterisation rules (doc/benches.md). `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` prints the datasheet's tables of the figures after a `signoff run`.
+runs one sign-off bench (retention, toggle, slope or glitch) on every flip-flop of a netlist and prints its figures of each cell. The slope and glitch benches need `--corner`, because they read the cell's max_transition on CLK at that corner. Each cell of ours must be a rising-edge flip-flop with pins D, CLK and Q, as its cells/CELL/char.toml under `--root` (by default the checkout) states, and any other cell is refused by name. signoff runs the four benches at every corner with its own netlist and header, and the slope bench also at -40, 25 and 125 C with each corner's process and supply, and the spec rows judge the figures. The methods are in the Benches and characterisation rules (doc/benches.md). `python -m knitshift.datasheet --values build/signoff/knitshift/spec/values.csv` prints the datasheet's tables of the figures after a `signoff run`.
 
 ## Tools
 

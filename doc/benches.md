@@ -7,9 +7,10 @@ The figures of each flip-flop that Liberty cannot carry come from our own benche
 | retention | CELL_low_ns, CELL_high_ns | locked rows CELL_retention_low and CELL_retention_high |
 | toggle | CELL_fmax_ghz | locked row CELL_toggle |
 | slope | CELL_clk_slew_ns | locked row CELL_clock_slope |
+| slope | CELL_clk_slew_ratio | row CELL_clock_slope_range, added in signoff/knitshift.toml |
 | glitch | CELL_excursion_pct | row CELL_glitch, added in signoff/knitshift.toml |
 
-signoff runs each bench as `.venv/bin/python -m knitshift.bench BENCH` once at each corner, a [[bench]] of signoff/knitshift.toml. The command simulates every flip-flop of `$SIGNOFF_NETLIST`, which holds the cells of the bench as `signoff extract` writes them, with the models, temperature and supply of `$SIGNOFF_HEADER`, and the tolerances of signoff's own decks. It runs one ngspice thread a run, as many runs at once as it has cores, and prints `CELL_FIGURE = VALUE` lines once every search has ended. A bench exits non-zero when any of its simulations fails, a value is missing or garbled, or a search fails at its passing end, and it then prints no figure at all. The same command runs outside signoff with `--netlist`, `--header` and `--folder`.
+signoff runs each bench as `.venv/bin/python -m knitshift.bench BENCH` once at each corner, a [[bench]] of signoff/knitshift.toml, and the slope bench again at each temperature of its range row (see Clock slope). The command simulates every flip-flop of `$SIGNOFF_NETLIST`, which holds the cells of the bench as `signoff extract` writes them, with the models, temperature and supply of `$SIGNOFF_HEADER`, and the tolerances of signoff's own decks. It runs one ngspice thread a run, as many runs at once as it has cores, and prints `CELL_FIGURE = VALUE` lines once every search has ended. A bench exits non-zero when any of its simulations fails, a value is missing or garbled, or a search fails at its passing end, and it then prints no figure at all. The same command runs outside signoff with `--netlist`, `--header` and `--folder`.
 
 Each search first tries the values in the table below in turn, and then bisects on a log scale, with a fixed number of steps, between the last passing value and the first failing one. The toggle and slope searches try the lower end first and then the upper end. The retention search tries the upper end first with the clock low, and climbs a ladder of short holds with the clock high (see Retention). A cell that fails at the lower end stops the bench. A cell that passes at the upper end prints that end, so a printed upper end means "at least".
 
@@ -48,6 +49,8 @@ Both clock edges are slowed together, and D changes to the opposite value in the
 
 The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats. The criterion is capture on the right edge, as the clock-slope row states. Close to the limit Q may still move almost to VDD/2 without crossing it, 41% to 49% of VDD for kn_tspc_dff_1 (case B3). max_transition on CLK is therefore half of the figure, and the glitch bench holds Q within 20% of VDD there.
 
+The bench also prints CELL_clk_slew_ratio, the figure over the max_transition on CLK of the committed Liberty of the corner (liberty/CELL__CORNER.lib). signoff/knitshift.toml adds a row CELL_clock_slope_range that holds this ratio at 2 or more at -40, 25 and 125 C, each with the process and supply of the corner, so that every clock that a Liberty allows stays below half of the largest working transition over the whole temperature range. In all 27 combinations of the three corners' processes, supplies and temperatures the figure never rose with the temperature, and each cell's least figure came at ff, 1.32 V and 125 C, 0.45 to 0.55 times its figure at fast (`signoff sim signoff/knitshift.toml slope --corner CORNER --at temp=-40,25,125 --at vdd=1.08,1.2,1.32` on commit a1df6eb). On the falling clock edge the P latch opens once CLK falls below VDD less the PMOS threshold, while the clocked foot conducts until CLK falls below the NMOS threshold, and the lower thresholds at 125 C widen that overlap.
+
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly. A test measures that transition on CLK in the bench's own run at its figure (see Second figures).
 
 The runs of a cell share one ngspice process, and the time step is left to ngspice's error control. The earlier cap, the greater of 20 ps and a two-hundredth of the ramp, gave the same figures for ten of the twelve cells and corners, and one bisection step more for kn_tspc_dff_2 at slow and at fast. At the three points compared close to the limit, both put the peak of Q up to 6 mV away from where a 2 ps step puts it, the cap below and the error control above, while one bisection step moves it by 40 to 60 mV. The error control therefore errs on the strict side. tests/test_bench_figures.py requires that, for kn_tspc_dff_1 at typ at its clock-slope figure, a 5 ps step changes the least margin of Q from VDD/2 by less than one bisection step does.
@@ -62,13 +65,14 @@ The runs of a cell share one ngspice process for the sharp edges and another for
 
 ## Second figures
 
-Four tests in tests/test_bench_figures.py compare the benches with figures found another way, each at one point, tightly enough that a factor of 2 or a swapped edge fails. tests/test_leakage.py compares every leakage state that signoff's arcs check cannot judge with a longer hold of the same state.
+Five tests in tests/test_bench_figures.py compare the benches with figures found another way, each at one point, tightly enough that a factor of 2 or a swapped edge fails. tests/test_leakage.py compares every leakage state that signoff's arcs check cannot judge with a longer hold of the same state.
 
 | bench | point | second figure | agreement |
 |---|---|---|---|
 | retention | kn_tspc_dff_1 at slow, clock low, Q = 1 stored, D low during the hold, searched up to 100 us | qn floats low and leaks up to the switching point of the output inverter. The hold is the sum over 20 equal voltage steps up to that point of C dV / I, with the current into qn from operating points with qn held by a source, and its capacitance from a small-signal analysis at 100 MHz at the same points. Both come from the extracted netlist | within a factor of 1.25 |
 | toggle | kn_tspc_dff_1 at typ | 1 / (CLK to Q + inverter delay + setup), the longer of the two loops (Q rising with D falling, and Q falling with D rising), from our typical Liberty and the kit's typical Liberty of sg13g2_inv_4 | within a factor of 1.25 |
 | slope | kn_tspc_dff_1 at typ, at the figure of the bench's search | the 20% to 80% transition of CLK at each of the 13 rising and 13 falling edges, measured by ngspice in the bench's own run at its figure | within 1% |
+| slope ratio | kn_nstspc_dff_1 at ff, 1.32 V and 125 C | the figure over max_transition read from the CLK pin group of the fast Liberty's text, and a second schedule of 44 edges whose D changes at 11 times, 10%, 30%, 50% and 90% of the flat high level and seven times from 10% to 90% of the falling ramp, each meeting both stored values twice | the ratio within 1e-9, and the second schedule capturing every edge at max_transition and at the figure over 1.25 and losing one at the figure times 1.25 |
 | glitch | kn_tspc_dff_1 at typ, each of the six runs of the bench | the same circuit and waves again at a 1 ps maximum step. The test takes the stored rail from Q at the start of the bench's window and the largest distance of Q from it, on either side, from Q's waveform at every point. In the slow runs it also measures the clock's 20% to 80% transition at every edge | within 0.1% of VDD for each run and for the figure, and each transition within 1% of the clock-slope row or max_transition |
 | leakage | every state of every cell and corner whose operating point keeps Q but draws more than the held state | the same state held 20 ns instead of 2 ns, its mean power over the last 5 ns (tests/test_leakage.py, on the figures of `make lib`) | within a factor of 1.5 |
 
