@@ -504,3 +504,21 @@ Before the block landed, one fresh reviewer was given the Block section of the a
      - The flow's log of global placement.
 
 The reviewer found sound the dont_touch marks at every stage (all 36 instances, with their cells equal to the RTL's), the divider and its copy (a disagreement heals at the next CLK edge without a runt pulse), the timing of the select paths as data despite set_sense, and the margins of the loop at 3.6 ns, which are larger than every slack the SDC gives.
+
+Findings on the clock slope over temperature
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1\. max_transition from one temperature
+     - At ff, 1.32 V, 125 C, clocks at the fast max_transition lost stored values in kn_nstspc_dff_1, _2 and kn_tspc_dff_2.
+     - serious
+     - Half the least figure from -40 to 125 C.
+     - Rows CELL_clock_slope_range.

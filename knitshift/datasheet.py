@@ -105,8 +105,6 @@ def number(value, end):
 
 
 def quantity(text, unit):
-    if not unit:
-        return text
     return f"{text}%" if unit == "%" else f"{text} {unit}"
 
 
@@ -184,6 +182,14 @@ def range_figures(cell, values, corners, specs, path, root):
     return entry["min"], temps, rows
 
 
+def ratio(value, end):
+    """Three significant figures, or above the search's end rounded down to three."""
+    if value < end:
+        return number(value, end)
+    places = 2 - math.floor(math.log10(end))
+    return f"above {math.floor(end * 10 ** places) / 10 ** places:.{max(places, 0)}f}"
+
+
 def range_table(minimum, temps, rows, corners):
     heads = [f"{temp:g} C" for temp in temps]
     lines = ["### Clock slope over temperature", "",
@@ -195,7 +201,7 @@ def range_table(minimum, temps, rows, corners):
         where = [f"{temp:g} C" for temp, value in at.items() if value == least]
         where = " at every temperature" if len(where) == len(at) else ", " + " and ".join(where)
         lines.append(f"| {name} ({corner.process}, {corner.vdd:.2f} V) | at least {minimum:g} | {limit / NS:g} ns | "
-                     + " | ".join(figure(at[temp], "", end) for temp in temps) + f" | {figure(least, '', end)}{where} |")
+                     + " | ".join(ratio(at[temp], end) for temp in temps) + f" | {ratio(least, end)}{where} |")
     return lines + [""]
 
 

@@ -169,15 +169,17 @@ def test_slope_step_agrees_with_a_fine_step(request):
 
 
 def test_kept_clock_slope_figures_pass_the_slope_bench(request):
-    # Characterisation keeps each cell's clock-slope figure rounded down, and takes half
-    # of it as max_transition, so the bench must still pass each kept figure.
+    # Characterisation keeps each cell's least clock-slope figure over the temperature
+    # range rounded down, and takes half of it as max_transition, so the bench must still
+    # pass each kept figure at 125 C, where every least figure was found.
     cells = ["kn_tspc_dff_1", "kn_tspc_dff_2", "kn_nstspc_dff_1", "kn_nstspc_dff_2"]
     folder = fresh_folder(request, "tests-bench-figures")
     netlist = extracted(cells, folder)
     failing = {}
     for corner in ("typ", "slow", "fast"):
         header = folder / f"{corner}.spice"
-        header.write_text(spice.header(spice.corner(corner)))
+        process_and_supply = spice.corner(corner)
+        header.write_text(spice.header(spice.Corner(corner, process_and_supply.process, process_and_supply.vdd, 125.0)))
         setup = bench.setup_from(netlist, header, folder / corner)
         kept = {cell: char.read_cell(cell)["clock_slope_ns"][corner] for cell in cells}
         passes = bench.parallel(setup, lambda run, cell: bench.slope_passes(run, cell, kept[cell] * bench.NS), cells)
@@ -276,7 +278,6 @@ def liberty_clock_limit_by_hand(cell, corner):
     return float(found[0]) * bench.NS
 
 
-@pytest.mark.xfail(strict=True, reason="knitshift:spec:kn_nstspc_dff_1_clock_slope_range")
 def test_slope_ratio_at_the_hot_end_of_the_fast_range(request, monkeypatch):
     # The ratio against the Liberty's max_transition read by hand, and the figure against the
     # schedule of eleven D change times over 44 edges, at ff, 1.32 V and 125 C.

@@ -190,11 +190,19 @@ def test_range_least_over_the_temperatures(folder, capsys, cold, hot, least):
 
 
 def test_range_at_the_end_of_the_slope_search_reads_above(folder, capsys):
+    # The end at slow is 10 ns over 2.5074 ns, 3.98819, given as above 3.98.
     end = float(f"{bench.SLOPE_GREATEST / bench.NS / clock_limit_ns('slow'):.6g}")
-    changes = {"range_slow_-40": end, "range_slow_25": end, "range_slow_125": end}
+    assert end == 3.98819
+    changes = {"range_slow_-40": end, "range_slow_25": 3.98818, "range_slow_125": end}
     code, out, _ = run(capsys, write(folder, lines(**changes)))
     assert code == 0
-    assert table_row(out, "slow (ss, 1.08 V)")[3:] == [f"above {end:g}"] * 3 + [f"above {end:g} at every temperature"]
+    assert table_row(out, "slow (ss, 1.08 V)")[3:] == ["above 3.98", "3.988", "above 3.98", "3.988, 25 C"]
+
+
+@pytest.mark.parametrize("value, end, text", [(12.5, 12.66, "12.5"), (12.66, 12.66, "above 12.6"),
+                                              (0.51, 0.5172, "0.510"), (0.5172, 0.5172, "above 0.517")])
+def test_ratio_text_below_and_at_the_end(value, end, text):
+    assert datasheet.ratio(value, end) == text
 
 
 def test_range_beyond_the_end_of_the_slope_search_fails(folder, capsys):

@@ -16,11 +16,11 @@ module kn_nstspc_dff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.105431, 0.145051);
-    $setuphold (posedge CLK, posedge D, 0.00895933, 0.0499074, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.113875, -0.0656013, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0907113);
-    $width (negedge CLK, 0.118116);
+    (posedge CLK => (Q : D)) = (0.105465, 0.144845);
+    $setuphold (posedge CLK, posedge D, 0.0101156, 0.0521824, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.115565, -0.0626197, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0957357);
+    $width (negedge CLK, 0.119539);
   endspecify
 endmodule
 `endcelldefine

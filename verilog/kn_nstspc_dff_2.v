@@ -16,11 +16,11 @@ module kn_nstspc_dff_2 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0936391, 0.15268);
-    $setuphold (posedge CLK, posedge D, 0.00456152, 0.0610361, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.114248, -0.065642, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.101796);
-    $width (negedge CLK, 0.118823);
+    (posedge CLK => (Q : D)) = (0.0937038, 0.152438);
+    $setuphold (posedge CLK, posedge D, 0.00549157, 0.0626919, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.115945, -0.0631169, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.106073);
+    $width (negedge CLK, 0.1199);
   endspecify
 endmodule
 `endcelldefine

@@ -16,11 +16,11 @@ module kn_tspc_dff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.106105, 0.121913);
-    $setuphold (posedge CLK, posedge D, 0.00374274, 0.0457536, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.118785, -0.0670706, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0872229);
-    $width (negedge CLK, 0.115816);
+    (posedge CLK => (Q : D)) = (0.10622, 0.12282);
+    $setuphold (posedge CLK, posedge D, 0.0038599, 0.0479411, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.119798, -0.0693259, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.091646);
+    $width (negedge CLK, 0.12037);
   endspecify
 endmodule
 `endcelldefine

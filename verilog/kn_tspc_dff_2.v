@@ -16,11 +16,11 @@ module kn_tspc_dff_2 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0954821, 0.11529);
-    $setuphold (posedge CLK, posedge D, 0.00448626, 0.0400946, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.108758, -0.0623375, , , , delayed_CLK, delayed_D);
-    $width (posedge CLK, 0.0864008);
-    $width (negedge CLK, 0.104972);
+    (posedge CLK => (Q : D)) = (0.0955436, 0.116005);
+    $setuphold (posedge CLK, posedge D, 0.00450349, 0.0420698, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.109949, -0.0648465, , , , delayed_CLK, delayed_D);
+    $width (posedge CLK, 0.0919361);
+    $width (negedge CLK, 0.109269);
   endspecify
 endmodule
 `endcelldefine

@@ -47,9 +47,9 @@ The runs of a cell share one ngspice process, and the time step is left to ngspi
 
 Both clock edges are slowed together, and D changes to the opposite value in the phase after the active edge, at a set of times that includes times within the falling ramp. A transition passes when Q takes the value D had at the active edge and does not take the value from the opposite phase before the next active edge. CELL_clk_slew_ns is the largest passing transition, found by bisection at each corner.
 
-The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats. The criterion is capture on the right edge, as the clock-slope row states. Close to the limit Q may still move almost to VDD/2 without crossing it, 41% to 49% of VDD for kn_tspc_dff_1 (case B3). max_transition on CLK is therefore half of the figure, and the glitch bench holds Q within 20% of VDD there.
+The clock has flat levels of 2 ns between its ramps, and D takes the next value to be stored in the middle of each low level. The stored sequence is 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, where the first value only sets the state. After each later active edge D changes at one of six times, in turn: at 10%, 50% and 90% of the flat high level, and at 25%, 50% and 75% of the falling ramp. Each of the six times thus meets both stored values. Q must hold each value from 0.5 ns after its rising ramp until the next rising ramp starts, and through that ramp when the value repeats. The criterion is capture on the right edge, as the clock-slope row states. Close to the limit Q may still move almost to VDD/2 without crossing it, 41% to 49% of VDD for kn_tspc_dff_1 (case B3). max_transition on CLK is therefore half of the figure, the least over the temperature range below, and the glitch bench holds Q within 20% of VDD there.
 
-The bench also prints CELL_clk_slew_ratio, the figure over the max_transition on CLK of the committed Liberty of the corner (liberty/CELL__CORNER.lib). signoff/knitshift.toml adds a row CELL_clock_slope_range that holds this ratio at 2 or more at -40, 25 and 125 C, each with the process and supply of the corner, so that every clock that a Liberty allows stays below half of the largest working transition over the whole temperature range. In all 27 combinations of the three corners' processes, supplies and temperatures the figure never rose with the temperature, and each cell's least figure came at ff, 1.32 V and 125 C, 0.45 to 0.55 times its figure at fast (`signoff sim signoff/knitshift.toml slope --corner CORNER --at temp=-40,25,125 --at vdd=1.08,1.2,1.32` on commit a1df6eb). On the falling clock edge the P latch opens once CLK falls below VDD less the PMOS threshold, while the clocked foot conducts until CLK falls below the NMOS threshold, and the lower thresholds at 125 C widen that overlap.
+The bench also prints CELL_clk_slew_ratio, the figure over the max_transition on CLK of the committed Liberty of the corner (liberty/CELL__CORNER.lib). signoff/knitshift.toml adds a row CELL_clock_slope_range that holds this ratio at 2 or more at -40, 25 and 125 C, each with the process and supply of the corner, so that every clock that a Liberty allows stays below half of the largest working transition over the whole temperature range. In all 27 combinations of the three corners' processes, supplies and temperatures the figure never rose with the temperature, and each cell's least figure came at ff, 1.32 V and 125 C, 0.45 to 0.55 times its figure at fast (`signoff sim signoff/knitshift.toml slope --corner CORNER --at temp=-40,25,125 --at vdd=1.08,1.2,1.32` with the cells and slope bench of commit a1df6eb). On the falling clock edge the P latch opens once CLK falls below VDD less the PMOS threshold, while the clocked foot conducts until CLK falls below the NMOS threshold, and the lower thresholds at 125 C widen that overlap.
 
 The transition is measured from 20% to 80% of VDD, so the straight source ramp from rail to rail lasts the figure divided by 0.6. The kit's Liberty files at our three corners use the same thresholds with a slew derate of 1 (sg13g2_stdcell Liberty, library header), so the figure, Liberty slews and max_transition all compare directly. A test measures that transition on CLK in the bench's own run at its figure (see Second figures).
 
@@ -99,7 +99,7 @@ Two kinds of run keep a forced step, because error control alone missed that tes
 | minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
 | leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck, or the held state's transient where that operating point is not the held state (below) |
 
-The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's clock-slope figure at that corner, and at most the kit's largest slew of 2.5074 ns. The clock-slope figures are those of the sign-off slope bench on the extracted netlist, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
+The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's least clock-slope figure at -40, 25 and 125 C with the process and supply of that corner, and at most the kit's largest slew of 2.5074 ns. Each least figure is that of the sign-off slope bench on the extracted netlist at 125 C, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The row CELL_clock_slope_range then holds the Liberty to it (see Clock slope). The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
 
 The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
 

@@ -310,11 +310,11 @@ Each central cell has a Liberty library at every corner, liberty/CELL__typ.lib, 
 
 | corner | max_transition on CLK and D, kn_tspc_dff_1 / _2 / kn_nstspc_dff_1 / _2 | max_capacitance on Q, _1 / _2 cells |
 |---|---|---|
-| typ | 1.485 / 1.485 / 2.5074 / 2.5074 ns | 150 / 300 fF |
+| typ | 0.79 / 0.7525 / 1.485 / 1.5215 ns | 150 / 300 fF |
 | slow | 2.5074 ns for all four | 150 / 300 fF |
-| fast | 0.6195 / 0.6665 / 1.1935 / 1.223 ns | 150 / 300 fF |
+| fast | 0.3375 / 0.3215 / 0.5355 / 0.562 ns | 150 / 300 fF |
 
-max_transition is half of the clock-slope figure of the sign-off slope bench on the extracted netlist at that corner, and at most 2.5074 ns, the kit's largest slew. The figures are kept, rounded down, in cells/CELL/char.toml. The delay, power and constraint tables stop at max_transition, and the delay tables at max_capacitance.
+max_transition is half of the least clock-slope figure of the sign-off slope bench on the extracted netlist at -40, 25 and 125 C with the process and supply of that corner, and at most 2.5074 ns, the kit's largest slew. Every least figure came at 125 C, so the fast Liberty's limit holds a clock at ff, 1.32 V and 125 C, and the typical Liberty's at tt, 1.2 V and 125 C. The figures are kept, rounded down, in cells/CELL/char.toml, and the rows CELL_clock_slope_range of signoff/knitshift.toml hold the Liberty to them. The delay, power and constraint tables stop at max_transition, and the delay tables at max_capacitance.
 
 Two choices follow finding R9 of the architecture's design review. The clock's internal power is given separately for D low and D high, each with Q equal to D, with `when` "!D&!Q" and "D&Q", because a TSPC flip-flop discharges and precharges its node y on every clock cycle only while D is low. Each of the eight leakage states is defined by CLK, D and the stored Q. Its figure is that of signoff's own leakage deck, the operating point seeded from the node voltages 2 ns after the last clock edge, where that operating point keeps Q and draws no more than the held state. Otherwise it is the held state's mean power in the transient over the 0.5 ns that end at that time (finding R23 of the design review). In kn_tspc_dff_1 at typ, the state CLK&D&Q reads 217 pW in Liberty, because the cell holds floating node y at 1.17 V and draws that much, while the operating point lets y settle at 0.70 V, turns on the pull-up of qn against the N latch and draws 7.30 uW (build/char/kn_tspc_dff_1__typ.json of `make lib` on commit 9ecb3f6). The Leakage section of the Benches and characterisation rules gives the method and the second figure of each such state, and build/char/CELL__CORNER.json gives both powers of every state with the nodes that the operating point moved.
 
