@@ -164,7 +164,7 @@ def range_figures(cell, values, corners, specs, path, root):
             limit = liberty_clock_limit(cell, corner, root)
         except BenchError as error:
             raise DatasheetError(str(error)) from None
-        # The ratio is printed to six significant digits, as the search's end must be.
+        # The bench prints the ratio to six significant digits, so the end is rounded alike.
         end = float(f"{SLOPE_GREATEST / limit:.6g}")
         at = {}
         for temp in temps:

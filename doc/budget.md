@@ -205,3 +205,28 @@ This change adds `make block`, signoff's routed check and the cocotb loop test. 
 | of which pytest (1162 tests, 10 expected failures) | | 470 s | | |
 
 The block has 105 cells besides its 125 fill cells, against the plan's 150, and `make block` took 1.39 core-minutes of the plan's 6. The cocotb rows include the start of pytest and the compilation by Icarus, and each simulation runs three cocotb tests over about 3.4 us of simulated time. pytest also runs tests/test_block_flow.py, whose synthesis without our Liberty and OpenROAD runs on the placed block take a few seconds. CI ends within 26 minutes on two cores.
+
+## Clock slope over temperature
+
+This change runs the slope bench at -40, 25 and 125 C with each corner's process and supply, for the rows CELL_clock_slope_range, besides its run at each corner for the locked rows. signoff makes one run for every corner and every combination, so the run at each corner's own temperature is made twice, and the slope bench now makes 12 runs where it made 3. The characterisation is as dear as before, because only the slews of its tables moved.
+
+The first two rows were run on commit 020118f, each alone under `/usr/bin/time` and `taskset -c 0,1`, while other cores of the machine ran probes and tests. The first ran a copy of signoff/knitshift.toml without the new rows.
+
+| step | command | wall time | core-minutes |
+|---|---|---|---|
+| slope bench, 3 runs | `signoff sim CONFIG slope` | 107 s | 3.29 |
+| slope bench, 12 runs | `signoff sim signoff/knitshift.toml slope` | 292 s | 9.46 |
+
+The whole CI was run twice at the same time on fresh clones with an empty HOME, each as `/usr/bin/time -v` around `bash .ci/run`, the commit before this change (a1df6eb) under `taskset -c 2,3` and this change (a27b3a1) under `taskset -c 0,1`. The step rows are read from the times at which each step wrote its files.
+
+| step | a1df6eb | a27b3a1 |
+|---|---|---|
+| whole CI, wall time | 2634 s | 2862 s |
+| whole CI, core-minutes | 78.2 | 85.1 |
+| of which set-up and `make cells-build` | 100 s | 94 s |
+| of which `make lib` | 1106 s | 1061 s |
+| of which `make block` | 105 s | 105 s |
+| of which `signoff run` | 605 s | 856 s |
+| of which pytest | 712 s (1163 tests) | 739 s (1207 tests) |
+
+The change adds 4 minutes of wall time and 7 core-minutes, most of them in the slope runs of `signoff run`. In pytest, the test at ff, 1.32 V and 125 C takes about 23 s. The CI of a1df6eb took 2634 s here, against 1537 s for commit c4afb3e in the runs of the block above, which differs from it by one test and the block's GDS folder, so the machine ran about 1.7 times slower than then. CI now ends within 48 minutes on two cores, 12 minutes inside its hour.
