@@ -153,7 +153,8 @@ def range_figures(cell, values, corners, specs, path, root):
     of every corner, of the cell's clock-slope row over temperature."""
     name = f"{cell}_{RANGE_ROW}"
     entry = specs.get(name, {})
-    temps = entry.get("at", {}).get("temp") if isinstance(entry.get("at"), dict) else None
+    conditions = entry.get("at")
+    temps = conditions.get("temp") if isinstance(conditions, dict) else None
     if (not isinstance(entry.get("min"), (int, float)) or "max" in entry or not isinstance(temps, list) or not temps
             or not all(isinstance(temp, (int, float)) for temp in temps)):
         raise DatasheetError(f"no spec row {name} with one min and a list of temperatures")
@@ -198,8 +199,8 @@ def range_table(minimum, temps, rows, corners):
     for name, (limit, end, at) in rows.items():
         corner = corners[name]
         least = min(at.values())
-        where = [f"{temp:g} C" for temp, value in at.items() if value == least]
-        where = " at every temperature" if len(where) == len(at) else ", " + " and ".join(where)
+        found = [f"{temp:g} C" for temp, value in at.items() if value == least]
+        where = " at every temperature" if len(found) == len(at) else ", " + " and ".join(found)
         lines.append(f"| {name} ({corner.process}, {corner.vdd:.2f} V) | at least {minimum:g} | {limit / NS:g} ns | "
                      + " | ".join(ratio(at[temp], end) for temp in temps) + f" | {ratio(least, end)}{where} |")
     return lines + [""]

@@ -45,7 +45,6 @@ def write_roles(root, roles):
 _before_clock, _clock = (CASES / "kn_example_dff_1.lib").read_text().replace("kn_example_dff_1", CELL).split(
     "pin (CLK)")
 EXAMPLE_LIBERTY = _before_clock.replace("max_transition : 0.1;", "max_transition : 0.3;") + "pin (CLK)" + _clock
-EXAMPLE_CLOCK_LIMIT = 0.1 * NS
 
 
 def write_liberty(root, corner="typ", text=EXAMPLE_LIBERTY):

@@ -37,6 +37,12 @@ def extracted(cells, folder):
     return netlist
 
 
+def hot_header(corner):
+    """The corner's process and supply at 125 C."""
+    found = spice.corner(corner)
+    return spice.header(spice.Corner(corner, found.process, found.vdd, 125.0))
+
+
 def setup_at(request, corner, cells):
     folder = fresh_folder(request, "tests-bench-figures")
     header = folder / "header.spice"
@@ -178,8 +184,7 @@ def test_kept_clock_slope_figures_pass_the_slope_bench(request):
     failing = {}
     for corner in ("typ", "slow", "fast"):
         header = folder / f"{corner}.spice"
-        process_and_supply = spice.corner(corner)
-        header.write_text(spice.header(spice.Corner(corner, process_and_supply.process, process_and_supply.vdd, 125.0)))
+        header.write_text(hot_header(corner))
         setup = bench.setup_from(netlist, header, folder / corner)
         kept = {cell: char.read_cell(cell)["clock_slope_ns"][corner] for cell in cells}
         passes = bench.parallel(setup, lambda run, cell: bench.slope_passes(run, cell, kept[cell] * bench.NS), cells)
@@ -281,10 +286,9 @@ def liberty_clock_limit_by_hand(cell, corner):
 def test_slope_ratio_at_the_hot_end_of_the_fast_range(request, monkeypatch):
     # The ratio against the Liberty's max_transition read by hand, and the figure against the
     # schedule of eleven D change times over 44 edges, at ff, 1.32 V and 125 C.
-    fast = spice.corner("fast")
     folder = fresh_folder(request, "tests-bench-figures")
     header = folder / "header.spice"
-    header.write_text(spice.header(spice.Corner(fast.name, fast.process, fast.vdd, 125.0)))
+    header.write_text(hot_header("fast"))
     setup = bench.setup_from(extracted([HOT_CELL], folder), header, folder / "bench", "fast")
     figures = bench.slope(setup, [HOT_CELL])
     figure = figures[f"{HOT_CELL}_clk_slew_ns"] * bench.NS
