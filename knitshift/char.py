@@ -919,12 +919,25 @@ def seed_of(neighbours, values):
 
 def constraint_table(context, name):
     """One setup, hold or pulse-width table, searched point by point in one ngspice process."""
+    kind, _ = CONSTRAINTS[name]
+    slews = context["constraint_slews"]
+    points, neighbours = table_points(kind, slews)
+    values = constraint_points(context, name, points, neighbours)
+    if kind in ("setup", "hold"):
+        return reshape(values, len(slews), len(slews))
+    return [values]
+
+
+def constraint_points(context, name, points, neighbours, seeds=None):
+    """The constraint of each (D slew, clock slew) point, searched one after another in one ngspice process.
+
+    A point starts from its finished neighbours, or from its seed where seeds are given.
+    """
     kind, captured = CONSTRAINTS[name]
     vdd = context["corner"].vdd
-    slews = context["constraint_slews"]
+    slews = sorted({slew for point in points for slew in point})
     rising = captured == 1
     load = context["loads"][0]
-    points, neighbours = table_points(kind, slews)
     values, searches, references = [None] * len(points), [None] * len(points), {}
 
     def stop_of(made):
@@ -953,7 +966,7 @@ def constraint_table(context, name):
                     raise CharError(f"{name} at CLK slew {clock_slew / NS:g} ns: the reference capture fails")
                 references[clock_slew] = reference["delay"]
 
-        for index, ((data_slew, clock_slew), seeds) in enumerate(zip(points, neighbours)):
+        for index, ((data_slew, clock_slew), finished) in enumerate(zip(points, neighbours)):
             label = f"{name} at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns"
             clock_ramp = clock_slew * RAMP_PER_SLEW
             # Slow edges move the failure point by up to half of each ramp, so the bracket grows by as much.
@@ -964,11 +977,14 @@ def constraint_table(context, name):
                 # A pulse shorter than its ramps never reaches the rail, so the bracket takes a whole ramp.
                 low, high, first, spread = 0.0, BRACKET + clock_ramp, PULSE_FIRST, FIRST_STEP + clock_ramp / 10
             # The plane through three neighbours predicts far better than one neighbour.
-            if len(seeds) == 3:
-                search = Search(label, low, high, seed_of(seeds, values), SEEDED_STEP)
-            elif seeds:
-                change = (abs(data_slew - points[seeds[0]][0]) + abs(clock_slew - points[seeds[0]][1])) * RAMP_PER_SLEW
-                search = Search(label, low, high, seed_of(seeds, values), SEEDED_STEP + SEED_SPREAD * change)
+            if seeds is not None:
+                search = Search(label, low, high, seeds[index], SEEDED_STEP)
+            elif len(finished) == 3:
+                search = Search(label, low, high, seed_of(finished, values), SEEDED_STEP)
+            elif finished:
+                change = (abs(data_slew - points[finished[0]][0])
+                          + abs(clock_slew - points[finished[0]][1])) * RAMP_PER_SLEW
+                search = Search(label, low, high, seed_of(finished, values), SEEDED_STEP + SEED_SPREAD * change)
             else:
                 search = Search(label, low, high, first, spread)
             while not search.converged() and search.runs < SEARCH_RUNS:
@@ -990,9 +1006,7 @@ def constraint_table(context, name):
          "runs": [{"offset": offset, "passes": result["passes"], "push_out": result["push_out"]}
                   for offset, result in search.samples]}
         for search, (_, clock_slew) in zip(searches, points)]
-    if kind in ("setup", "hold"):
-        return reshape(values, len(slews), len(slews))
-    return [values]
+    return values
 
 
 # Leakage
