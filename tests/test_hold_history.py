@@ -1,0 +1,136 @@
+"""Hold after a D that took its old value early in the previous clock-high level.
+
+A D driven by another flip-flop takes each new value early in the clock-high level.
+Here the edge before the measured one stores 0, D rises to 1 0.6 ns after that edge's
+ramp, and falls near the measured edge. Every clock edge has the table's CLK slew and
+the clock's levels are 3 ns flat. The hold for a falling D of kn_tspc_dff_2 at fast is
+searched with knitshift.char's criterion at the table point with the least D slew and
+the greatest CLK slew, and compared with the committed Liberty.
+"""
+
+import pytest
+
+from conftest import fresh_folder
+from knitshift import char, spice
+from knitshift.liberty_files import LibertyError, one_group, read_liberty, table, timings
+from knitshift.views import BUILD
+
+NS, PS, PF = char.NS, char.PS, char.PF
+CELL, CORNER = "kn_tspc_dff_2", "fast"
+ABSOLUTE = 2 * PS
+RELATIVE = 0.05
+FIRST_EDGE = 1 * NS
+FLAT = 3 * NS
+D_AFTER_RAMP = 0.6 * NS
+REFERENCE_OFFSET = 5 * NS
+
+
+def history_copy(vdd, data_slew, clock_slew, offset):
+    """Clock and D of one copy, the 50% time of the measured edge and the check time.
+
+    Offset None gives the reference, whose D falls long after the measured edge.
+    """
+    clock_ramp = clock_slew * char.RAMP_PER_SLEW
+    data_ramp = data_slew * char.RAMP_PER_SLEW
+    clock, data = char.Wave(vdd), char.Wave(vdd)
+
+    clock.edge(FIRST_EDGE, clock_slew)
+    data.edge(FIRST_EDGE + clock_ramp + D_AFTER_RAMP, data_slew)
+    falling = FIRST_EDGE + clock_ramp + FLAT
+    clock.edge(falling, clock_slew)
+    measured = falling + clock_ramp + FLAT
+    edge_time = clock.edge(measured, clock_slew)
+    check_time = measured + clock_ramp + char.FOLLOWING_LEVEL
+    clock.edge(check_time, clock_slew)
+    data.edge(edge_time + (REFERENCE_OFFSET if offset is None else offset) - data_ramp / 2, data_slew)
+    return clock, data, edge_time, check_time
+
+
+def liberty_hold(root=BUILD.parent):
+    """The committed Liberty's hold table for a falling D of CELL at CORNER."""
+    path = root / "liberty" / f"{CELL}__{CORNER}.lib"
+    pin = one_group(one_group(read_liberty(path, CELL), "cell", CELL), "pin", "D")
+    found = timings(pin, "hold_rising")
+    if len(found) != 1:
+        raise LibertyError(f"{path}: pin D has {len(found)} hold_rising groups, not one")
+    return table(found[0], "fall_constraint")
+
+
+def context_of(folder):
+    cell = char.read_cell(CELL)
+    cell["name"] = CELL
+    netlist = BUILD / "extracted" / f"{CELL}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make lib first")
+    return {"cell": cell, "corner": spice.corner(CORNER), "netlist": netlist,
+            "ports": char.subcircuit_ports(netlist, CELL), "folder": folder,
+            "loads": [load * PF for load in cell["loads_pf"]]}
+
+
+def search_hold(context, data_slew, clock_slew, seed):
+    """The least passing offset of D's fall after the measured edge, searched as knitshift.char searches."""
+    vdd = context["corner"].vdd
+    load = context["loads"][0]
+    widening = (data_slew + clock_slew) * char.RAMP_PER_SLEW / 2
+    search = char.Search(f"hold after a high-level D at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns",
+                         -char.BRACKET - widening, char.BRACKET + widening, seed, char.SEEDED_STEP)
+    with char.Table(context, "hold_history", ticks=True) as runs:
+        clock, data, edge_time, check_time = history_copy(vdd, data_slew, clock_slew, None)
+        short = runs.run([(clock, data, load)], edge_time + clock_slew * char.RAMP_PER_SLEW + char.SETTLE,
+                         char.REFERENCE_STEP)
+        whole = runs.run([(clock, data, load)], check_time + char.CHECK_MARGIN, char.QUIET_STEP)
+        reference = char.output_edge(short, 0, vdd, edge_time, True)
+        assert reference is not None, "the reference capture gives no CLK to Q"
+        assert char.value_at(whole["time"], whole["v(q0)"], check_time) > vdd / 2, "the reference loses Q"
+
+        while not search.converged() and search.runs < char.SEARCH_RUNS:
+            offsets = search.next_offsets()
+            made = [history_copy(vdd, data_slew, clock_slew, offset) for offset in offsets]
+            waves = runs.run([(clock, data, load) for clock, data, _, _ in made],
+                             max(copy[3] for copy in made) + char.CHECK_MARGIN, char.HOLD_QUIET_STEP,
+                             windows=[char.hold_window(data) for _, data, _, _ in made])
+            for copy, (offset, (_, _, edge_time, check_time)) in enumerate(zip(offsets, made)):
+                search.record(offset, char.judge(waves, copy, vdd, edge_time, True, check_time,
+                                                 reference["delay"]))
+    return search.result()
+
+
+@pytest.mark.xfail(strict=True, reason="project:char:hold_history")
+def test_hold_after_d_took_its_value_in_the_previous_high_level(request):
+    context = context_of(fresh_folder(request, "tests-hold-history"))
+    lookup = liberty_hold()
+    data_slew, clock_slew = lookup.index_1[0] * NS, lookup.index_2[-1] * NS
+    liberty = lookup.values[0][-1] * NS
+    simulated = search_hold(context, data_slew, clock_slew, liberty)
+    assert abs(liberty - simulated) <= max(ABSOLUTE, RELATIVE * abs(simulated)), (
+        f"hold for a falling D at D slew {data_slew / NS:.4f} ns, CLK slew {clock_slew / NS:.4f} ns: "
+        f"Liberty {liberty / PS:.1f} ps, re-simulated {simulated / PS:.1f} ps")
+
+
+@pytest.mark.parametrize("offset", [None, -50 * PS, 30 * PS])
+def test_history_copy_stores_zero_then_takes_one_in_the_high_level(offset):
+    vdd, data_slew, clock_slew = 1.32, 0.0051 * NS, 0.3215 * NS
+    clock, data, edge_time, check_time = history_copy(vdd, data_slew, clock_slew, offset)
+    ramp = clock_slew * char.RAMP_PER_SLEW
+    clock_corners = [time for time, _ in clock.points[1:]]
+    durations = [later - earlier for earlier, later in zip(clock_corners[::2], clock_corners[1::2])]
+    assert durations == pytest.approx([ramp] * 4, rel=1e-9, abs=0)
+    (first_end, rise_start), (fall_end, measured_start) = (clock_corners[1], data.points[1][0]), \
+        (clock_corners[3], clock_corners[4])
+    assert data.points[1][1] == 0 and data.points[2][1] == vdd
+    assert rise_start == pytest.approx(first_end + D_AFTER_RAMP, rel=1e-12, abs=0)
+    assert measured_start - fall_end == pytest.approx(FLAT, rel=1e-12, abs=0)
+    fall_middle = (data.points[3][0] + data.points[4][0]) / 2
+    expected = REFERENCE_OFFSET if offset is None else offset
+    assert fall_middle - edge_time == pytest.approx(expected, rel=1e-9, abs=1e-18)
+    assert data.points[4][1] == 0
+    assert check_time - (edge_time + ramp / 2) == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
+
+
+def test_liberty_hold_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(LibertyError):
+        liberty_hold(root=tmp_path)
+    (tmp_path / "liberty").mkdir()
+    (tmp_path / "liberty" / f"{CELL}__{CORNER}.lib").write_text("library (x) { cell (")
+    with pytest.raises(LibertyError):
+        liberty_hold(root=tmp_path)
