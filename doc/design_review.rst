@@ -522,3 +522,26 @@ Findings on the clock slope over temperature
      - serious
      - Half the least figure from -40 to 125 C.
      - Rows CELL_clock_slope_range.
+
+Findings on the constraint tables
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1\. Setup and hold between slew points
+     - Hold for a rising D of kn_tspc_dff_1 at slow with a 1.454 ns clock read 239.1 ps and re-simulated at 275.3 ps.
+     - serious
+     - 4 x 4 tables. Misses remain, listed.
+     - tests/test_constraint_interpolation.py
+   * - C2\. Hold after a D taken early
+     - kn_tspc_dff_2 at fast keeps Q from -43.8 ps, not -53.3 ps, after D changed in the previous high level.
+     - serious
+     - The greater hold of both histories.
+     - tests/test_hold_history.py

@@ -43,7 +43,11 @@ SLOPE_MARGIN = 0.5
 KIT_LARGEST_SLEW = 2.5074 * NS
 # 0.7 splits the widest gap, where a straight line between 0.4 and 1 missed CLK to Q by 5%.
 SLEW_FRACTIONS = (0.016, 0.06, 0.16, 0.4, 0.7, 1.0)
-CONSTRAINT_FRACTIONS = (0.016, 0.16, 1.0)
+# D slews and clock slews of the setup and hold tables. They bend most at small slews,
+# and hold over the clock slew as much as CLK to Q. doc/benches.md gives the choice.
+CONSTRAINT_FRACTIONS = {"setup": ((0.016, 0.12, 0.45, 1.0), (0.016, 0.2, 0.55, 1.0)),
+                        "hold": ((0.016, 0.12, 0.45, 1.0), SLEW_FRACTIONS)}
+PULSE_FRACTIONS = (0.016, 0.16, 1.0)
 
 # Time step. ngspice's error control at the tolerances of spice.OPTIONS sets the step,
 # and the corners of each source are its only breakpoints. The maximum steps only keep
@@ -77,6 +81,11 @@ RESOLUTION = 0.5 * PS
 # Every copy of a search has stored the opposite value and settled by this time, and
 # its sources change nothing before it but in that store.
 PRESET_END = 4.5 * NS
+
+# A D from another flip-flop takes its value early in the clock-high level. A hold copy
+# takes the captured value this long after the ramp of the edge before, or 0.3 ns into
+# the clock-low level before the edge.
+EARLY_TAKE = 0.6 * NS
 
 # A search seeded from one neighbour spreads its first offsets by this share of the
 # change in the ramps between the two points as well.
@@ -231,8 +240,12 @@ class Wave:
         return start + duration / 2
 
     def pwl(self, stop, start=0.0):
-        """PWL list from start on, with start as its time 0; the wave must be level at start."""
-        points = self.points + [(stop + 1 * NS, self.level * self.vdd)]
+        """PWL list from start on, with start as its time 0; the wave must be level at start.
+
+        The list holds its last level to 1 ns past the stop, unless its last edge ends later.
+        """
+        tail = stop + 1 * NS
+        points = self.points + ([(tail, self.level * self.vdd)] if tail > self.points[-1][0] else [])
         if start > 0:
             before = [(time, value) for time, value in points if time <= start]
             after = [(time, value) for time, value in points if time > start]
@@ -815,12 +828,14 @@ def judge(waves, copy, vdd, edge_time, rising, check_time, reference):
             "right": right, "push_out": push_out}
 
 
-def constraint_copy(context, kind, captured, data_slew, clock_slew, offset):
+def constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early=False):
     """Clock and D of one copy, with the time of its capturing edge and the check time.
 
     Each copy first stores the opposite value, so that the capturing edge moves Q.
     Offset None gives the reference: D changed long before the edge or long after
-    it, or a long pulse. Q is checked at the end of the level that follows.
+    it, or a long pulse. Q is checked at the end of the level that follows. In a
+    hold copy D takes the captured value in the clock-low level before the edge, or
+    early in the clock-high level before that.
     """
     vdd = context["corner"].vdd
     clock_ramp = clock_slew * RAMP_PER_SLEW
@@ -838,7 +853,7 @@ def constraint_copy(context, kind, captured, data_slew, clock_slew, offset):
             change = 3.3 * NS if offset is None else edge_time - offset - data_ramp / 2
             data.edge(change, data_slew)
         else:
-            data.edge(3.3 * NS, PRESET_SLEW)
+            data.edge(1 * NS + PRESET_SLEW * RAMP_PER_SLEW + EARLY_TAKE if early else 3.3 * NS, PRESET_SLEW)
             data.edge(edge_time + (5 * NS if offset is None else offset) - data_ramp / 2, data_slew)
 
     elif kind == "pulse_high":
@@ -874,26 +889,27 @@ CONSTRAINTS = {
 }
 
 
-def widest_pulse(first, second):
-    """Pulse width of each clock slew that serves both stored values: the greater of the two."""
-    if len(first[0]) != len(second[0]):
-        raise CharError("pulse-width tables of the two stored values differ in length")
-    return [[max(a, b) for a, b in zip(first[0], second[0])]]
+def greater(first, second):
+    """The greater of two tables at each point, which serves both of their cases."""
+    if len(first) != len(second) or any(len(row) != len(other) for row, other in zip(first, second)):
+        raise CharError("two tables of one constraint differ in shape")
+    return [[max(a, b) for a, b in zip(row, other)] for row, other in zip(first, second)]
 
 
-def table_points(kind, slews):
+def table_points(kind, data_slews, clock_slews):
     """Points of a table in their search order, each with the finished neighbours that seed it.
 
-    Setup and hold points are (D slew, clock slew) by row. A point seeds from the one
-    before it in its row, the first of a row from the one above, and a point with both
-    and the one diagonally above also takes the plane through the three.
+    Setup and hold points are (D slew, clock slew), by rows of one D slew. A point seeds
+    from the one before it in its row, the first of a row from the one above, and a
+    point with both and the one diagonally above also takes the plane through the three.
+    A pulse-width table is one row over the clock slews.
     """
     if kind in ("setup", "hold"):
-        grid = [(row, column) for row in range(len(slews)) for column in range(len(slews))]
-        points = [(slews[row], slews[column]) for row, column in grid]
+        grid = [(row, column) for row in range(len(data_slews)) for column in range(len(clock_slews))]
+        points = [(data_slews[row], clock_slews[column]) for row, column in grid]
     else:
-        grid = [(0, column) for column in range(len(slews))]
-        points = [(PRESET_SLEW, slew) for slew in slews]
+        grid = [(0, column) for column in range(len(clock_slews))]
+        points = [(PRESET_SLEW, slew) for slew in clock_slews]
     index = {place: number for number, place in enumerate(grid)}
     neighbours = []
     for row, column in grid:
@@ -918,53 +934,45 @@ def seed_of(neighbours, values):
 
 
 def constraint_table(context, name):
-    """One setup, hold or pulse-width table, searched point by point in one ngspice process."""
+    """One setup, hold or pulse-width table, searched point by point in one ngspice process.
+
+    A hold table is searched with D taking the captured value early in the clock-high
+    level before the edge, and then held against D taking it in the clock-low level.
+    """
     kind, _ = CONSTRAINTS[name]
-    slews = context["constraint_slews"]
-    points, neighbours = table_points(kind, slews)
-    values = constraint_points(context, name, points, neighbours)
     if kind in ("setup", "hold"):
-        return reshape(values, len(slews), len(slews))
-    return [values]
+        data_slews, clock_slews = context["constraint_slews"][kind]
+    else:
+        data_slews, clock_slews = [PRESET_SLEW], context["pulse_slews"]
+    points, neighbours = table_points(kind, data_slews, clock_slews)
+    values = constraint_points(context, name, points, neighbours)
+    if kind == "hold":
+        values = held_after_a_late_change(context, name, points, values)
+    return reshape(values, len(data_slews), len(clock_slews))
 
 
-def constraint_points(context, name, points, neighbours, seeds=None):
+def constraint_points(context, name, points, neighbours, seeds=None, early=None):
     """The constraint of each (D slew, clock slew) point, searched one after another in one ngspice process.
 
     A point starts from its finished neighbours, or from its seed where seeds are given.
+    A hold copy takes the captured value early in the clock-high level before the edge,
+    or with early False in the clock-low level.
     """
     kind, captured = CONSTRAINTS[name]
+    early = kind == "hold" if early is None else early
     vdd = context["corner"].vdd
     slews = sorted({slew for point in points for slew in point})
     rising = captured == 1
     load = context["loads"][0]
-    values, searches, references = [None] * len(points), [None] * len(points), {}
-
-    def stop_of(made):
-        return max(copy[3] for copy in made) + CHECK_MARGIN
+    values, searches = [None] * len(points), [None] * len(points)
 
     # Every copy of a search stores the opposite value the same way before PRESET_END.
     clock, data, _, _ = constraint_copy(context, kind, captured, min(slews), min(slews),
-                                        0.0 if kind in ("setup", "hold") else PULSE_FIRST)
-    with Table(context, name, (clock, data, load, PRESET_END), ticks=kind == "hold") as table:
-        # Reference captures, one a clock slew, shared by the points of that slew. The
-        # delay comes from a short run at REFERENCE_STEP, because the error control
-        # alone missed it by 0.3 ps at slow clock edges, where no D change near the edge
-        # put breakpoints, and Q at the end of the following level from a whole run.
-        reference_slews = sorted({clock_slew for _, clock_slew in points})
-        for first in range(0, len(reference_slews), MOST_COPIES):
-            chosen = reference_slews[first:first + MOST_COPIES]
-            made = [constraint_copy(context, kind, captured, min(slews), clock_slew, None) for clock_slew in chosen]
-            copies = [(clock, data, load) for clock, data, _, _ in made]
-            settled = max(edge_time for _, _, edge_time, _ in made) + max(chosen) * RAMP_PER_SLEW + SETTLE
-            short = table.run(copies, settled, REFERENCE_STEP, whole=True)
-            whole = table.run(copies, stop_of(made), QUIET_STEP, whole=True)
-            for copy, (clock_slew, (_, _, edge_time, check_time)) in enumerate(zip(chosen, made)):
-                reference = output_edge(short, copy, vdd, edge_time, rising)
-                end = value_at(whole["time"], whole[f"v(q{copy})"], check_time)
-                if reference is None or (end > vdd / 2) != rising:
-                    raise CharError(f"{name} at CLK slew {clock_slew / NS:g} ns: the reference capture fails")
-                references[clock_slew] = reference["delay"]
+                                        0.0 if kind in ("setup", "hold") else PULSE_FIRST, early)
+    with Table(context, name if seeds is None else f"{name}_seeded", (clock, data, load, PRESET_END),
+               ticks=kind == "hold") as table:
+        references = reference_delays(context, table, name, sorted({clock_slew for _, clock_slew in points}),
+                                      min(data_slew for data_slew, _ in points), early)
 
         for index, ((data_slew, clock_slew), finished) in enumerate(zip(points, neighbours)):
             label = f"{name} at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns"
@@ -989,24 +997,107 @@ def constraint_points(context, name, points, neighbours, seeds=None):
                 search = Search(label, low, high, first, spread)
             while not search.converged() and search.runs < SEARCH_RUNS:
                 offsets = search.next_offsets()
-                made = [constraint_copy(context, kind, captured, data_slew, clock_slew, offset) for offset in offsets]
-                windows = [hold_window(data) for _, data, _, _ in made] if kind == "hold" else []
-                quiet = HOLD_QUIET_STEP if kind == "hold" else QUIET_STEP
-                waves = table.run([(clock, data, load) for clock, data, _, _ in made], stop_of(made), quiet,
-                                  windows=windows)
-                for copy, (offset, (_, _, edge_time, check_time)) in enumerate(zip(offsets, made)):
-                    search.record(offset, judge(waves, copy, vdd, edge_time, rising, check_time,
-                                                references[clock_slew]))
+                made = [constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early)
+                        for offset in offsets]
+                for offset, outcome in zip(offsets, judged_copies(context, table, name, made,
+                                                                  [clock_slew] * len(made), references)):
+                    search.record(offset, outcome)
             values[index] = search.result()
             searches[index] = search
 
-    context["progress"](f"{name}: {len(points)} points, {sum(search.runs for search in searches)} runs")
-    context["searches"][name] = [
+    record = f"{name}{'_seeded' if seeds is not None else ''}{'' if early or kind != 'hold' else '_late'}"
+    context["progress"](f"{record}: {len(points)} points, {sum(search.runs for search in searches)} runs")
+    context["searches"][record] = [
         {"point": search.label, "seed": search.seed, "reference_delay": references[clock_slew],
          "runs": [{"offset": offset, "passes": result["passes"], "push_out": result["push_out"]}
                   for offset, result in search.samples]}
         for search, (_, clock_slew) in zip(searches, points)]
     return values
+
+
+def reference_delays(context, table, name, clock_slews, data_slew, early):
+    """CLK to Q of the reference capture at each clock slew, with D settled long before or after the edge.
+
+    The delay comes from a short run at REFERENCE_STEP, because the error control alone
+    missed it by 0.3 ps at slow clock edges, where no D change near the edge put
+    breakpoints, and Q at the end of the following level from a whole run.
+    """
+    kind, captured = CONSTRAINTS[name]
+    vdd, load, rising = context["corner"].vdd, context["loads"][0], captured == 1
+    references = {}
+    for first in range(0, len(clock_slews), MOST_COPIES):
+        chosen = clock_slews[first:first + MOST_COPIES]
+        made = [constraint_copy(context, kind, captured, data_slew, clock_slew, None, early)
+                for clock_slew in chosen]
+        copies = [(clock, data, load) for clock, data, _, _ in made]
+        settled = max(edge_time for _, _, edge_time, _ in made) + max(chosen) * RAMP_PER_SLEW + SETTLE
+        short = table.run(copies, settled, REFERENCE_STEP, whole=True)
+        whole = table.run(copies, max(copy[3] for copy in made) + CHECK_MARGIN, QUIET_STEP, whole=True)
+        for copy, (clock_slew, (_, _, edge_time, check_time)) in enumerate(zip(chosen, made)):
+            reference = output_edge(short, copy, vdd, edge_time, rising)
+            end = value_at(whole["time"], whole[f"v(q{copy})"], check_time)
+            if reference is None or (end > vdd / 2) != rising:
+                raise CharError(f"{name} at CLK slew {clock_slew / NS:g} ns: the reference capture fails")
+            references[clock_slew] = reference["delay"]
+    return references
+
+
+def judged_copies(context, table, name, made, clock_slews, references):
+    """Pass or fail of each copy of one run, each against the reference of its clock slew."""
+    kind, captured = CONSTRAINTS[name]
+    vdd, load, rising = context["corner"].vdd, context["loads"][0], captured == 1
+    windows = [hold_window(data) for _, data, _, _ in made] if kind == "hold" else []
+    quiet = HOLD_QUIET_STEP if kind == "hold" else QUIET_STEP
+    waves = table.run([(clock, data, load) for clock, data, _, _ in made],
+                      max(copy[3] for copy in made) + CHECK_MARGIN, quiet, windows=windows)
+    return [judge(waves, copy, vdd, edge_time, rising, check_time, references[clock_slew])
+            for copy, ((_, _, edge_time, check_time), clock_slew) in enumerate(zip(made, clock_slews))]
+
+
+def held_after_a_late_change(context, name, points, values):
+    """Hold of each point that also serves a D taken in the clock-low level: the greater of the two.
+
+    Each point is tried in that history at its hold and RESOLUTION above it, in one run
+    of two copies from that history's preset. A point that passes at its hold keeps it,
+    one that passes only above takes that offset, and one that fails both is searched
+    again in that history from there.
+    """
+    kind, captured = CONSTRAINTS[name]
+    load = context["loads"][0]
+    slews = sorted({slew for point in points for slew in point})
+    clock, data, _, _ = constraint_copy(context, kind, captured, min(slews), min(slews), 0.0, False)
+    outcomes = {}
+    with Table(context, f"{name}_late", (clock, data, load, PRESET_END), ticks=True) as table:
+        references = reference_delays(context, table, name, sorted({clock_slew for _, clock_slew in points}),
+                                      min(data_slew for data_slew, _ in points), False)
+        for index, ((data_slew, clock_slew), value) in enumerate(zip(points, values)):
+            offsets = (value, value + RESOLUTION)
+            made = [constraint_copy(context, kind, captured, data_slew, clock_slew, offset, False)
+                    for offset in offsets]
+            for offset, outcome in zip(offsets, judged_copies(context, table, name, made, [clock_slew] * 2,
+                                                              references)):
+                outcomes[index, offset] = outcome
+
+    held, again = list(values), []
+    for index, value in enumerate(values):
+        if not outcomes[index, value]["passes"]:
+            if outcomes[index, value + RESOLUTION]["passes"]:
+                held[index] = value + RESOLUTION
+            else:
+                again.append(index)
+    if again:
+        searched = constraint_points(context, name, [points[index] for index in again], [()] * len(again),
+                                     seeds=[values[index] + RESOLUTION for index in again], early=False)
+        for index, value in zip(again, searched):
+            held[index] = max(values[index], value)
+
+    context["progress"](f"{name}: {len(again)} of {len(points)} points searched again after a late D change")
+    context["searches"][f"{name}_late_check"] = [
+        {"point": f"{name} at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns",
+         "tried": [{"offset": offset, "passes": outcomes[index, offset]["passes"]}
+                   for offset in (values[index], values[index] + RESOLUTION)], "hold": held[index]}
+        for index, (data_slew, clock_slew) in enumerate(points)]
+    return held
 
 
 # Leakage
@@ -1189,13 +1280,19 @@ def liberty_text(figures):
     """A whole library for one cell at one corner, in the kit's units and thresholds."""
     cell, corner = figures["cell"], figures["corner"]
     name, clock, data, output = cell["name"], cell["clock"], cell["data"], cell["output"]
-    slews, loads, constraint_slews = figures["clock_slews"], figures["loads"], figures["constraint_slews"]
-    slew_axis, load_axis, constraint_axis = (slews, NS), (loads, PF), (constraint_slews, NS)
+    slews, loads, pulse_slews = figures["clock_slews"], figures["loads"], figures["pulse_slews"]
+    constraint_slews = figures["constraint_slews"]
+    slew_axis, load_axis, pulse_axis = (slews, NS), (loads, PF), (pulse_slews, NS)
     delay = f"delay_{len(slews)}x{len(loads)}"
     power = f"power_{len(slews)}x{len(loads)}"
     passive = f"passive_power_{len(slews)}"
-    constraint = f"constraint_{len(constraint_slews)}x{len(constraint_slews)}"
-    pulse = f"pulse_width_{len(constraint_slews)}"
+    # One template for each shape of the setup and hold tables, whose own indexes follow in each table
+    template_of = {kind: f"constraint_{len(data_slews)}x{len(clock_slews)}"
+                   for kind, (data_slews, clock_slews) in constraint_slews.items()}
+    templates = {}
+    for kind, template in template_of.items():
+        templates.setdefault(template, constraint_slews[kind])
+    pulse = f"pulse_width_{len(pulse_slews)}"
     library = f"{name}__{corner.name}"
     lines = [
         "/* Generated by python -m knitshift.char from the netlist of signoff extract; do not edit. */",
@@ -1242,15 +1339,18 @@ def liberty_text(figures):
         "    variable_1 : input_transition_time;",
         f'    index_1 ("{format_numbers(slews, NS)}");',
         "  }",
-        f"  lu_table_template ({constraint}) {{",
-        "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;",
-        f'    index_1 ("{format_numbers(constraint_slews, NS)}");',
-        f'    index_2 ("{format_numbers(constraint_slews, NS)}");',
-        "  }",
+    ]
+    for template, (data_slews, clock_slews) in templates.items():
+        lines += [f"  lu_table_template ({template}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{format_numbers(data_slews, NS)}");',
+                  f'    index_2 ("{format_numbers(clock_slews, NS)}");',
+                  "  }"]
+    lines += [
         f"  lu_table_template ({pulse}) {{",
         "    variable_1 : constrained_pin_transition;",
-        f'    index_1 ("{format_numbers(constraint_slews, NS)}");',
+        f'    index_1 ("{format_numbers(pulse_slews, NS)}");',
         "  }",
         f"  cell ({name}) {{",
         f"    area : {cell['area_um2']:g};",
@@ -1282,10 +1382,10 @@ def liberty_text(figures):
     lines += [f"      max_transition : {figures['clock_limit'] / NS:.6g};",
               "      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
     constraints = figures["constraints"]
-    high = widest_pulse(constraints["pulse_high_q1"], constraints["pulse_high_q0"])
-    low = widest_pulse(constraints["pulse_low_q1"], constraints["pulse_low_q0"])
-    lines += table_lines("rise_constraint", pulse, high, NS, constraint_axis)
-    lines += table_lines("fall_constraint", pulse, low, NS, constraint_axis)
+    high = greater(constraints["pulse_high_q1"], constraints["pulse_high_q0"])
+    low = greater(constraints["pulse_low_q1"], constraints["pulse_low_q0"])
+    lines += table_lines("rise_constraint", pulse, high, NS, pulse_axis)
+    lines += table_lines("fall_constraint", pulse, low, NS, pulse_axis)
     lines.append("      }")
     for level in (0, 1):
         lines += power_lines(when_text([data, output], [level, level]), clock_power[level], passive, slew_axis)
@@ -1295,15 +1395,13 @@ def liberty_text(figures):
     data_power = figures["data_power"]
     lines += [f"    pin ({data}) {{", '      direction : "input";', '      nextstate_type : "data";']
     lines += capacitance_lines(data_power, corner.vdd)
-    lines.append(f"      max_transition : {constraint_slews[-1] / NS:.6g};")
-    for timing_type, rise, fall in (("setup_rising", "setup_rise", "setup_fall"),
-                                    ("hold_rising", "hold_rise", "hold_fall")):
-        lines += ["      timing () {", f'        related_pin : "{clock}";',
-                  f"        timing_type : {timing_type};"]
-        lines += table_lines("rise_constraint", constraint, figures["constraints"][rise], NS,
-                             constraint_axis, constraint_axis)
-        lines += table_lines("fall_constraint", constraint, figures["constraints"][fall], NS,
-                             constraint_axis, constraint_axis)
+    lines.append(f"      max_transition : {max(slews[-1] for slews, _ in constraint_slews.values()) / NS:.6g};")
+    for kind in ("setup", "hold"):
+        data_slews, clock_slews = constraint_slews[kind]
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_rising;"]
+        for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            lines += table_lines(group, template_of[kind], constraints[f"{kind}_{edge}"], NS, (data_slews, NS),
+                                 (clock_slews, NS))
         lines.append("      }")
     for level in (0, 1):
         lines += power_lines(when_text([clock], [level]), data_power[level], passive, slew_axis)
@@ -1350,7 +1448,9 @@ def characterise(cell_name, corner_name, out, root=PROJECT_ROOT, build="build", 
     shutil.copyfile(extracted, netlist)
     ports = subcircuit_ports(netlist, cell_name)
     context = {"cell": cell, "corner": corner, "netlist": netlist, "ports": ports, "folder": folder,
-               "clock_slews": axis(limit, SLEW_FRACTIONS), "constraint_slews": axis(limit, CONSTRAINT_FRACTIONS),
+               "clock_slews": axis(limit, SLEW_FRACTIONS), "pulse_slews": axis(limit, PULSE_FRACTIONS),
+               "constraint_slews": {kind: (axis(limit, data), axis(limit, clock))
+                                    for kind, (data, clock) in CONSTRAINT_FRACTIONS.items()},
                "loads": [load * PF for load in cell["loads_pf"]], "progress": progress, "searches": {}}
 
     lock = threading.Lock()
@@ -1375,7 +1475,8 @@ def characterise(cell_name, corner_name, out, root=PROJECT_ROOT, build="build", 
         results = {name: future.result() for name, future in futures.items()}
 
     figures = {"cell": cell, "corner": corner, "clock_limit": limit, "clock_slews": context["clock_slews"],
-               "constraint_slews": context["constraint_slews"], "loads": context["loads"],
+               "constraint_slews": context["constraint_slews"], "pulse_slews": context["pulse_slews"],
+               "loads": context["loads"],
                "delay": results["delay"], "clock_power": results["clock_power"],
                "data_power": results["data_power"], "leakage": results["leakage"],
                "constraints": {name: results[name] for name in CONSTRAINTS},

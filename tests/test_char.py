@@ -217,18 +217,20 @@ def test_interpolation_is_exact_on_a_line_and_a_parabola():
 
 
 def test_table_points_seed_from_finished_neighbours():
-    slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
-    points, neighbours = char.table_points("setup", slews)
-    assert points[5] == (0.2 * NS, 1.0 * NS)
-    assert neighbours[0] == () and neighbours[1] == (0,) and neighbours[3] == (0,)
-    assert neighbours[4] == (3, 1, 0)
+    data_slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
+    clock_slews = [0.02 * NS, 0.1 * NS, 0.4 * NS, 1.0 * NS]
+    points, neighbours = char.table_points("setup", data_slews, clock_slews)
+    assert len(points) == 12
+    assert points[6] == (0.2 * NS, 0.4 * NS) and points[11] == (1.0 * NS, 1.0 * NS)
+    assert neighbours[0] == () and neighbours[1] == (0,) and neighbours[4] == (0,)
+    assert neighbours[5] == (4, 1, 0)
     assert all(max(seeds, default=-1) < index for index, seeds in enumerate(neighbours))
-    values = [10 * PS, 40 * PS, 0, 25 * PS] + [0] * 5
-    assert char.seed_of(neighbours[4], values) == pytest.approx(55 * PS)
+    values = [10 * PS, 40 * PS, 0, 0, 25 * PS] + [0] * 7
+    assert char.seed_of(neighbours[5], values) == pytest.approx(55 * PS)
     assert char.seed_of(neighbours[1], values) == 10 * PS
 
-    points, neighbours = char.table_points("pulse_high", slews)
-    assert points == [(char.PRESET_SLEW, slew) for slew in slews]
+    points, neighbours = char.table_points("pulse_high", [char.PRESET_SLEW], data_slews)
+    assert points == [(char.PRESET_SLEW, slew) for slew in data_slews]
     assert neighbours == [(), (0,), (1,)]
 
 
@@ -311,6 +313,18 @@ def test_wave_from_a_later_start_keeps_its_level_and_shifts_its_corners():
     assert numbers[4] == pytest.approx(1.6 * NS)
     with pytest.raises(char.CharError, match="changes across 1.05 ns"):
         clock.pwl(8 * NS, 1.05 * NS)
+
+
+@pytest.mark.parametrize("stop_ns, last_ns", [(8, 9), (4.01, 5.01), (3.99, 5.0)])
+def test_wave_times_rise_when_the_last_edge_ends_after_the_stop(stop_ns, last_ns):
+    # A 1 ns ramp from 4.0 ns: the list ends 1 ns past the stop, or at the ramp's end where that is later.
+    clock = char.Wave(1.0)
+    clock.edge(4 * NS, 0.6 * NS)
+    numbers = [float(word) for word in clock.pwl(stop_ns * NS).split()]
+    times = numbers[::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] == pytest.approx(last_ns * NS, rel=1e-9, abs=0)
+    assert numbers[-1] == 1.0
 
 
 # Tables and their output
@@ -535,7 +549,10 @@ def synthetic_figures():
     corner = spice.corner("typ")
     slews = [0.02 * NS, 0.1 * NS, 0.3 * NS, 0.6 * NS, 1.0 * NS]
     loads = [0.001 * PF, 0.01 * PF, 0.03 * PF, 0.07 * PF, 0.15 * PF]
-    constraint_slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
+    data_slews = [0.02 * NS, 0.2 * NS, 0.5 * NS, 1.0 * NS]
+    constraint_slews = {"setup": (data_slews, [0.02 * NS, 0.1 * NS, 0.2 * NS, 0.5 * NS, 1.0 * NS]),
+                        "hold": (data_slews, [0.02 * NS, 0.3 * NS, 1.0 * NS])}
+    pulse_slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
 
     def grid(base, row_step, column_step, rows, columns):
         return [[base + row * row_step + column * column_step for column in range(columns)] for row in range(rows)]
@@ -551,9 +568,9 @@ def synthetic_figures():
                         "fall_energy": [(base + 2 * level + 1) * 1e-15] * 5,
                         "rise_charge": [3.6e-15] * 5, "fall_charge": [3.6e-15] * 5} for level in (0, 1)}
 
-    constraints = {name: grid(value, 5 * PS, 1 * PS, 3, 3) for name, value in
-                   (("setup_rise", 10 * PS), ("setup_fall", -40 * PS), ("hold_rise", 20 * PS),
-                    ("hold_fall", -5 * PS))}
+    constraints = {name: grid(value, 5 * PS, 1 * PS, 4, 5 if name.startswith("setup") else 3)
+                   for name, value in (("setup_rise", 10 * PS), ("setup_fall", -40 * PS), ("hold_rise", 20 * PS),
+                                       ("hold_fall", -5 * PS))}
     constraints["pulse_high_q1"] = [[60 * PS, 80 * PS, 300 * PS]]
     constraints["pulse_high_q0"] = [[65 * PS, 75 * PS, 310 * PS]]
     constraints["pulse_low_q1"] = [[70 * PS, 90 * PS, 320 * PS]]
@@ -562,6 +579,7 @@ def synthetic_figures():
                "method": "operating point"} for c, d, q in char.LEAKAGE_STATES]
     return {"cell": {"name": "kn_example_1", "clock": "CLK", "data": "D", "output": "Q", "area_um2": 29.0304},
             "corner": corner, "clock_limit": 1.0 * NS, "clock_slews": slews, "constraint_slews": constraint_slews,
+            "pulse_slews": pulse_slews,
             "loads": loads, "delay": delay, "clock_power": power(1), "data_power": power(5), "leakage": states,
             "constraints": constraints}
 
@@ -575,8 +593,16 @@ def test_liberty_text_reads_back_with_its_tables_in_place(folder):
     assert rise.index_1 == pytest.approx([0.02, 0.1, 0.3, 0.6, 1.0])
     assert rise.values[1][2] == pytest.approx(0.112)
     setup = table(timings(one_group(cell, "pin", "D"), "setup_rising")[0], "fall_constraint")
+    assert setup.index_1 == pytest.approx([0.02, 0.2, 0.5, 1.0])
+    assert setup.index_2 == pytest.approx([0.02, 0.1, 0.2, 0.5, 1.0])
     assert setup.values[2][0] == pytest.approx(-0.03)
+    assert setup.values[0][4] == pytest.approx(-0.036)
+    hold = table(timings(one_group(cell, "pin", "D"), "hold_rising")[0], "rise_constraint")
+    assert hold.index_1 == pytest.approx([0.02, 0.2, 0.5, 1.0])
+    assert hold.index_2 == pytest.approx([0.02, 0.3, 1.0])
+    assert hold.values[3][2] == pytest.approx(0.037)
     width = table(timings(one_group(cell, "pin", "CLK"), "min_pulse_width")[0], "rise_constraint")
+    assert width.index_1 == pytest.approx([0.02, 0.2, 1.0])
     assert width.values[0] == pytest.approx([0.065, 0.08, 0.31])
     text = path.read_text()
     assert text.startswith("/* Generated by python -m knitshift.char")
@@ -712,12 +738,19 @@ def test_energy_less_the_static_power_after_the_edge_by_hand():
     assert math.isclose(char.supply_energy(waves, 1.0, 2 * NS, 3 * NS), 0.0, abs_tol=1e-24)
 
 
-def test_widest_pulse_takes_the_greater_in_either_order():
+def test_greater_takes_the_greater_of_each_point_in_either_order():
     first, second = [[60 * PS, 90 * PS]], [[70 * PS, 80 * PS]]
-    assert char.widest_pulse(first, second) == [[70 * PS, 90 * PS]]
-    assert char.widest_pulse(second, first) == [[70 * PS, 90 * PS]]
-    with pytest.raises(char.CharError, match="differ in length"):
-        char.widest_pulse(first, [[70 * PS]])
+    assert char.greater(first, second) == [[70 * PS, 90 * PS]]
+    assert char.greater(second, first) == [[70 * PS, 90 * PS]]
+    first, second = [[1 * PS, -5 * PS], [-7 * PS, 4 * PS]], [[2 * PS, -6 * PS], [-8 * PS, 3 * PS]]
+    assert char.greater(first, second) == [[2 * PS, -5 * PS], [-7 * PS, 4 * PS]]
+    assert char.greater(second, first) == [[2 * PS, -5 * PS], [-7 * PS, 4 * PS]]
+
+
+@pytest.mark.parametrize("other", [[[70 * PS]], [[70 * PS, 80 * PS], [1 * PS, 2 * PS]], []])
+def test_greater_refuses_tables_of_another_shape(other):
+    with pytest.raises(char.CharError, match="differ in shape"):
+        char.greater([[60 * PS, 90 * PS]], other)
 
 
 def test_netlist_that_cannot_be_extracted_fails_with_no_liberty(folder, capsys):

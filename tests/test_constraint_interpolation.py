@@ -4,7 +4,8 @@ OpenSTA reads a constraint between index points by bilinear interpolation, so th
 figure it reads there must re-simulate within 5% or 2 ps as well. For each setup and
 hold table of kn_tspc_dff_1 at slow, the middle of the widest gap of the D-slew axis
 (with the least CLK slew) and of the CLK-slew axis (with the least D slew) is searched
-as knitshift.char searches, with the same criterion, and compared with the Liberty.
+as knitshift.char searches, with the same criterion and histories of D, and compared
+with the Liberty.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -65,6 +66,7 @@ def between_points(lookup):
 
 
 def context_of(folder):
+    folder.mkdir(parents=True, exist_ok=True)
     cell = char.read_cell(CELL)
     cell["name"] = CELL
     netlist = BUILD / "extracted" / f"{CELL}.spice"
@@ -77,24 +79,36 @@ def context_of(folder):
 
 @pytest.fixture(scope="module")
 def searched(request):
-    """Liberty and re-simulated figure of each table and axis, in seconds."""
-    context = context_of(fresh_folder(request, "tests-constraint-interpolation"))
+    """Liberty and re-simulated figure of each table and axis, in seconds.
 
-    def search(name):
+    A hold point is searched after both histories of D, as knitshift.char searches
+    it, and the greater hold is the figure.
+    """
+    folder = fresh_folder(request, "tests-constraint-interpolation")
+
+    def search(name, early):
+        context = context_of(folder / f"{name}_{'early' if early else 'late'}")
         lookup = liberty_table(name)
         chosen = between_points(lookup)
         points = [(data_slew * NS, clock_slew * NS) for _, data_slew, clock_slew in chosen]
         liberty = [interpolate(lookup, data_slew, clock_slew) * NS for _, data_slew, clock_slew in chosen]
-        values = char.constraint_points(context, name, points, [()] * len(points), seeds=liberty)
-        return {axis: (point, figure, value)
-                for (axis, _, _), point, figure, value in zip(chosen, points, liberty, values)}
+        values = char.constraint_points(context, name, points, [()] * len(points), seeds=liberty, early=early)
+        return chosen, points, liberty, values
 
+    jobs = [(name, early) for name in TABLES for early in ((True, False) if name.startswith("hold") else (False,))]
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        futures = {name: pool.submit(search, name) for name in TABLES}
-        return {name: future.result() for name, future in futures.items()}
+        futures = {job: pool.submit(search, *job) for job in jobs}
+        results = {job: future.result() for job, future in futures.items()}
+    figures = {}
+    for name in TABLES:
+        found = [results[job] for job in jobs if job[0] == name]
+        chosen, points, liberty, _ = found[0]
+        values = [max(value) for value in zip(*(result[3] for result in found))]
+        figures[name] = {axis: (point, figure, value)
+                         for (axis, _, _), point, figure, value in zip(chosen, points, liberty, values)}
+    return figures
 
 
-@pytest.mark.xfail(strict=True, reason="project:char:constraint_interpolation")
 @pytest.mark.parametrize("axis", AXES)
 @pytest.mark.parametrize("name", list(TABLES))
 def test_interpolated_constraint_re_simulates_within_the_tolerance(searched, name, axis):

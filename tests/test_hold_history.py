@@ -95,7 +95,6 @@ def search_hold(context, data_slew, clock_slew, seed):
     return search.result()
 
 
-@pytest.mark.xfail(strict=True, reason="project:char:hold_history")
 def test_hold_after_d_took_its_value_in_the_previous_high_level(request):
     context = context_of(fresh_folder(request, "tests-hold-history"))
     lookup = liberty_hold()
@@ -134,3 +133,56 @@ def test_liberty_hold_of_a_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "liberty" / f"{CELL}__{CORNER}.lib").write_text("library (x) { cell (")
     with pytest.raises(LibertyError):
         liberty_hold(root=tmp_path)
+
+
+# signoff's arcs check of this grid point takes D in the clock-low level and judges Q
+# about 3 ns after the edge. The cell then works at -347.8 ps, beyond 30% short of the
+# Liberty's hold, which follows a D taken early in the previous clock-high level and
+# a 50 ns level (knitshift:arcs:kn_nstspc_dff_2/slow/hold/CLK-D/fall in
+# signoff/pending). This test stands in with knitshift.char's stimulus and criterion.
+STAND_IN_CELL, STAND_IN_CORNER = "kn_nstspc_dff_2", "slow"
+STAND_IN_SLEWS = (0.3009, 1.003)
+SHORT = 0.3
+
+
+def grid_hold(cell, corner, data_slew, clock_slew, root=BUILD.parent):
+    """The Liberty's hold for a falling D at one grid point, in seconds."""
+    path = root / "liberty" / f"{cell}__{corner}.lib"
+    pin = one_group(one_group(read_liberty(path, cell), "cell", cell), "pin", "D")
+    found = timings(pin, "hold_rising")
+    if len(found) != 1:
+        raise LibertyError(f"{path}: pin D has {len(found)} hold_rising groups, not one")
+    lookup = table(found[0], "fall_constraint")
+    if data_slew not in lookup.index_1 or clock_slew not in lookup.index_2:
+        raise LibertyError(f"{path}: D slew {data_slew} ns and CLK slew {clock_slew} ns are not a grid point")
+    return lookup.values[lookup.index_1.index(data_slew)][lookup.index_2.index(clock_slew)] * NS
+
+
+def test_hold_after_the_early_history_works_and_fails_30_percent_short(request):
+    folder = fresh_folder(request, "tests-hold-history")
+    cell = char.read_cell(STAND_IN_CELL)
+    cell["name"] = STAND_IN_CELL
+    netlist = BUILD / "extracted" / f"{STAND_IN_CELL}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make lib first")
+    context = {"cell": cell, "corner": spice.corner(STAND_IN_CORNER), "netlist": netlist,
+               "ports": char.subcircuit_ports(netlist, STAND_IN_CELL), "folder": folder,
+               "loads": [load * PF for load in cell["loads_pf"]]}
+    data_slew, clock_slew = (slew * NS for slew in STAND_IN_SLEWS)
+    hold = grid_hold(STAND_IN_CELL, STAND_IN_CORNER, *STAND_IN_SLEWS)
+    offsets = [hold, hold - SHORT * abs(hold)]
+    kind, captured = char.CONSTRAINTS["hold_fall"]
+    preset = char.constraint_copy(context, kind, captured, data_slew, clock_slew, 0.0, True)
+    with char.Table(context, "hold_fall", (preset[0], preset[1], context["loads"][0], char.PRESET_END),
+                    ticks=True) as runs:
+        references = char.reference_delays(context, runs, "hold_fall", [clock_slew], data_slew, True)
+        made = [char.constraint_copy(context, kind, captured, data_slew, clock_slew, offset, True)
+                for offset in offsets]
+        works, short = char.judged_copies(context, runs, "hold_fall", made, [clock_slew] * 2, references)
+    assert works["passes"], f"the cell loses Q at the Liberty's hold of {hold / PS:.1f} ps"
+    assert not short["passes"], f"the cell keeps Q at {offsets[1] / PS:.1f} ps, 30% short of {hold / PS:.1f} ps"
+
+
+def test_grid_hold_refuses_a_point_off_the_grid():
+    with pytest.raises(LibertyError, match="not a grid point"):
+        grid_hold(STAND_IN_CELL, STAND_IN_CORNER, 0.3, 1.003)

@@ -4,7 +4,7 @@ One table of each kind of kn_tspc_dff_1 at typ, as `make lib` wrote them into
 build/char, is run again with every transient at a 1 ps maximum step. A delay or a
 transition must agree within 0.5 ps or 1%. A constraint must lie within as much of
 the fine failure point: the fine runs must fail that far below it and pass that far
-above it.
+above it. A hold point is run after the history of D that decided it.
 """
 
 import json
@@ -43,39 +43,60 @@ def fine_context(folder, recorded):
     limit = char.clock_limit(cell, corner)
     context = {"cell": cell, "corner": corner, "netlist": netlist, "ports": char.subcircuit_ports(netlist, CELL),
                "folder": folder, "clock_slews": char.axis(limit, char.SLEW_FRACTIONS),
-               "constraint_slews": char.axis(limit, char.CONSTRAINT_FRACTIONS),
+               "constraint_slews": {kind: (char.axis(limit, data), char.axis(limit, clock))
+                                    for kind, (data, clock) in char.CONSTRAINT_FRACTIONS.items()},
+               "pulse_slews": char.axis(limit, char.PULSE_FRACTIONS),
                "loads": [load * PF for load in cell["loads_pf"]], "fine_step": FINE_STEP}
-    for axis in ("clock_slews", "constraint_slews", "loads"):
+    for axis in ("clock_slews", "pulse_slews", "loads"):
         assert context[axis] == pytest.approx(recorded[axis], rel=1e-9, abs=0), f"{axis} differ from the recorded run"
+    for kind, axes in context["constraint_slews"].items():
+        for axis, other in zip(axes, recorded["constraint_slews"][kind]):
+            assert axis == pytest.approx(other, rel=1e-9, abs=0), f"{kind} slews differ from the recorded run"
     return context
 
 
-def fine_outcomes(context, name, values):
-    """Pass or fail of each point at its value less and plus the tolerance, at the fine step."""
+def deciding_histories(recorded, name):
+    """For each hold point, True where D taken early in the high level decided it and False where the late change did."""
+    checks = recorded["searches"].get(f"{name}_late_check")
+    if checks is None:
+        pytest.fail(f"the recorded run has no late check of {name}")
+    return [check["tried"][0]["passes"] for check in checks]
+
+
+def fine_outcomes(context, name, values, histories):
+    """Pass or fail of each point at its value less and plus the tolerance, at the fine step.
+
+    Each point is run after the history of D that decided it.
+    """
     kind, captured = char.CONSTRAINTS[name]
     vdd = context["corner"].vdd
     rising = captured == 1
     load = context["loads"][0]
-    points, _ = char.table_points(kind, context["constraint_slews"])
-    slews = sorted({clock_slew for _, clock_slew in points})
+    if kind in ("setup", "hold"):
+        data_slews, clock_slews = context["constraint_slews"][kind]
+    else:
+        data_slews, clock_slews = [char.PRESET_SLEW], context["pulse_slews"]
+    points, _ = char.table_points(kind, data_slews, clock_slews)
     references = {}
     outcomes = []
     with char.Table(context, name) as table:
-        for first in range(0, len(slews), 2):
-            chosen = (slews[first:first + 2] * 2)[:2]
-            made = [char.constraint_copy(context, kind, captured, min(context["constraint_slews"]), slew, None)
-                    for slew in chosen]
-            waves = table.run([(clock, data, load) for clock, data, _, _ in made],
-                              max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
-            for copy, (slew, (_, _, edge_time, _)) in enumerate(zip(chosen, made)):
-                references[slew] = char.output_edge(waves, copy, vdd, edge_time, rising)["delay"]
-        for (data_slew, clock_slew), value in zip(points, values):
+        for early in sorted(set(histories)):
+            for first in range(0, len(clock_slews), 2):
+                chosen = (clock_slews[first:first + 2] * 2)[:2]
+                made = [char.constraint_copy(context, kind, captured, min(data_slews), slew, None, early)
+                        for slew in chosen]
+                waves = table.run([(clock, data, load) for clock, data, _, _ in made],
+                                  max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
+                for copy, (slew, (_, _, edge_time, _)) in enumerate(zip(chosen, made)):
+                    references[slew, early] = char.output_edge(waves, copy, vdd, edge_time, rising)["delay"]
+        for (data_slew, clock_slew), value, early in zip(points, values, histories):
             offsets = [value - tolerance(value), value + tolerance(value)]
-            made = [char.constraint_copy(context, kind, captured, data_slew, clock_slew, offset) for offset in offsets]
+            made = [char.constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early)
+                    for offset in offsets]
             waves = table.run([(clock, data, load) for clock, data, _, _ in made],
                               max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
             outcomes.append([char.judge(waves, copy, vdd, edge_time, rising, check_time,
-                                        references[clock_slew])["passes"]
+                                        references[clock_slew, early])["passes"]
                              for copy, (_, _, edge_time, check_time) in enumerate(made)])
     return outcomes
 
@@ -88,7 +109,9 @@ def fine_runs(request, recorded):
     jobs = {"delay": lambda: char.delay_tables(context)}
     for name in tables:
         values = [value for row in recorded["constraints"][name] for value in row]
-        jobs[name] = lambda name=name, values=values: fine_outcomes(context, name, values)
+        histories = deciding_histories(recorded, name) if name.startswith("hold") else [False] * len(values)
+        jobs[name] = lambda name=name, values=values, histories=histories: fine_outcomes(context, name, values,
+                                                                                         histories)
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -115,3 +138,16 @@ def test_tolerance_is_the_greater_of_half_a_picosecond_and_one_percent():
     assert tolerance(-80 * PS) == pytest.approx(0.8 * PS, rel=1e-9, abs=0)
     assert tolerance(50 * PS) == ABSOLUTE
     assert tolerance(50.1 * PS) == pytest.approx(0.501 * PS, rel=1e-9, abs=0)
+
+
+def test_deciding_history_is_the_late_change_where_it_failed_at_the_early_hold():
+    recorded = {"searches": {"hold_fall_late_check": [
+        {"tried": [{"offset": 1e-11, "passes": True}, {"offset": 1.05e-11, "passes": True}]},
+        {"tried": [{"offset": 2e-11, "passes": False}, {"offset": 2.05e-11, "passes": True}]},
+        {"tried": [{"offset": 3e-11, "passes": False}, {"offset": 3.05e-11, "passes": False}]}]}}
+    assert deciding_histories(recorded, "hold_fall") == [True, False, False]
+
+
+def test_deciding_history_without_a_late_check_fails():
+    with pytest.raises(pytest.fail.Exception):
+        deciding_histories({"searches": {}}, "hold_fall")

@@ -95,11 +95,12 @@ Two kinds of run keep a forced step, because error control alone missed that tes
 | CLK internal power, `when` "!D&!Q" and "D&Q" | 6 clock slews | the clock toggles with D held, so Q equals D, and the fifth rising and fourth falling edges are measured |
 | D internal power, `when` "!CLK" and "CLK" | 6 D slews | D toggles with the clock held, after an edge has stored the first D |
 | pin capacitance | one figure a pin | charge from the pin's source over each edge divided by VDD, the mean over both levels of the other input and every slew |
-| setup and hold, D rising and falling | 3 x 3 | the search below |
+| setup, D rising and falling | 4 D slews x 4 clock slews | the search below |
+| hold, D rising and falling | 4 D slews x 6 clock slews | the search below, after both histories of D |
 | minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
 | leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck, or the held state's transient where that operating point is not the held state (below) |
 
-The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition, and the constraint slews 1.6%, 16% and 100% of it. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. max_transition on CLK is half of the cell's least clock-slope figure at -40, 25 and 125 C with the process and supply of that corner, and at most the kit's largest slew of 2.5074 ns. Each least figure is that of the sign-off slope bench on the extracted netlist at 125 C, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The row CELL_clock_slope_range then holds the Liberty to it (see Clock slope). The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
+The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. The setup and hold tables take D slews of 1.6%, 12%, 45% and 100% of it. Their clock slews are 1.6%, 20%, 55% and 100% for setup and the six clock slews of the delay tables for hold, and the pulse-width tables take 1.6%, 16% and 100% (see Setup, hold and pulse width). max_transition on CLK is half of the cell's least clock-slope figure at -40, 25 and 125 C with the process and supply of that corner, and at most the kit's largest slew of 2.5074 ns. Each least figure is that of the sign-off slope bench on the extracted netlist at 125 C, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The row CELL_clock_slope_range then holds the Liberty to it (see Clock slope). The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
 
 The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
 
@@ -115,11 +116,17 @@ Each state that takes the transient is held again ten times as long, and its mea
 
 Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns and CLK to Q is at most 10% over the reference, whose D changed long before the edge or long after it. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended. The load is the table's least.
 
+Every copy first stores the opposite value at a clock edge at 1 ns, and the clock falls at 3 ns, both edges of 50 ps. In a setup copy D holds the opposite value from time zero, because the edge at 1 ns must store it, and takes the new value at the offset before the measured edge. A hold copy first takes the value that the measured edge captures, and when it does so matters. A D from another flip-flop takes each value early in the clock-high level, so x falls before the clock does, and the node between the NMOS gated by x and the clocked foot of the second stage (n2 of kn_tspc_dff_2) stays discharged through the clock-low level. Where D takes the value in the clock-low level instead, x is still high when the clock falls, and the precharge of y charges that node through the NMOS. A D that falls just after the edge leaves x part-way in both cases, but only the discharged node lets y fall far enough to lose Q within the following level.
+
+Each hold point is therefore searched with D taking the captured value 0.6 ns after the ramp of the edge at 1 ns. It is then tried with D taking that value 0.3 ns into the clock-low level, at the hold found and 0.5 ps above it, in runs of up to twelve copies from time zero. A point that passes at neither is searched again in that history, and the greater hold is written. tests/test_hold_history.py searches the hold for a falling D of kn_tspc_dff_2 at fast after the early history with every clock edge at the table's slew and 3 ns levels, and holds the Liberty to it. signoff's arcs check takes D in the clock-low level and reads Q about 3 ns after the edge, so at one grid point of kn_nstspc_dff_2 at slow it finds the cell working more than 30% short of the Liberty's hold. That item is listed with a 'tool:' reason, and the same test file stands in for it.
+
 The offset of D from the clock, both at 50%, is searched for each point, one point after another, each in at most six runs. A run is one transient with one to twelve copies of the cell, one offset a copy. Every copy stores the opposite value in the same way before 4.5 ns, so that part runs once a table. Its node voltages at 4.5 ns become the initial conditions of each run, which ngspice holds while it solves the operating point, and the run starts there. In a trial at one setup point of kn_tspc_dff_1 at typ, this halved the time points of a run, and the delays of three offsets agreed with runs from time zero within 0.02 ps. The runs of tests/test_time_step.py start from time zero, so that test covers this step as well. The reference captures are shared by all points of one clock slew, and their delay comes from a short run at the 10 ps step.
 
 The first point of a table starts from zero (100 ps for a pulse width) with a spread of 40 ps and a tenth of half the two ramps (of the whole clock ramp for a pulse width). Every other point starts from its finished neighbour in the same table, never from a committed file, so that a rebuild follows the same path. A point with finished neighbours to the left, above and diagonally above starts from the plane through the three, with a spread of 20 ps. A point with one neighbour starts from its figure, with a spread of 20 ps and a tenth of the change in the ramps between the two points. The first run tries the seed and the seed less and plus the spread. A seed outside the bracket is moved to its nearer end.
 
 While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated between the samples at the bracket's ends, or through the three samples nearest that value where this lands inside the bracket. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need, or into as many as twelve offsets make. Where even that cannot close the bracket in the last run, its twelve offsets surround the estimate 0.45 ps apart. No run tries an offset that an earlier run tried. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
+
+OpenSTA reads a table between its points by bilinear interpolation, so the points must lie where the constraints bend. They were chosen on a grid of nine slews a side (1.6%, 8.8%, 16%, 28%, 40%, 55%, 70%, 85% and 100% of max_transition) over every setup and hold table of the four cells at three corners, searched as above with D taken in the clock-low level, in a run outside the repository. Hold grows steeply with the clock slew below 20% of max_transition and bends again above 40%, so the hold tables take all six clock slews of the delay tables. Setup for a falling D lies within 5% or 2 ps of straight lines between four points on each axis. Setup for a rising D turns sharply where the ramps of D and the clock begin to overlap, and no grid that the CI hour holds follows it. tests/test_constraint_interpolation.py holds the middles of the widest gaps of kn_tspc_dff_1 at slow within 5% or 2 ps of a search at that point, and the middles that miss are listed as project:char:constraint_interpolation in signoff/pending.
 
 The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 
