@@ -877,11 +877,11 @@ def constraint_copy(context, kind, captured, data_slew, clock_slew, offset, earl
 
 
 CONSTRAINTS = {
-    # table: kind, captured value
-    "setup_rise": ("setup", 1),
-    "setup_fall": ("setup", 0),
-    "hold_rise": ("hold", 0),
+    # table: kind, captured value, longest first
     "hold_fall": ("hold", 1),
+    "hold_rise": ("hold", 0),
+    "setup_fall": ("setup", 0),
+    "setup_rise": ("setup", 1),
     "pulse_high_q1": ("pulse_high", 1),
     "pulse_high_q0": ("pulse_high", 0),
     "pulse_low_q1": ("pulse_low", 1),
@@ -951,15 +951,18 @@ def constraint_table(context, name):
     return reshape(values, len(data_slews), len(clock_slews))
 
 
-def constraint_points(context, name, points, neighbours, seeds=None, early=None):
+def constraint_points(context, name, points, neighbours, seeds=None, early=None, reference_slew=None):
     """The constraint of each (D slew, clock slew) point, searched one after another in one ngspice process.
 
     A point starts from its finished neighbours, or from its seed where seeds are given.
     A hold copy takes the captured value early in the clock-high level before the edge,
-    or with early False in the clock-low level.
+    or with early False in the clock-low level. The reference captures take the least
+    D slew of the points, or reference_slew where given.
     """
     kind, captured = CONSTRAINTS[name]
     early = kind == "hold" if early is None else early
+    if reference_slew is None:
+        reference_slew = min(data_slew for data_slew, _ in points)
     vdd = context["corner"].vdd
     slews = sorted({slew for point in points for slew in point})
     rising = captured == 1
@@ -972,7 +975,7 @@ def constraint_points(context, name, points, neighbours, seeds=None, early=None)
     with Table(context, name if seeds is None else f"{name}_seeded", (clock, data, load, PRESET_END),
                ticks=kind == "hold") as table:
         references = reference_delays(context, table, name, sorted({clock_slew for _, clock_slew in points}),
-                                      min(data_slew for data_slew, _ in points), early)
+                                      reference_slew, early)
 
         for index, ((data_slew, clock_slew), finished) in enumerate(zip(points, neighbours)):
             label = f"{name} at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns"
@@ -1087,7 +1090,8 @@ def held_after_a_late_change(context, name, points, values):
                 again.append(index)
     if again:
         searched = constraint_points(context, name, [points[index] for index in again], [()] * len(again),
-                                     seeds=[values[index] + RESOLUTION for index in again], early=False)
+                                     seeds=[values[index] + RESOLUTION for index in again], early=False,
+                                     reference_slew=min(data_slew for data_slew, _ in points))
         for index, value in zip(again, searched):
             held[index] = max(values[index], value)
 

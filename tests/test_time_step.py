@@ -63,10 +63,11 @@ def deciding_histories(recorded, name):
     return [check["tried"][0]["passes"] for check in checks]
 
 
-def fine_outcomes(context, name, values, histories):
-    """Pass or fail of each point at its value less and plus the tolerance, at the fine step.
+def fine_outcomes(context, name, values, histories, columns):
+    """Pass or fail of the points of some clock slews at their value less and plus the tolerance, at the fine step.
 
-    Each point is run after the history of D that decided it.
+    Each point is run after the history of D that decided it. The outcomes come by the
+    point's place in the table.
     """
     kind, captured = char.CONSTRAINTS[name]
     vdd = context["corner"].vdd
@@ -77,44 +78,62 @@ def fine_outcomes(context, name, values, histories):
     else:
         data_slews, clock_slews = [char.PRESET_SLEW], context["pulse_slews"]
     points, _ = char.table_points(kind, data_slews, clock_slews)
+    chosen = [index for index, (_, clock_slew) in enumerate(points) if clock_slews.index(clock_slew) in columns]
+    slews = [clock_slews[column] for column in columns]
     references = {}
-    outcomes = []
-    with char.Table(context, name) as table:
-        for early in sorted(set(histories)):
-            for first in range(0, len(clock_slews), 2):
-                chosen = (clock_slews[first:first + 2] * 2)[:2]
+    outcomes = {}
+    with char.Table(context, f"{name}_{columns[0]}") as table:
+        for early in sorted({histories[index] for index in chosen}):
+            for first in range(0, len(slews), 2):
+                pair = (slews[first:first + 2] * 2)[:2]
                 made = [char.constraint_copy(context, kind, captured, min(data_slews), slew, None, early)
-                        for slew in chosen]
+                        for slew in pair]
                 waves = table.run([(clock, data, load) for clock, data, _, _ in made],
                                   max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
-                for copy, (slew, (_, _, edge_time, _)) in enumerate(zip(chosen, made)):
+                for copy, (slew, (_, _, edge_time, _)) in enumerate(zip(pair, made)):
                     references[slew, early] = char.output_edge(waves, copy, vdd, edge_time, rising)["delay"]
-        for (data_slew, clock_slew), value, early in zip(points, values, histories):
+        for index in chosen:
+            (data_slew, clock_slew), value, early = points[index], values[index], histories[index]
             offsets = [value - tolerance(value), value + tolerance(value)]
             made = [char.constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early)
                     for offset in offsets]
             waves = table.run([(clock, data, load) for clock, data, _, _ in made],
                               max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
-            outcomes.append([char.judge(waves, copy, vdd, edge_time, rising, check_time,
-                                        references[clock_slew, early])["passes"]
-                             for copy, (_, _, edge_time, check_time) in enumerate(made)])
+            outcomes[index] = [char.judge(waves, copy, vdd, edge_time, rising, check_time,
+                                          references[clock_slew, early])["passes"]
+                               for copy, (_, _, edge_time, check_time) in enumerate(made)]
     return outcomes
 
 
 @pytest.fixture(scope="module")
 def fine_runs(request, recorded):
+    """The fine delay tables, and the outcomes of each constraint table in jobs of two clock slews,
+    so that the jobs share the workers evenly."""
     folder = fresh_folder(request, "tests-time-step")
     context = fine_context(folder, recorded)
     tables = ["setup_rise", "hold_fall", "pulse_high_q1"]
-    jobs = {"delay": lambda: char.delay_tables(context)}
+    jobs = {("delay", 0): lambda: char.delay_tables(context)}
     for name in tables:
         values = [value for row in recorded["constraints"][name] for value in row]
         histories = deciding_histories(recorded, name) if name.startswith("hold") else [False] * len(values)
-        jobs[name] = lambda name=name, values=values, histories=histories: fine_outcomes(context, name, values,
-                                                                                         histories)
+        kind = char.CONSTRAINTS[name][0]
+        count = len(context["constraint_slews"][kind][1] if kind in ("setup", "hold") else context["pulse_slews"])
+        step = 2 if kind in ("setup", "hold") else count
+        for first in range(0, count, step):
+            columns = list(range(first, min(first + step, count)))
+            jobs[name, first] = (lambda name=name, values=values, histories=histories, columns=columns:
+                                 fine_outcomes(context, name, values, histories, columns))
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+        futures = {job: pool.submit(work) for job, work in jobs.items()}
+        results = {job: future.result() for job, future in futures.items()}
+    runs = {"delay": results["delay", 0]}
+    for name in tables:
+        merged = {}
+        for (table, _), outcomes in results.items():
+            if table == name:
+                merged.update(outcomes)
+        runs[name] = [merged[index] for index in range(len(merged))]
+    return runs
 
 
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])

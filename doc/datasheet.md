@@ -340,6 +340,8 @@ The areas and wiring capacitances of both double-drive cells are the figures of 
 
 Each central cell has a Liberty library at every corner, liberty/CELL__typ.lib, liberty/CELL__slow.lib and liberty/CELL__fast.lib, and a Verilog model, verilog/CELL.v. `make lib` makes them under build/ with `python -m knitshift.char` on the netlist of `signoff extract`, and `make views` copies them for a commit. The Characterisation rules give the method. The units, thresholds and input ramp are the kit's, so the cells mix with sg13g2_stdcell in one timing run.
 
+Setup tables have four D slews and four clock slews, and hold tables four D slews and six clock slews. Each hold is the greater of two histories of D before the edge, one that took the captured value early in the previous clock-high level, as a D from another flip-flop does, and one that took it in the clock-low level. Between the slew points the tables do not everywhere re-simulate within 5% or 2 ps, above all setup for a rising D, and signoff/pending lists the misses (project:char:constraint_interpolation).
+
 | corner | max_transition on CLK and D, kn_tspc_dff_1 / _2 / kn_nstspc_dff_1 / _2 | max_capacitance on Q, _1 / _2 cells |
 |---|---|---|
 | typ | 0.79 / 0.7525 / 1.485 / 1.5215 ns | 150 / 300 fF |
@@ -354,7 +356,7 @@ The Verilog model is written from the typical Liberty by `python -m knitshift.vi
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/, made by `make lib` in CI on a fresh clone of commit a27b3a1, and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/ with commit ddab9cb, which `make lib` makes again unchanged in CI (signoff's rebuilt check), and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed from those files by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
@@ -378,10 +380,10 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 259.6 | 180.9 (0.697) | 147.1 (0.566) | 181.8 (0.700) | 145.4 (0.560) |
 | CLK to Q, Q falling | ps | 246.8 | 181.2 (0.734) | 156.3 (0.633) | 218.4 (0.885) | 204.5 (0.829) |
-| setup, D rising | ps | 126.1 | 4.642 (0.0368) | 4.528 (0.0359) | 19.28 (0.153) | 12.03 (0.0954) |
-| setup, D falling | ps | 120.7 | 149.4 (1.24) | 140.2 (1.16) | 145.1 (1.20) | 145.4 (1.20) |
-| hold, D rising | ps | -71.56 | 59.84 (-0.836) | 53.55 (-0.748) | 61.49 (-0.859) | 71.74 (-1.00) |
-| hold, D falling | ps | -42.82 | -97.47 (2.28) | -91.86 (2.15) | -84.13 (1.96) | -84.39 (1.97) |
+| setup, D rising | ps | 126.1 | 9.252 (0.0734) | 8.499 (0.0674) | 26.03 (0.206) | 16.47 (0.131) |
+| setup, D falling | ps | 120.7 | 151.0 (1.25) | 141.0 (1.17) | 145.2 (1.20) | 145.7 (1.21) |
+| hold, D rising | ps | -71.56 | 57.75 (-0.807) | 52.18 (-0.729) | 66.32 (-0.927) | 76.63 (-1.07) |
+| hold, D falling | ps | -42.82 | -91.17 (2.13) | -84.25 (1.97) | -83.58 (1.95) | -84.09 (1.96) |
 | CLK capacitance | fF | 2.770 | 3.719 (1.34) | 3.452 (1.25) | 4.119 (1.49) | 4.313 (1.56) |
 | clock energy per cycle, D = 0 | fJ | 20.81 | 10.85 (0.521) | 10.89 (0.523) | 11.15 (0.536) | 13.64 (0.656) |
 | clock energy per cycle, D = 1 | fJ | 31.43 | 0.003373 (0.000107) | -0.003312 (-0.000105) | -0.002358 (-0.0000750) | -0.003901 (-0.000124) |
@@ -397,10 +399,10 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 387.9 | 271.0 (0.699) | 216.1 (0.557) | 272.3 (0.702) | 212.3 (0.547) |
 | CLK to Q, Q falling | ps | 374.9 | 279.4 (0.745) | 236.0 (0.630) | 327.6 (0.874) | 303.1 (0.809) |
-| setup, D rising | ps | 207.0 | 10.65 (0.0515) | 11.08 (0.0536) | 18.97 (0.0916) | 11.27 (0.0545) |
-| setup, D falling | ps | 187.1 | 208.8 (1.12) | 192.3 (1.03) | 204.6 (1.09) | 205.3 (1.10) |
-| hold, D rising | ps | -114.3 | 81.35 (-0.711) | 70.59 (-0.617) | 87.73 (-0.767) | 103.6 (-0.906) |
-| hold, D falling | ps | -57.85 | -120.9 (2.09) | -112.7 (1.95) | -113.9 (1.97) | -114.6 (1.98) |
+| setup, D rising | ps | 207.0 | 13.81 (0.0667) | 14.16 (0.0684) | 23.46 (0.113) | 15.04 (0.0727) |
+| setup, D falling | ps | 187.1 | 208.9 (1.12) | 192.3 (1.03) | 204.7 (1.09) | 205.2 (1.10) |
+| hold, D rising | ps | -114.3 | 86.23 (-0.754) | 76.01 (-0.665) | 92.39 (-0.808) | 108.0 (-0.944) |
+| hold, D falling | ps | -57.85 | -117.3 (2.03) | -109.0 (1.88) | -112.1 (1.94) | -112.9 (1.95) |
 | CLK capacitance | fF | 2.587 | 3.616 (1.40) | 3.340 (1.29) | 3.991 (1.54) | 4.178 (1.62) |
 | clock energy per cycle, D = 0 | fJ | 16.72 | 8.939 (0.534) | 8.886 (0.531) | 9.100 (0.544) | 11.15 (0.667) |
 | clock energy per cycle, D = 1 | fJ | 29.35 | 0.006185 (0.000211) | -0.0008364 (-0.0000285) | -0.001275 (-0.0000434) | -0.001999 (-0.0000681) |
@@ -416,10 +418,10 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 177.5 | 127.0 (0.715) | 106.3 (0.599) | 128.8 (0.726) | 106.6 (0.601) |
 | CLK to Q, Q falling | ps | 172.0 | 122.4 (0.712) | 106.0 (0.616) | 146.2 (0.850) | 136.4 (0.793) |
-| setup, D rising | ps | 85.79 | 1.215 (0.0142) | 2.319 (0.0270) | 23.37 (0.272) | 12.94 (0.151) |
-| setup, D falling | ps | 74.79 | 99.67 (1.33) | 92.96 (1.24) | 102.4 (1.37) | 102.2 (1.37) |
-| hold, D rising | ps | -51.19 | 43.89 (-0.857) | 40.04 (-0.782) | 45.34 (-0.886) | 49.36 (-0.964) |
-| hold, D falling | ps | -27.77 | -60.17 (2.17) | -55.26 (1.99) | -60.00 (2.16) | -61.47 (2.21) |
+| setup, D rising | ps | 85.79 | -0.3000 (-0.00350) | 0.6926 (0.00807) | 15.90 (0.185) | 11.68 (0.136) |
+| setup, D falling | ps | 74.79 | 104.1 (1.39) | 97.64 (1.31) | 103.6 (1.39) | 102.3 (1.37) |
+| hold, D rising | ps | -51.19 | 46.06 (-0.900) | 42.51 (-0.830) | 46.91 (-0.916) | 51.01 (-0.996) |
+| hold, D falling | ps | -27.77 | -57.90 (2.09) | -52.74 (1.90) | -54.28 (1.95) | -55.02 (1.98) |
 | CLK capacitance | fF | 2.993 | 3.833 (1.28) | 3.574 (1.19) | 4.262 (1.42) | 4.463 (1.49) |
 | clock energy per cycle, D = 0 | fJ | 25.71 | 13.48 (0.524) | 13.64 (0.531) | 13.91 (0.541) | 16.78 (0.653) |
 | clock energy per cycle, D = 1 | fJ | 38.64 | -0.0003438 (-0.00000890) | -0.005059 (-0.000131) | -0.001425 (-0.0000369) | 0.03385 (0.000876) |
