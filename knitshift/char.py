@@ -43,8 +43,8 @@ SLOPE_MARGIN = 0.5
 KIT_LARGEST_SLEW = 2.5074 * NS
 # 0.7 splits the widest gap, where a straight line between 0.4 and 1 missed CLK to Q by 5%.
 SLEW_FRACTIONS = (0.016, 0.06, 0.16, 0.4, 0.7, 1.0)
-# D slews and clock slews of the setup and hold tables. They bend most at small slews,
-# and hold over the clock slew as much as CLK to Q. doc/benches.md gives the choice.
+# D slews and clock slews of the setup and hold tables. Both bend most at small slews,
+# and hold bends with the clock slew as CLK to Q does. doc/benches.md gives the choice.
 CONSTRAINT_FRACTIONS = {"setup": ((0.016, 0.12, 0.45, 1.0), (0.016, 0.2, 0.55, 1.0)),
                         "hold": ((0.016, 0.12, 0.45, 1.0), SLEW_FRACTIONS)}
 PULSE_FRACTIONS = (0.016, 0.16, 1.0)
@@ -963,9 +963,7 @@ def constraint_points(context, name, points, neighbours, seeds=None, early=None,
     early = kind == "hold" if early is None else early
     if reference_slew is None:
         reference_slew = min(data_slew for data_slew, _ in points)
-    vdd = context["corner"].vdd
     slews = sorted({slew for point in points for slew in point})
-    rising = captured == 1
     load = context["loads"][0]
     values, searches = [None] * len(points), [None] * len(points)
 

@@ -5,7 +5,8 @@ Here the edge before the measured one stores 0, D rises to 1 0.6 ns after that e
 ramp, and falls near the measured edge. Every clock edge has the table's CLK slew and
 the clock's levels are 3 ns flat. The hold for a falling D of kn_tspc_dff_2 at fast is
 searched with knitshift.char's criterion at the table point with the least D slew and
-the greatest CLK slew, and compared with the committed Liberty.
+the greatest CLK slew, and compared with the committed Liberty. A second test stands in
+for signoff's arcs check of one hold point of kn_nstspc_dff_2 at slow.
 """
 
 import pytest

@@ -230,3 +230,18 @@ The whole CI was run twice at the same time on fresh clones with an empty HOME, 
 | of which pytest | 712 s (1163 tests) | 739 s (1207 tests) |
 
 The change adds 4 minutes of wall time and 7 core-minutes, most of them in the slope runs of `signoff run`. In pytest, the test at ff, 1.32 V and 125 C takes about 23 s. The CI of a1df6eb took 2634 s here, against 1537 s for commit c4afb3e in the runs of the block above, which differs from it by one test and the block's GDS folder, so the machine ran about 1.7 times slower than then. CI now ends within 48 minutes on two cores, 12 minutes inside its hour.
+
+## Constraint tables between slew points and after two histories of D
+
+This change gives the setup tables 4 x 4 points and the hold tables 4 x 6 where all had 3 x 3, and searches each hold point after two histories of D (Setup, hold and pulse width in the Benches and characterisation rules). tests/test_time_step.py runs its setup and hold tables at the 1 ps step in their new sizes, and two new test files search 14 points.
+
+The rows below were run at the same time, each on fresh copies of the project under `/usr/bin/time` and `taskset` on two cores of its own, while a whole CI ran on two further cores of the 8-core machine. The old code is that of commit 2a3e8c4, with 3 x 3 tables and one history of D.
+
+| step | old code | this change |
+|---|---|---|
+| `python -m knitshift.char --cell kn_tspc_dff_1 --corner slow` | 108 s, 3.47 core-minutes | 176 s, 5.76 core-minutes |
+| `pytest tests/test_time_step.py` | 485 s, 15.3 core-minutes | 769 s, 24.0 core-minutes |
+
+The hold tables take most of the characterisation. In kn_tspc_dff_1 at slow their searches ran for 83 s and 79 s of the 310 s that all tables took one after another, and the check of each hold point after the late history for 14 s and 18 s. A first version of that check ran twelve copies from time zero at a time, and took about half as long as its table. Each hold point for a falling D needs about six runs, because a late loss of Q, which gives the search no push-out to aim by, decides it. In a trial of 5 x 5 tables on the same cell and corner the characterisation took 227 s.
+
+A first version of the time-step test ran each table in one job, so its 24-point hold table kept one core busy for 1070 s while the other was idle. It now runs jobs of two clock slews each.
