@@ -245,3 +245,17 @@ The rows below were run at the same time, each on fresh copies of the project un
 The hold tables take most of the characterisation. In kn_tspc_dff_1 at slow their searches ran for 83 s and 79 s of the 310 s that all tables took one after another, and the check of each hold point after the late history for 14 s and 18 s. A first version of that check ran twelve copies from time zero at a time, and took about half as long as its table. Each hold point for a falling D needs about six runs, because a late loss of Q, which gives the search no push-out to aim by, decides it. In a trial of 5 x 5 tables on the same cell and corner the characterisation took 227 s.
 
 A first version of the time-step test ran each table in one job, so its 24-point hold table kept one core busy for 1070 s while the other was idle. It now runs jobs of two clock slews each.
+
+The whole CI was run on a fresh clone of commit d22da57 with an empty HOME, as `/usr/bin/time -v` around `taskset -c 2,3 bash .ci/run`, with the rest of the machine idle. The step rows are read from the times at which each step wrote its files. The second column is the run of commit 722194c, the last before this change, in the same setting.
+
+| step | 722194c | d22da57 |
+|---|---|---|
+| whole CI, wall time | 2594 s | 4409 s |
+| whole CI, core-minutes | 77.3 | 135.9 |
+| of which set-up and `make cells-build` | | 102 s |
+| of which `make lib` | | 1945 s |
+| of which `make block` | | 119 s |
+| of which `signoff run` | | 1084 s |
+| of which pytest | | 1156 s (1240 tests, 10 expected failures) |
+
+The step times of 722194c were not recorded. In the runs of a27b3a1 above, `make lib` took 1061 s and pytest 739 s, so this change adds about 15 minutes to `make lib` and 7 minutes to pytest, 5 of them in the time-step test. CI now takes 73 minutes on two cores of this machine, 13 minutes over its hour, and stays listed as project:char:budget. The CI runner took 1315 s for 722194c, about half of the 2594 s here.
