@@ -1397,7 +1397,7 @@ def liberty_text(figures):
     data_power = figures["data_power"]
     lines += [f"    pin ({data}) {{", '      direction : "input";', '      nextstate_type : "data";']
     lines += capacitance_lines(data_power, corner.vdd)
-    lines.append(f"      max_transition : {max(slews[-1] for slews, _ in constraint_slews.values()) / NS:.6g};")
+    lines.append(f"      max_transition : {max(data[-1] for data, _ in constraint_slews.values()) / NS:.6g};")
     for kind in ("setup", "hold"):
         data_slews, clock_slews = constraint_slews[kind]
         lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_rising;"]

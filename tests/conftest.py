@@ -6,7 +6,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from knitshift import char, spice
 from knitshift import template as cell_template
+from knitshift.liberty_files import LibertyError, one_group, read_liberty, table, timings
 from knitshift.views import BUILD
 
 CASES = Path(__file__).parent / "cases"
@@ -115,3 +117,37 @@ def fresh_folder(request, group):
 @pytest.fixture
 def build_folder(request):
     return fresh_folder(request, "tests-views")
+
+
+# Constraint re-simulation
+
+# Liberty must re-simulate within the greater of these.
+ALLOWED_ABSOLUTE = 2 * char.PS
+ALLOWED_RELATIVE = 0.05
+
+
+def allowed(simulated):
+    return max(ALLOWED_ABSOLUTE, ALLOWED_RELATIVE * abs(simulated))
+
+
+def search_context(cell_name, corner, folder):
+    """A knitshift.char context for searching constraints of a cell on the netlist of make lib."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = char.read_cell(cell_name)
+    cell["name"] = cell_name
+    netlist = BUILD / "extracted" / f"{cell_name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make lib first")
+    return {"cell": cell, "corner": spice.corner(corner), "netlist": netlist,
+            "ports": char.subcircuit_ports(netlist, cell_name), "folder": folder,
+            "loads": [load * char.PF for load in cell["loads_pf"]], "progress": lambda text: None, "searches": {}}
+
+
+def constraint_lookup(cell_name, corner, timing_type, kind, root=BUILD.parent):
+    """One constraint table of pin D in the committed Liberty of a cell and corner."""
+    path = root / "liberty" / f"{cell_name}__{corner}.lib"
+    pin = one_group(one_group(read_liberty(path, cell_name), "cell", cell_name), "pin", "D")
+    found = timings(pin, timing_type)
+    if len(found) != 1:
+        raise LibertyError(f"{path}: pin D has {len(found)} {timing_type} groups, not one")
+    return table(found[0], kind)

@@ -12,15 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import fresh_folder
+from conftest import ALLOWED_ABSOLUTE, allowed, constraint_lookup, fresh_folder, search_context
 from knitshift import char, spice
-from knitshift.liberty_files import LibertyError, interpolate, one_group, read_liberty, table, timings
+from knitshift.liberty_files import LibertyError, interpolate
 from knitshift.views import BUILD
 
-NS, PS, PF = char.NS, char.PS, char.PF
+NS, PS = char.NS, char.PS
 CELL, CORNER = "kn_tspc_dff_1", "slow"
-ABSOLUTE = 2 * PS
-RELATIVE = 0.05
 
 # table of knitshift.char: Liberty timing type and table
 TABLES = {
@@ -30,10 +28,6 @@ TABLES = {
     "hold_fall": ("hold_rising", "fall_constraint"),
 }
 AXES = ("D", "CLK")
-
-
-def allowed(simulated):
-    return max(ABSOLUTE, RELATIVE * abs(simulated))
 
 
 def widest_gap_middle(index):
@@ -46,14 +40,7 @@ def widest_gap_middle(index):
 
 def liberty_table(name, root=BUILD.parent):
     """The committed Liberty table of a knitshift.char constraint table of CELL at CORNER."""
-    path = root / "liberty" / f"{CELL}__{CORNER}.lib"
-    library = read_liberty(path, CELL)
-    pin = one_group(one_group(library, "cell", CELL), "pin", "D")
-    timing_type, kind = TABLES[name]
-    found = timings(pin, timing_type)
-    if len(found) != 1:
-        raise LibertyError(f"{path}: pin D has {len(found)} {timing_type} groups, not one")
-    lookup = table(found[0], kind)
+    lookup = constraint_lookup(CELL, CORNER, *TABLES[name], root=root)
     if lookup.variables != ["constrained_pin_transition", "related_pin_transition"]:
         raise LibertyError(f"{lookup.where}: variables {lookup.variables}, not D slew by CLK slew")
     return lookup
@@ -63,18 +50,6 @@ def between_points(lookup):
     """(axis, D slew, CLK slew) at the middle of the widest gap of each axis, in ns."""
     return [("D", widest_gap_middle(lookup.index_1), lookup.index_2[0]),
             ("CLK", lookup.index_1[0], widest_gap_middle(lookup.index_2))]
-
-
-def context_of(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = char.read_cell(CELL)
-    cell["name"] = CELL
-    netlist = BUILD / "extracted" / f"{CELL}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run make lib first")
-    return {"cell": cell, "corner": spice.corner(CORNER), "netlist": netlist,
-            "ports": char.subcircuit_ports(netlist, CELL), "folder": folder,
-            "loads": [load * PF for load in cell["loads_pf"]], "progress": lambda text: None, "searches": {}}
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +62,7 @@ def searched(request):
     folder = fresh_folder(request, "tests-constraint-interpolation")
 
     def search(name, early):
-        context = context_of(folder / f"{name}_{'early' if early else 'late'}")
+        context = search_context(CELL, CORNER, folder / f"{name}_{'early' if early else 'late'}")
         lookup = liberty_table(name)
         chosen = between_points(lookup)
         points = [(data_slew * NS, clock_slew * NS) for _, data_slew, clock_slew in chosen]
@@ -119,8 +94,8 @@ def test_interpolated_constraint_re_simulates_within_the_tolerance(searched, nam
 
 
 def test_allowed_difference_is_the_greater_of_two_picoseconds_and_five_percent():
-    assert allowed(10 * PS) == ABSOLUTE
-    assert allowed(-40 * PS) == ABSOLUTE
+    assert allowed(10 * PS) == ALLOWED_ABSOLUTE
+    assert allowed(-40 * PS) == ALLOWED_ABSOLUTE
     assert allowed(40.2 * PS) == pytest.approx(2.01 * PS, rel=1e-9, abs=0)
     assert allowed(-300 * PS) == pytest.approx(15 * PS, rel=1e-9, abs=0)
 

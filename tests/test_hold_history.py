@@ -11,15 +11,13 @@ for signoff's arcs check of one hold point of kn_nstspc_dff_2 at slow.
 
 import pytest
 
-from conftest import fresh_folder
-from knitshift import char, spice
-from knitshift.liberty_files import LibertyError, one_group, read_liberty, table, timings
+from conftest import allowed, constraint_lookup, fresh_folder, search_context
+from knitshift import char
+from knitshift.liberty_files import LibertyError
 from knitshift.views import BUILD
 
-NS, PS, PF = char.NS, char.PS, char.PF
+NS, PS = char.NS, char.PS
 CELL, CORNER = "kn_tspc_dff_2", "fast"
-ABSOLUTE = 2 * PS
-RELATIVE = 0.05
 FIRST_EDGE = 1 * NS
 FLAT = 3 * NS
 D_AFTER_RAMP = 0.6 * NS
@@ -49,23 +47,7 @@ def history_copy(vdd, data_slew, clock_slew, offset):
 
 def liberty_hold(root=BUILD.parent):
     """The committed Liberty's hold table for a falling D of CELL at CORNER."""
-    path = root / "liberty" / f"{CELL}__{CORNER}.lib"
-    pin = one_group(one_group(read_liberty(path, CELL), "cell", CELL), "pin", "D")
-    found = timings(pin, "hold_rising")
-    if len(found) != 1:
-        raise LibertyError(f"{path}: pin D has {len(found)} hold_rising groups, not one")
-    return table(found[0], "fall_constraint")
-
-
-def context_of(folder):
-    cell = char.read_cell(CELL)
-    cell["name"] = CELL
-    netlist = BUILD / "extracted" / f"{CELL}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run make lib first")
-    return {"cell": cell, "corner": spice.corner(CORNER), "netlist": netlist,
-            "ports": char.subcircuit_ports(netlist, CELL), "folder": folder,
-            "loads": [load * PF for load in cell["loads_pf"]]}
+    return constraint_lookup(CELL, CORNER, "hold_rising", "fall_constraint", root=root)
 
 
 def search_hold(context, data_slew, clock_slew, seed):
@@ -97,12 +79,12 @@ def search_hold(context, data_slew, clock_slew, seed):
 
 
 def test_hold_after_d_took_its_value_in_the_previous_high_level(request):
-    context = context_of(fresh_folder(request, "tests-hold-history"))
+    context = search_context(CELL, CORNER, fresh_folder(request, "tests-hold-history"))
     lookup = liberty_hold()
     data_slew, clock_slew = lookup.index_1[0] * NS, lookup.index_2[-1] * NS
     liberty = lookup.values[0][-1] * NS
     simulated = search_hold(context, data_slew, clock_slew, liberty)
-    assert abs(liberty - simulated) <= max(ABSOLUTE, RELATIVE * abs(simulated)), (
+    assert abs(liberty - simulated) <= allowed(simulated), (
         f"hold for a falling D at D slew {data_slew / NS:.4f} ns, CLK slew {clock_slew / NS:.4f} ns: "
         f"Liberty {liberty / PS:.1f} ps, re-simulated {simulated / PS:.1f} ps")
 
@@ -148,27 +130,14 @@ SHORT = 0.3
 
 def grid_hold(cell, corner, data_slew, clock_slew, root=BUILD.parent):
     """The Liberty's hold for a falling D at one grid point, in seconds."""
-    path = root / "liberty" / f"{cell}__{corner}.lib"
-    pin = one_group(one_group(read_liberty(path, cell), "cell", cell), "pin", "D")
-    found = timings(pin, "hold_rising")
-    if len(found) != 1:
-        raise LibertyError(f"{path}: pin D has {len(found)} hold_rising groups, not one")
-    lookup = table(found[0], "fall_constraint")
+    lookup = constraint_lookup(cell, corner, "hold_rising", "fall_constraint", root=root)
     if data_slew not in lookup.index_1 or clock_slew not in lookup.index_2:
-        raise LibertyError(f"{path}: D slew {data_slew} ns and CLK slew {clock_slew} ns are not a grid point")
+        raise LibertyError(f"{lookup.where}: D slew {data_slew} ns and CLK slew {clock_slew} ns are not a grid point")
     return lookup.values[lookup.index_1.index(data_slew)][lookup.index_2.index(clock_slew)] * NS
 
 
 def test_hold_after_the_early_history_works_and_fails_30_percent_short(request):
-    folder = fresh_folder(request, "tests-hold-history")
-    cell = char.read_cell(STAND_IN_CELL)
-    cell["name"] = STAND_IN_CELL
-    netlist = BUILD / "extracted" / f"{STAND_IN_CELL}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run make lib first")
-    context = {"cell": cell, "corner": spice.corner(STAND_IN_CORNER), "netlist": netlist,
-               "ports": char.subcircuit_ports(netlist, STAND_IN_CELL), "folder": folder,
-               "loads": [load * PF for load in cell["loads_pf"]]}
+    context = search_context(STAND_IN_CELL, STAND_IN_CORNER, fresh_folder(request, "tests-hold-history"))
     data_slew, clock_slew = (slew * NS for slew in STAND_IN_SLEWS)
     hold = grid_hold(STAND_IN_CELL, STAND_IN_CORNER, *STAND_IN_SLEWS)
     offsets = [hold, hold - SHORT * abs(hold)]
