@@ -2,11 +2,14 @@
 
 A D driven by another flip-flop takes each new value early in the clock-high level.
 Here the edge before the measured one stores 0, D rises to 1 0.6 ns after that edge's
-ramp, and falls near the measured edge. Every clock edge has the table's CLK slew and
-the clock's levels are 3 ns flat. The hold for a falling D of kn_tspc_dff_2 at fast is
-searched with knitshift.char's criterion at the table point with the least D slew and
-the greatest CLK slew, and compared with the committed Liberty. A second test stands in
-for signoff's arcs check of one hold point of kn_nstspc_dff_2 at slow.
+ramp, and falls near the measured edge. Every clock edge has the table's CLK slew, the
+clock's levels before the measured edge are 3 ns flat, and after it the clock stays
+high for the 50 ns level, falls and stays low for 5 ns. Q must be right at the end of
+both levels, where the next rising edge samples it. The hold for a falling D of
+kn_tspc_dff_2 at fast and of kn_tspc_dff_1 at slow is searched with knitshift.char's
+criterion at the table point with the least D slew and the greatest CLK slew, and
+compared with the committed Liberty. A last test stands in for signoff's arcs check of
+one hold point of kn_nstspc_dff_2 at slow.
 """
 
 import pytest
@@ -17,15 +20,15 @@ from knitshift.liberty_files import LibertyError
 from knitshift.views import BUILD
 
 NS, PS = char.NS, char.PS
-CELL, CORNER = "kn_tspc_dff_2", "fast"
 FIRST_EDGE = 1 * NS
 FLAT = 3 * NS
+LOW_LEVEL = 5 * NS
 D_AFTER_RAMP = 0.6 * NS
 REFERENCE_OFFSET = 5 * NS
 
 
 def history_copy(vdd, data_slew, clock_slew, offset):
-    """Clock and D of one copy, the 50% time of the measured edge and the check time.
+    """Clock and D of one copy, the 50% time of the measured edge and the check times.
 
     Offset None gives the reference, whose D falls long after the measured edge.
     """
@@ -39,15 +42,24 @@ def history_copy(vdd, data_slew, clock_slew, offset):
     clock.edge(falling, clock_slew)
     measured = falling + clock_ramp + FLAT
     edge_time = clock.edge(measured, clock_slew)
-    check_time = measured + clock_ramp + char.FOLLOWING_LEVEL
-    clock.edge(check_time, clock_slew)
+    high_end = measured + clock_ramp + char.FOLLOWING_LEVEL
+    clock.edge(high_end, clock_slew)
     data.edge(edge_time + (REFERENCE_OFFSET if offset is None else offset) - data_ramp / 2, data_slew)
-    return clock, data, edge_time, check_time
+    return clock, data, edge_time, (high_end, high_end + clock_ramp + LOW_LEVEL)
 
 
-def liberty_hold(root=BUILD.parent):
-    """The committed Liberty's hold table for a falling D of CELL at CORNER."""
-    return constraint_lookup(CELL, CORNER, "hold_rising", "fall_constraint", root=root)
+def liberty_hold(cell, corner, root=BUILD.parent):
+    """The committed Liberty's hold table for a falling D."""
+    return constraint_lookup(cell, corner, "hold_rising", "fall_constraint", root=root)
+
+
+def judged(waves, copy, vdd, edge_time, checks, reference):
+    """knitshift.char's judgement of a captured 1, with Q read at each check time."""
+    outcomes = [char.judge(waves, copy, vdd, edge_time, True, check, reference) for check in checks]
+    right = all(outcome["right"] for outcome in outcomes)
+    push_out = outcomes[0]["push_out"]
+    return {"passes": right and push_out is not None and push_out <= char.PUSH_OUT,
+            "right": right, "push_out": push_out}
 
 
 def search_hold(context, data_slew, clock_slew, seed):
@@ -58,29 +70,36 @@ def search_hold(context, data_slew, clock_slew, seed):
     search = char.Search(f"hold after a high-level D at D slew {data_slew / NS:g} ns, CLK slew {clock_slew / NS:g} ns",
                          -char.BRACKET - widening, char.BRACKET + widening, seed, char.SEEDED_STEP)
     with char.Table(context, "hold_history", ticks=True) as runs:
-        clock, data, edge_time, check_time = history_copy(vdd, data_slew, clock_slew, None)
+        clock, data, edge_time, checks = history_copy(vdd, data_slew, clock_slew, None)
         short = runs.run([(clock, data, load)], edge_time + clock_slew * char.RAMP_PER_SLEW + char.SETTLE,
                          char.REFERENCE_STEP)
-        whole = runs.run([(clock, data, load)], check_time + char.CHECK_MARGIN, char.QUIET_STEP)
+        whole = runs.run([(clock, data, load)], checks[-1] + char.CHECK_MARGIN, char.QUIET_STEP)
         reference = char.output_edge(short, 0, vdd, edge_time, True)
         assert reference is not None, "the reference capture gives no CLK to Q"
-        assert char.value_at(whole["time"], whole["v(q0)"], check_time) > vdd / 2, "the reference loses Q"
+        for check in checks:
+            assert char.value_at(whole["time"], whole["v(q0)"], check) > vdd / 2, "the reference loses Q"
 
         while not search.converged() and search.runs < char.SEARCH_RUNS:
             offsets = search.next_offsets()
             made = [history_copy(vdd, data_slew, clock_slew, offset) for offset in offsets]
             waves = runs.run([(clock, data, load) for clock, data, _, _ in made],
-                             max(copy[3] for copy in made) + char.CHECK_MARGIN, char.HOLD_QUIET_STEP,
+                             max(copy[3][-1] for copy in made) + char.CHECK_MARGIN, char.HOLD_QUIET_STEP,
                              windows=[char.hold_window(data) for _, data, _, _ in made])
-            for copy, (offset, (_, _, edge_time, check_time)) in enumerate(zip(offsets, made)):
-                search.record(offset, char.judge(waves, copy, vdd, edge_time, True, check_time,
-                                                 reference["delay"]))
+            for copy, (offset, (_, _, edge_time, checks)) in enumerate(zip(offsets, made)):
+                search.record(offset, judged(waves, copy, vdd, edge_time, checks, reference["delay"]))
     return search.result()
 
 
-def test_hold_after_d_took_its_value_in_the_previous_high_level(request):
-    context = search_context(CELL, CORNER, fresh_folder(request, "tests-hold-history"))
-    lookup = liberty_hold()
+# kn_tspc_dff_1 at slow loses a captured 1 on the slow falling edge that ends the
+# 50 ns level where D falls just inside the Liberty's hold.
+@pytest.mark.parametrize("cell, corner", [
+    ("kn_tspc_dff_2", "fast"),
+    pytest.param("kn_tspc_dff_1", "slow",
+                 marks=pytest.mark.xfail(strict=True, reason="project:char:hold_falling_edge")),
+])
+def test_hold_after_d_took_its_value_in_the_previous_high_level(request, cell, corner):
+    context = search_context(cell, corner, fresh_folder(request, "tests-hold-history"))
+    lookup = liberty_hold(cell, corner)
     data_slew, clock_slew = lookup.index_1[0] * NS, lookup.index_2[-1] * NS
     liberty = lookup.values[0][-1] * NS
     simulated = search_hold(context, data_slew, clock_slew, liberty)
@@ -92,7 +111,7 @@ def test_hold_after_d_took_its_value_in_the_previous_high_level(request):
 @pytest.mark.parametrize("offset", [None, -50 * PS, 30 * PS])
 def test_history_copy_stores_zero_then_takes_one_in_the_high_level(offset):
     vdd, data_slew, clock_slew = 1.32, 0.0051 * NS, 0.3215 * NS
-    clock, data, edge_time, check_time = history_copy(vdd, data_slew, clock_slew, offset)
+    clock, data, edge_time, (high_end, low_end) = history_copy(vdd, data_slew, clock_slew, offset)
     ramp = clock_slew * char.RAMP_PER_SLEW
     clock_corners = [time for time, _ in clock.points[1:]]
     durations = [later - earlier for earlier, later in zip(clock_corners[::2], clock_corners[1::2])]
@@ -106,16 +125,18 @@ def test_history_copy_stores_zero_then_takes_one_in_the_high_level(offset):
     expected = REFERENCE_OFFSET if offset is None else offset
     assert fall_middle - edge_time == pytest.approx(expected, rel=1e-9, abs=1e-18)
     assert data.points[4][1] == 0
-    assert check_time - (edge_time + ramp / 2) == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
+    assert high_end - (edge_time + ramp / 2) == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
+    assert low_end - (high_end + ramp) == pytest.approx(LOW_LEVEL, rel=1e-12, abs=0)
+    assert clock.points[-1] == (high_end + ramp, 0)
 
 
 def test_liberty_hold_of_a_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(LibertyError):
-        liberty_hold(root=tmp_path)
+        liberty_hold("kn_tspc_dff_2", "fast", root=tmp_path)
     (tmp_path / "liberty").mkdir()
-    (tmp_path / "liberty" / f"{CELL}__{CORNER}.lib").write_text("library (x) { cell (")
+    (tmp_path / "liberty" / "kn_tspc_dff_2__fast.lib").write_text("library (x) { cell (")
     with pytest.raises(LibertyError):
-        liberty_hold(root=tmp_path)
+        liberty_hold("kn_tspc_dff_2", "fast", root=tmp_path)
 
 
 # signoff's arcs check of this grid point takes D in the clock-low level and judges Q
