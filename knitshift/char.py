@@ -69,6 +69,10 @@ TICKS_PER_SOURCE = 200
 
 # Constraint searches
 FOLLOWING_LEVEL = 50 * NS
+# A setup or hold copy's clock then falls at the table's slew and stays low this long,
+# where the next rising edge samples Q, because a slow falling edge can still lose a
+# capture that the level kept.
+FOLLOWING_LOW = 5 * NS
 PUSH_OUT = 1.10
 BRACKET = 500 * PS
 PULSE_FIRST = 100 * PS
@@ -818,10 +822,10 @@ def interpolate(points, target):
     return total
 
 
-def judge(waves, copy, vdd, edge_time, rising, check_time, reference):
-    """Pass or fail of one copy, with its push-out over the reference delay."""
-    end = value_at(waves["time"], waves[f"v(q{copy})"], check_time)
-    right = end > vdd / 2 if rising else end < vdd / 2
+def judge(waves, copy, vdd, edge_time, rising, checks, reference):
+    """Pass or fail of one copy, with Q read at each check time and its push-out over the reference delay."""
+    ends = [value_at(waves["time"], waves[f"v(q{copy})"], check) for check in checks]
+    right = all(end > vdd / 2 if rising else end < vdd / 2 for end in ends)
     edge = output_edge(waves, copy, vdd, edge_time, rising)
     push_out = None if edge is None else edge["delay"] / reference
     return {"passes": right and push_out is not None and push_out <= PUSH_OUT,
@@ -829,13 +833,14 @@ def judge(waves, copy, vdd, edge_time, rising, check_time, reference):
 
 
 def constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early=False):
-    """Clock and D of one copy, with the time of its capturing edge and the check time.
+    """Clock and D of one copy, with the time of its capturing edge and the check times.
 
     Each copy first stores the opposite value, so that the capturing edge moves Q.
     Offset None gives the reference: D changed long before the edge or long after
-    it, or a long pulse. Q is checked at the end of the level that follows. In a
-    hold copy D takes the captured value in the clock-low level before the edge, or
-    early in the clock-high level before that.
+    it, or a long pulse. Q is checked at the end of the level that follows, and in a
+    setup or hold copy also at the end of the clock-low level after it. In a hold
+    copy D takes the captured value in the clock-low level before the edge, or early
+    in the clock-high level before that.
     """
     vdd = context["corner"].vdd
     clock_ramp = clock_slew * RAMP_PER_SLEW
@@ -847,8 +852,9 @@ def constraint_copy(context, kind, captured, data_slew, clock_slew, offset, earl
         clock.edge(3 * NS, PRESET_SLEW)
         edge_start = 5 * NS + data_ramp + BRACKET
         edge_time = clock.edge(edge_start, clock_slew)
-        check_time = edge_start + clock_ramp + FOLLOWING_LEVEL
-        clock.edge(check_time, clock_slew)
+        high_end = edge_start + clock_ramp + FOLLOWING_LEVEL
+        clock.edge(high_end, clock_slew)
+        checks = (high_end, high_end + clock_ramp + FOLLOWING_LOW)
         if kind == "setup":
             change = 3.3 * NS if offset is None else edge_time - offset - data_ramp / 2
             data.edge(change, data_slew)
@@ -862,18 +868,18 @@ def constraint_copy(context, kind, captured, data_slew, clock_slew, offset, earl
         edge_start = 5 * NS
         width = 3 * NS if offset is None else offset
         edge_time = clock.pulse(edge_start, width, clock_slew)
-        check_time = edge_start + clock_ramp + width + FOLLOWING_LEVEL
+        checks = (edge_start + clock_ramp + width + FOLLOWING_LEVEL,)
 
     elif kind == "pulse_low":
         data.edge(2 * NS, PRESET_SLEW)
         edge_start = 5 * NS
         width = 3 * NS if offset is None else offset
         edge_time = clock.pulse(edge_start, width, clock_slew) + width
-        check_time = edge_start + clock_ramp + width + FOLLOWING_LEVEL
+        checks = (edge_start + clock_ramp + width + FOLLOWING_LEVEL,)
 
     else:
         raise CharError(f"unknown constraint kind {kind!r}")
-    return clock, data, edge_time, check_time
+    return clock, data, edge_time, checks
 
 
 CONSTRAINTS = {
@@ -1033,11 +1039,11 @@ def reference_delays(context, table, name, clock_slews, data_slew, early):
         copies = [(clock, data, load) for clock, data, _, _ in made]
         settled = max(edge_time for _, _, edge_time, _ in made) + max(chosen) * RAMP_PER_SLEW + SETTLE
         short = table.run(copies, settled, REFERENCE_STEP, whole=True)
-        whole = table.run(copies, max(copy[3] for copy in made) + CHECK_MARGIN, QUIET_STEP, whole=True)
-        for copy, (clock_slew, (_, _, edge_time, check_time)) in enumerate(zip(chosen, made)):
+        whole = table.run(copies, max(copy[3][-1] for copy in made) + CHECK_MARGIN, QUIET_STEP, whole=True)
+        for copy, (clock_slew, (_, _, edge_time, checks)) in enumerate(zip(chosen, made)):
             reference = output_edge(short, copy, vdd, edge_time, rising)
-            end = value_at(whole["time"], whole[f"v(q{copy})"], check_time)
-            if reference is None or (end > vdd / 2) != rising:
+            ends = [value_at(whole["time"], whole[f"v(q{copy})"], check) for check in checks]
+            if reference is None or any((end > vdd / 2) != rising for end in ends):
                 raise CharError(f"{name} at CLK slew {clock_slew / NS:g} ns: the reference capture fails")
             references[clock_slew] = reference["delay"]
     return references
@@ -1050,9 +1056,9 @@ def judged_copies(context, table, name, made, clock_slews, references):
     windows = [hold_window(data) for _, data, _, _ in made] if kind == "hold" else []
     quiet = HOLD_QUIET_STEP if kind == "hold" else QUIET_STEP
     waves = table.run([(clock, data, load) for clock, data, _, _ in made],
-                      max(copy[3] for copy in made) + CHECK_MARGIN, quiet, windows=windows)
-    return [judge(waves, copy, vdd, edge_time, rising, check_time, references[clock_slew])
-            for copy, ((_, _, edge_time, check_time), clock_slew) in enumerate(zip(made, clock_slews))]
+                      max(copy[3][-1] for copy in made) + CHECK_MARGIN, quiet, windows=windows)
+    return [judge(waves, copy, vdd, edge_time, rising, checks, references[clock_slew])
+            for copy, ((_, _, edge_time, checks), clock_slew) in enumerate(zip(made, clock_slews))]
 
 
 def held_after_a_late_change(context, name, points, values):

@@ -22,7 +22,6 @@ from knitshift.views import BUILD
 NS, PS = char.NS, char.PS
 FIRST_EDGE = 1 * NS
 FLAT = 3 * NS
-LOW_LEVEL = 5 * NS
 D_AFTER_RAMP = 0.6 * NS
 REFERENCE_OFFSET = 5 * NS
 
@@ -45,21 +44,12 @@ def history_copy(vdd, data_slew, clock_slew, offset):
     high_end = measured + clock_ramp + char.FOLLOWING_LEVEL
     clock.edge(high_end, clock_slew)
     data.edge(edge_time + (REFERENCE_OFFSET if offset is None else offset) - data_ramp / 2, data_slew)
-    return clock, data, edge_time, (high_end, high_end + clock_ramp + LOW_LEVEL)
+    return clock, data, edge_time, (high_end, high_end + clock_ramp + char.FOLLOWING_LOW)
 
 
 def liberty_hold(cell, corner, root=BUILD.parent):
     """The committed Liberty's hold table for a falling D."""
     return constraint_lookup(cell, corner, "hold_rising", "fall_constraint", root=root)
-
-
-def judged(waves, copy, vdd, edge_time, checks, reference):
-    """knitshift.char's judgement of a captured 1, with Q read at each check time."""
-    outcomes = [char.judge(waves, copy, vdd, edge_time, True, check, reference) for check in checks]
-    right = all(outcome["right"] for outcome in outcomes)
-    push_out = outcomes[0]["push_out"]
-    return {"passes": right and push_out is not None and push_out <= char.PUSH_OUT,
-            "right": right, "push_out": push_out}
 
 
 def search_hold(context, data_slew, clock_slew, seed):
@@ -86,17 +76,12 @@ def search_hold(context, data_slew, clock_slew, seed):
                              max(copy[3][-1] for copy in made) + char.CHECK_MARGIN, char.HOLD_QUIET_STEP,
                              windows=[char.hold_window(data) for _, data, _, _ in made])
             for copy, (offset, (_, _, edge_time, checks)) in enumerate(zip(offsets, made)):
-                search.record(offset, judged(waves, copy, vdd, edge_time, checks, reference["delay"]))
+                search.record(offset, char.judge(waves, copy, vdd, edge_time, True, checks, reference["delay"]))
     return search.result()
 
 
-# kn_tspc_dff_1 at slow loses a captured 1 on the slow falling edge that ends the
-# 50 ns level where D falls just inside the Liberty's hold.
-@pytest.mark.parametrize("cell, corner", [
-    ("kn_tspc_dff_2", "fast"),
-    pytest.param("kn_tspc_dff_1", "slow",
-                 marks=pytest.mark.xfail(strict=True, reason="project:char:hold_falling_edge")),
-])
+# kn_tspc_dff_1 at slow can lose a captured 1 on the slow falling edge that ends the 50 ns level.
+@pytest.mark.parametrize("cell, corner", [("kn_tspc_dff_2", "fast"), ("kn_tspc_dff_1", "slow")])
 def test_hold_after_d_took_its_value_in_the_previous_high_level(request, cell, corner):
     context = search_context(cell, corner, fresh_folder(request, "tests-hold-history"))
     lookup = liberty_hold(cell, corner)
@@ -126,7 +111,7 @@ def test_history_copy_stores_zero_then_takes_one_in_the_high_level(offset):
     assert fall_middle - edge_time == pytest.approx(expected, rel=1e-9, abs=1e-18)
     assert data.points[4][1] == 0
     assert high_end - (edge_time + ramp / 2) == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
-    assert low_end - (high_end + ramp) == pytest.approx(LOW_LEVEL, rel=1e-12, abs=0)
+    assert low_end - (high_end + ramp) == pytest.approx(char.FOLLOWING_LOW, rel=1e-12, abs=0)
     assert clock.points[-1] == (high_end + ramp, 0)
 
 
@@ -140,10 +125,11 @@ def test_liberty_hold_of_a_missing_or_garbled_file_fails(tmp_path):
 
 
 # signoff's arcs check of this grid point takes D in the clock-low level and judges Q
-# about 3 ns after the edge. The cell then works at -347.8 ps, beyond 30% short of the
-# Liberty's hold, which follows a D taken early in the previous clock-high level and
-# a 50 ns level (knitshift:arcs:kn_nstspc_dff_2/slow/hold/CLK-D/fall in
-# signoff/pending). This test stands in with knitshift.char's stimulus and criterion.
+# about 3 ns after the edge. The cell then works at -344.8 ps, beyond 30% short of the
+# Liberty's hold, which follows a D taken early in the previous clock-high level, the
+# 50 ns level and the falling edge after it (knitshift:arcs:kn_nstspc_dff_2/slow/hold/
+# CLK-D/fall in signoff/pending). This test stands in with knitshift.char's stimulus
+# and criterion.
 STAND_IN_CELL, STAND_IN_CORNER = "kn_nstspc_dff_2", "slow"
 STAND_IN_SLEWS = (0.3009, 1.003)
 SHORT = 0.3

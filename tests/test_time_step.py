@@ -89,7 +89,7 @@ def fine_outcomes(context, name, values, histories, columns):
                 made = [char.constraint_copy(context, kind, captured, min(data_slews), slew, None, early)
                         for slew in pair]
                 waves = table.run([(clock, data, load) for clock, data, _, _ in made],
-                                  max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
+                                  max(copy[3][-1] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
                 for copy, (slew, (_, _, edge_time, _)) in enumerate(zip(pair, made)):
                     references[slew, early] = char.output_edge(waves, copy, vdd, edge_time, rising)["delay"]
         for index in chosen:
@@ -98,10 +98,10 @@ def fine_outcomes(context, name, values, histories, columns):
             made = [char.constraint_copy(context, kind, captured, data_slew, clock_slew, offset, early)
                     for offset in offsets]
             waves = table.run([(clock, data, load) for clock, data, _, _ in made],
-                              max(copy[3] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
-            outcomes[index] = [char.judge(waves, copy, vdd, edge_time, rising, check_time,
+                              max(copy[3][-1] for copy in made) + char.CHECK_MARGIN, char.QUIET_STEP)
+            outcomes[index] = [char.judge(waves, copy, vdd, edge_time, rising, checks,
                                           references[clock_slew, early])["passes"]
-                               for copy, (_, _, edge_time, check_time) in enumerate(made)]
+                               for copy, (_, _, edge_time, checks) in enumerate(made)]
     return outcomes
 
 

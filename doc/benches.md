@@ -114,11 +114,11 @@ Each state that takes the transient is held again ten times as long, and its mea
 
 ### Setup, hold and pulse width
 
-Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. A point passes only if Q is right at the end of those 50 ns and CLK to Q is at most 10% over the reference, whose D changed long before the edge or long after it. A capture that leaves a dynamic node part-way and loses the value during the following level therefore counts as a failure, and the constraint moves out accordingly. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended. The load is the table's least.
+Each setup and hold point is simulated with the clock level that follows the active edge held for 50 ns, with a coarse time step once the edge has settled. The clock then falls at the table's clock slew and stays low for 5 ns, until the next rising edge would sample Q. A point passes only if Q is right at the end of both levels and CLK to Q is at most 10% over the reference, whose D changed long before the edge or long after it. A capture that leaves a dynamic node part-way and loses the value during the following level, or on the falling edge that ends it, therefore counts as a failure, and the constraint moves out accordingly. The falling edge matters at slow clock edges. In kn_tspc_dff_1 at slow, a D that falls just before the edge leaves x part-way, so y droops through the level and MP4 lifts qn part-way against MN4. A slow falling edge turns MN4 off before MP3 has restored y, so MP4 charges qn further and Q falls, although it was right at the end of the level. Minimum pulse width is judged the same way, with Q read after the level that follows the pulse, because a keeper can undo a capture from a short pulse once the pulse has ended. The load is the table's least.
 
 Every copy first stores the opposite value at a clock edge at 1 ns, and the clock falls at 3 ns, both edges of 50 ps. In a setup copy D holds the opposite value from time zero, because the edge at 1 ns must store it, and takes the new value at the offset before the measured edge. A hold copy first takes the value that the measured edge captures, and when it does so matters. A D from another flip-flop takes each value early in the clock-high level, so x falls before the clock does, and the node between the NMOS gated by x and the clocked foot of the second stage (n2 of kn_tspc_dff_2) stays discharged through the clock-low level. Where D takes the value in the clock-low level instead, x is still high when the clock falls, and the precharge of y charges that node through the NMOS. A D that falls just after the edge leaves x part-way in both cases, but only the discharged node lets y fall far enough to lose Q within the following level.
 
-Each hold point is therefore searched with D taking the captured value 0.6 ns after the ramp of the edge at 1 ns. It is then tried with D taking that value 0.3 ns into the clock-low level, at the hold found and 0.5 ps above it, in one run of two copies from that history's own preset. A point that passes at neither is searched again in that history, and the greater hold is written. tests/test_hold_history.py searches the hold for a falling D of kn_tspc_dff_2 at fast after the early history with every clock edge at the table's slew and 3 ns levels, and holds the Liberty to it. signoff's arcs check takes D in the clock-low level and reads Q about 3 ns after the edge, so at one grid point of kn_nstspc_dff_2 at slow it finds the cell working more than 30% short of the Liberty's hold. That item is listed with a 'tool:' reason, and the same test file stands in for it.
+Each hold point is therefore searched with D taking the captured value 0.6 ns after the ramp of the edge at 1 ns. It is then tried with D taking that value 0.3 ns into the clock-low level, at the hold found and 0.5 ps above it, in one run of two copies from that history's own preset. A point that passes at neither is searched again in that history, and the greater hold is written. tests/test_hold_history.py searches the hold for a falling D of kn_tspc_dff_2 at fast and of kn_tspc_dff_1 at slow after the early history, with every clock edge at the table's slew and 3 ns levels before the measured edge, and holds the Liberty to it. signoff's arcs check takes D in the clock-low level and reads Q about 3 ns after the edge, so at one grid point of kn_nstspc_dff_2 at slow it finds the cell working more than 30% short of the Liberty's hold. That item is listed with a 'tool:' reason, and the same test file stands in for it.
 
 The offset of D from the clock, both at 50%, is searched for each point, one point after another, each in at most six runs. A run is one transient with one to twelve copies of the cell, one offset a copy. Every copy stores the opposite value in the same way before 4.5 ns, so that part runs once a table. Its node voltages at 4.5 ns become the initial conditions of each run, which ngspice holds while it solves the operating point, and the run starts there. In a trial at one setup point of kn_tspc_dff_1 at typ, this halved the time points of a run, and the delays of three offsets agreed with runs from time zero within 0.02 ps. The runs of tests/test_time_step.py start from time zero, so that test covers this step as well. The reference captures are shared by all points of one clock slew, and their delay comes from a short run at the 10 ps step.
 
