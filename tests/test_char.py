@@ -258,9 +258,56 @@ def test_output_edge_measures_delay_and_twenty_to_eighty_transition():
     q = [min(max((time - 100 * PS) / (50 * PS), 0.0), 1.0) for time in times]
     waves = {"time": times, "v(q0)": q}
     edge = char.output_edge(waves, 0, vdd, 90 * PS, True)
-    assert edge["delay"] == pytest.approx(35 * PS)
-    assert edge["slew"] == pytest.approx(30 * PS)
+    assert edge["delay"] == pytest.approx(35 * PS, rel=1e-9, abs=0)
+    assert edge["slew"] == pytest.approx(30 * PS, rel=1e-9, abs=0)
     assert char.output_edge(waves, 0, vdd, 90 * PS, False) is None
+
+
+def captured_and_lost(rising, lost_at):
+    """Waves of one copy whose Q takes the captured value at 1 ns and loses it at lost_at."""
+    vdd = 1.0
+    times = [0.0, 1.0 * NS, 1.1 * NS, lost_at, lost_at + 0.1 * NS, 10 * NS]
+    high = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
+    return {"time": times, "v(q0)": high if rising else [vdd - value for value in high]}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_judge_fails_a_copy_that_loses_q_before_its_last_check(rising):
+    waves = captured_and_lost(rising, 6 * NS)
+    reference = 50 * PS
+    kept = char.judge(waves, 0, 1.0, 1.0 * NS, rising, (5 * NS,), reference)
+    assert kept["passes"] and kept["right"]
+    assert kept["push_out"] == pytest.approx(1.0, rel=1e-9, abs=0)
+    lost = char.judge(waves, 0, 1.0, 1.0 * NS, rising, (5 * NS, 7 * NS), reference)
+    assert not lost["passes"] and not lost["right"]
+    early = char.judge(waves, 0, 1.0, 1.0 * NS, rising, (7 * NS, 5 * NS), reference)
+    assert not early["passes"]
+
+
+def test_judge_of_a_check_past_the_waves_fails():
+    with pytest.raises(char.CharError, match="no wave point"):
+        char.judge(captured_and_lost(True, 6 * NS), 0, 1.0, 1.0 * NS, True, (5 * NS, 11 * NS), 60 * PS)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_setup_and_hold_copies_read_q_after_the_falling_clock_edge(kind):
+    context = {"corner": spice.corner("slow")}
+    clock_slew = 2.5074 * NS
+    ramp = clock_slew * char.RAMP_PER_SLEW
+    clock, _, edge_time, (high_end, low_end) = char.constraint_copy(context, kind, 1, 40.1 * PS, clock_slew,
+                                                                    -150 * PS, True)
+    assert high_end - (edge_time + ramp / 2) == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
+    assert clock.points[-2] == (high_end, context["corner"].vdd)
+    assert clock.points[-1] == (high_end + ramp, 0)
+    assert low_end - (high_end + ramp) == pytest.approx(char.FOLLOWING_LOW, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("kind", ["pulse_high", "pulse_low"])
+def test_pulse_copies_read_q_once_after_the_following_level(kind):
+    context = {"corner": spice.corner("typ")}
+    clock, _, _, checks = char.constraint_copy(context, kind, 1, char.PRESET_SLEW, 0.1 * NS, 200 * PS)
+    assert len(checks) == 1
+    assert checks[0] - clock.points[-1][0] == pytest.approx(char.FOLLOWING_LEVEL, rel=1e-12, abs=0)
 
 
 def test_pulse_shorter_than_its_ramp_is_a_triangle_of_the_right_width():

@@ -259,3 +259,17 @@ The whole CI was run on a fresh clone of commit d22da57 with an empty HOME, as `
 | of which pytest | | 1156 s (1240 tests, 10 expected failures) |
 
 The step times of 722194c were not recorded. In the runs of a27b3a1 above, `make lib` took 1061 s and pytest 739 s, so this change adds about 15 minutes to `make lib` and 7 minutes to pytest, 5 of them in the time-step test. CI now takes 73 minutes on two cores of this machine, 13 minutes over its hour, and stays listed as project:char:budget. The CI runner took 1315 s for 722194c, about half of the 2594 s here.
+
+## Q read after the clock's falling edge
+
+This change lets the clock of every setup and hold copy fall after the 50 ns level and stay low for 5 ns, so that Q is also read where the next rising edge samples it (Setup, hold and pulse width in the Benches and characterisation rules). Each run of those searches lasts that much longer.
+
+The rows below were run at the same time on fresh copies of the project, each under `/usr/bin/time` and `taskset` on two cores of its own, while a whole CI ran on two further cores of the 8-core machine. The old code is that of commit a0bd873, and the new one that of commit 044cb5a. Each characterisation wrote the committed Liberty of its code unchanged.
+
+| step | old code | this change |
+|---|---|---|
+| `python -m knitshift.char --cell kn_tspc_dff_1 --corner slow` | 131 s, 4.30 core-minutes | 144 s, 4.75 core-minutes |
+| `python -m knitshift.char --cell kn_tspc_dff_1 --corner typ` | 88 s, 2.91 core-minutes | 106 s, 3.51 core-minutes |
+| `pytest tests/test_time_step.py` | 587 s, 18.8 core-minutes | 610 s, 20.1 core-minutes |
+
+The characterisation costs 10% more at slow and 21% more at typ, and the time-step test 7% more. The old code took 176 s for the same characterisation at slow in the runs of the section above, so the machine ran faster here than then.

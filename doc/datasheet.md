@@ -356,7 +356,7 @@ The Verilog model is written from the typical Liberty by `python -m knitshift.vi
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/ with commit ddab9cb, which `make lib` makes again unchanged in CI (signoff's rebuilt check), and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed from those files by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/ with commit 044cb5a, which `make lib` makes again unchanged in CI (signoff's rebuilt check), and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed from those files by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
