@@ -545,8 +545,8 @@ Findings on the constraint tables
      - serious
      - The greater hold of both histories.
      - tests/test_hold_history.py
-   * - C3\. Capture lost on the falling clock edge
-     - kn_tspc_dff_1 at slow with a 2.5074 ns clock keeps a 1 through the falling edge from -154.2 ps, not the Liberty's -165.9 ps.
+   * - C3\. Capture lost on the falling edge
+     - kn_tspc_dff_1 at slow, 2.5074 ns clock, keeps a 1 through the falling edge from -154.2 ps, not -165.9 ps.
      - serious
-     - Q is also read after the falling edge and a 5 ns low level.
+     - Q is read after the falling edge too.
      - tests/test_hold_history.py
