@@ -822,10 +822,15 @@ def interpolate(points, target):
     return total
 
 
+def holds_q(waves, copy, vdd, rising, checks):
+    """Whether Q of one copy is on the captured side of VDD/2 at every check time."""
+    ends = [value_at(waves["time"], waves[f"v(q{copy})"], check) for check in checks]
+    return all(end > vdd / 2 if rising else end < vdd / 2 for end in ends)
+
+
 def judge(waves, copy, vdd, edge_time, rising, checks, reference):
     """Pass or fail of one copy, with Q read at each check time and its push-out over the reference delay."""
-    ends = [value_at(waves["time"], waves[f"v(q{copy})"], check) for check in checks]
-    right = all(end > vdd / 2 if rising else end < vdd / 2 for end in ends)
+    right = holds_q(waves, copy, vdd, rising, checks)
     edge = output_edge(waves, copy, vdd, edge_time, rising)
     push_out = None if edge is None else edge["delay"] / reference
     return {"passes": right and push_out is not None and push_out <= PUSH_OUT,
@@ -1042,8 +1047,7 @@ def reference_delays(context, table, name, clock_slews, data_slew, early):
         whole = table.run(copies, max(copy[3][-1] for copy in made) + CHECK_MARGIN, QUIET_STEP, whole=True)
         for copy, (clock_slew, (_, _, edge_time, checks)) in enumerate(zip(chosen, made)):
             reference = output_edge(short, copy, vdd, edge_time, rising)
-            ends = [value_at(whole["time"], whole[f"v(q{copy})"], check) for check in checks]
-            if reference is None or any((end > vdd / 2) != rising for end in ends):
+            if reference is None or not holds_q(whole, copy, vdd, rising, checks):
                 raise CharError(f"{name} at CLK slew {clock_slew / NS:g} ns: the reference capture fails")
             references[clock_slew] = reference["delay"]
     return references

@@ -284,6 +284,14 @@ def test_judge_fails_a_copy_that_loses_q_before_its_last_check(rising):
     assert not early["passes"]
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_q_at_half_vdd_is_held_in_neither_sense(rising):
+    waves = {"time": [0.0, 1 * NS, 2 * NS], "v(q0)": [0.5, 0.5, 0.5 + (1e-6 if rising else -1e-6)]}
+    assert not char.holds_q(waves, 0, 1.0, rising, (1 * NS,))
+    assert char.holds_q(waves, 0, 1.0, rising, (2 * NS,))
+    assert not char.holds_q(waves, 0, 1.0, rising, (2 * NS, 1 * NS))
+
+
 def test_judge_of_a_check_past_the_waves_fails():
     with pytest.raises(char.CharError, match="no wave point"):
         char.judge(captured_and_lost(True, 6 * NS), 0, 1.0, 1.0 * NS, True, (5 * NS, 11 * NS), 60 * PS)

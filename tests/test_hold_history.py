@@ -66,8 +66,7 @@ def search_hold(context, data_slew, clock_slew, seed):
         whole = runs.run([(clock, data, load)], checks[-1] + char.CHECK_MARGIN, char.QUIET_STEP)
         reference = char.output_edge(short, 0, vdd, edge_time, True)
         assert reference is not None, "the reference capture gives no CLK to Q"
-        for check in checks:
-            assert char.value_at(whole["time"], whole["v(q0)"], check) > vdd / 2, "the reference loses Q"
+        assert char.holds_q(whole, 0, vdd, True, checks), "the reference loses Q"
 
         while not search.converged() and search.runs < char.SEARCH_RUNS:
             offsets = search.next_offsets()
