@@ -5,7 +5,8 @@ figure it reads there must re-simulate within 5% or 2 ps as well. For each setup
 hold table of kn_tspc_dff_1 at slow, the middle of the widest gap of the D-slew axis
 (with the least CLK slew) and of the CLK-slew axis (with the least D slew) is searched
 as knitshift.char searches, with the same criterion and histories of D, and compared
-with the Liberty.
+with the Liberty. Setup for a rising D is also searched at slow between the D-slew
+points of two cells, where it bends most, with the table's least CLK slew.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +30,9 @@ TABLES = {
 }
 AXES = ("D", "CLK")
 
+# cell and D slew in ns of the setup searches between D-slew points
+SETUP_BETWEEN = [("kn_nstspc_dff_2", 1.818), ("kn_tspc_dff_1", 0.583)]
+
 
 def widest_gap_middle(index):
     """Middle of the widest gap between neighbouring index points; the first of equal gaps."""
@@ -38,9 +42,9 @@ def widest_gap_middle(index):
     return max(gaps, key=lambda gap: gap[0])[1]
 
 
-def liberty_table(name, root=BUILD.parent):
-    """The committed Liberty table of a knitshift.char constraint table of CELL at CORNER."""
-    lookup = constraint_lookup(CELL, CORNER, *TABLES[name], root=root)
+def liberty_table(name, cell=CELL, root=BUILD.parent):
+    """The committed Liberty table of a knitshift.char constraint table of a cell at CORNER."""
+    lookup = constraint_lookup(cell, CORNER, *TABLES[name], root=root)
     if lookup.variables != ["constrained_pin_transition", "related_pin_transition"]:
         raise LibertyError(f"{lookup.where}: variables {lookup.variables}, not D slew by CLK slew")
     return lookup
@@ -84,6 +88,39 @@ def searched(request):
     return figures
 
 
+@pytest.fixture(scope="module")
+def setup_between(request):
+    """Liberty and re-simulated setup for a rising D of each SETUP_BETWEEN case, in seconds.
+
+    The reference captures take the table's least D slew, as knitshift.char takes them.
+    """
+    folder = fresh_folder(request, "tests-setup-between")
+
+    def search(cell, data_slew):
+        lookup = liberty_table("setup_rise", cell)
+        clock_slew = lookup.index_2[0]
+        liberty = interpolate(lookup, data_slew, clock_slew) * NS
+        context = search_context(cell, CORNER, folder / cell)
+        [value] = char.constraint_points(context, "setup_rise", [(data_slew * NS, clock_slew * NS)], [()],
+                                         seeds=[liberty], reference_slew=lookup.index_1[0] * NS)
+        return clock_slew * NS, liberty, value
+
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        futures = {case: pool.submit(search, *case) for case in SETUP_BETWEEN}
+        return {case: future.result() for case, future in futures.items()}
+
+
+@pytest.mark.parametrize("cell, data_slew", [
+    SETUP_BETWEEN[0],
+    pytest.param(*SETUP_BETWEEN[1], marks=pytest.mark.xfail(strict=True, reason="project:char:setup_between_points")),
+])
+def test_setup_between_d_slew_points_re_simulates_within_the_tolerance(setup_between, cell, data_slew):
+    clock_slew, liberty, simulated = setup_between[cell, data_slew]
+    assert abs(liberty - simulated) <= allowed(simulated), (
+        f"{cell} setup_rise at D slew {data_slew:.4f} ns, CLK slew {clock_slew / NS:.4f} ns: "
+        f"Liberty {liberty / PS:.1f} ps, re-simulated {simulated / PS:.1f} ps")
+
+
 @pytest.mark.parametrize("axis", AXES)
 @pytest.mark.parametrize("name", list(TABLES))
 def test_interpolated_constraint_re_simulates_within_the_tolerance(searched, name, axis):
@@ -122,6 +159,12 @@ def test_between_points_lie_in_the_widest_gaps_of_the_committed_table():
     assert data_middle not in lookup.index_1 and clock_middle not in lookup.index_2
     assert lookup.index_1[0] < data_middle < lookup.index_1[-1]
     assert lookup.index_2[0] < clock_middle < lookup.index_2[-1]
+
+
+def test_setup_between_cases_lie_between_the_committed_d_slew_points():
+    for cell, data_slew in SETUP_BETWEEN:
+        index = liberty_table("setup_rise", cell).index_1
+        assert index[0] < data_slew < index[-1] and data_slew not in index
 
 
 def test_liberty_table_of_a_missing_or_garbled_file_fails(tmp_path):
