@@ -43,10 +43,17 @@ SLOPE_MARGIN = 0.5
 KIT_LARGEST_SLEW = 2.5074 * NS
 # 0.7 splits the widest gap, where a straight line between 0.4 and 1 missed CLK to Q by 5%.
 SLEW_FRACTIONS = (0.016, 0.06, 0.16, 0.4, 0.7, 1.0)
-# D slews and clock slews of the setup and hold tables. Both bend most at small slews,
-# and hold bends with the clock slew as CLK to Q does. doc/benches.md gives the choice.
-CONSTRAINT_FRACTIONS = {"setup": ((0.016, 0.12, 0.45, 1.0), (0.016, 0.2, 0.55, 1.0)),
-                        "hold": ((0.016, 0.12, 0.45, 1.0), SLEW_FRACTIONS)}
+# D slews and clock slews of each setup and hold table. All bend most at small slews,
+# hold bends with the clock slew as CLK to Q does, and setup for a rising D turns
+# sharply along the D slews. doc/benches.md gives the choice.
+CONSTRAINT_DATA_FRACTIONS = (0.016, 0.12, 0.45, 1.0)
+SETUP_CLOCK_FRACTIONS = (0.016, 0.2, 0.55, 1.0)
+CONSTRAINT_FRACTIONS = {
+    "setup_rise": ((0.016, 0.03, 0.05, 0.08, 0.16, 0.25, 0.4, 0.55, 0.75, 1.0), SETUP_CLOCK_FRACTIONS),
+    "setup_fall": (CONSTRAINT_DATA_FRACTIONS, SETUP_CLOCK_FRACTIONS),
+    "hold_rise": (CONSTRAINT_DATA_FRACTIONS, SLEW_FRACTIONS),
+    "hold_fall": (CONSTRAINT_DATA_FRACTIONS, SLEW_FRACTIONS),
+}
 PULSE_FRACTIONS = (0.016, 0.16, 1.0)
 
 # Time step. ngspice's error control at the tolerances of spice.OPTIONS sets the step,
@@ -952,7 +959,7 @@ def constraint_table(context, name):
     """
     kind, _ = CONSTRAINTS[name]
     if kind in ("setup", "hold"):
-        data_slews, clock_slews = context["constraint_slews"][kind]
+        data_slews, clock_slews = context["constraint_slews"][name]
     else:
         data_slews, clock_slews = [PRESET_SLEW], context["pulse_slews"]
     points, neighbours = table_points(kind, data_slews, clock_slews)
@@ -1299,11 +1306,11 @@ def liberty_text(figures):
     power = f"power_{len(slews)}x{len(loads)}"
     passive = f"passive_power_{len(slews)}"
     # One template for each shape of the setup and hold tables, whose own indexes follow in each table
-    template_of = {kind: f"constraint_{len(data_slews)}x{len(clock_slews)}"
-                   for kind, (data_slews, clock_slews) in constraint_slews.items()}
+    template_of = {name: f"constraint_{len(data_slews)}x{len(clock_slews)}"
+                   for name, (data_slews, clock_slews) in constraint_slews.items()}
     templates = {}
-    for kind, template in template_of.items():
-        templates.setdefault(template, constraint_slews[kind])
+    for table_name, template in template_of.items():
+        templates.setdefault(template, constraint_slews[table_name])
     pulse = f"pulse_width_{len(pulse_slews)}"
     library = f"{name}__{corner.name}"
     lines = [
@@ -1409,11 +1416,11 @@ def liberty_text(figures):
     lines += capacitance_lines(data_power, corner.vdd)
     lines.append(f"      max_transition : {max(data[-1] for data, _ in constraint_slews.values()) / NS:.6g};")
     for kind in ("setup", "hold"):
-        data_slews, clock_slews = constraint_slews[kind]
         lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_rising;"]
         for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            lines += table_lines(group, template_of[kind], constraints[f"{kind}_{edge}"], NS, (data_slews, NS),
-                                 (clock_slews, NS))
+            data_slews, clock_slews = constraint_slews[f"{kind}_{edge}"]
+            lines += table_lines(group, template_of[f"{kind}_{edge}"], constraints[f"{kind}_{edge}"], NS,
+                                 (data_slews, NS), (clock_slews, NS))
         lines.append("      }")
     for level in (0, 1):
         lines += power_lines(when_text([clock], [level]), data_power[level], passive, slew_axis)
@@ -1461,8 +1468,8 @@ def characterise(cell_name, corner_name, out, root=PROJECT_ROOT, build="build", 
     ports = subcircuit_ports(netlist, cell_name)
     context = {"cell": cell, "corner": corner, "netlist": netlist, "ports": ports, "folder": folder,
                "clock_slews": axis(limit, SLEW_FRACTIONS), "pulse_slews": axis(limit, PULSE_FRACTIONS),
-               "constraint_slews": {kind: (axis(limit, data), axis(limit, clock))
-                                    for kind, (data, clock) in CONSTRAINT_FRACTIONS.items()},
+               "constraint_slews": {name: (axis(limit, data), axis(limit, clock))
+                                    for name, (data, clock) in CONSTRAINT_FRACTIONS.items()},
                "loads": [load * PF for load in cell["loads_pf"]], "progress": progress, "searches": {}}
 
     lock = threading.Lock()

@@ -605,8 +605,12 @@ def synthetic_figures():
     slews = [0.02 * NS, 0.1 * NS, 0.3 * NS, 0.6 * NS, 1.0 * NS]
     loads = [0.001 * PF, 0.01 * PF, 0.03 * PF, 0.07 * PF, 0.15 * PF]
     data_slews = [0.02 * NS, 0.2 * NS, 0.5 * NS, 1.0 * NS]
-    constraint_slews = {"setup": (data_slews, [0.02 * NS, 0.1 * NS, 0.2 * NS, 0.5 * NS, 1.0 * NS]),
-                        "hold": (data_slews, [0.02 * NS, 0.3 * NS, 1.0 * NS])}
+    setup_clock_slews = [0.02 * NS, 0.1 * NS, 0.2 * NS, 0.5 * NS, 1.0 * NS]
+    hold_clock_slews = [0.02 * NS, 0.3 * NS, 1.0 * NS]
+    constraint_slews = {"setup_rise": ([0.02 * NS, 0.05 * NS, 0.2 * NS, 0.3 * NS, 0.5 * NS, 1.0 * NS],
+                                       setup_clock_slews),
+                        "setup_fall": (data_slews, setup_clock_slews),
+                        "hold_rise": (data_slews, hold_clock_slews), "hold_fall": (data_slews, hold_clock_slews)}
     pulse_slews = [0.02 * NS, 0.2 * NS, 1.0 * NS]
 
     def grid(base, row_step, column_step, rows, columns):
@@ -623,7 +627,7 @@ def synthetic_figures():
                         "fall_energy": [(base + 2 * level + 1) * 1e-15] * 5,
                         "rise_charge": [3.6e-15] * 5, "fall_charge": [3.6e-15] * 5} for level in (0, 1)}
 
-    constraints = {name: grid(value, 5 * PS, 1 * PS, 4, 5 if name.startswith("setup") else 3)
+    constraints = {name: grid(value, 5 * PS, 1 * PS, *map(len, constraint_slews[name]))
                    for name, value in (("setup_rise", 10 * PS), ("setup_fall", -40 * PS), ("hold_rise", 20 * PS),
                                        ("hold_fall", -5 * PS))}
     constraints["pulse_high_q1"] = [[60 * PS, 80 * PS, 300 * PS]]
@@ -652,6 +656,11 @@ def test_liberty_text_reads_back_with_its_tables_in_place(folder):
     assert setup.index_2 == pytest.approx([0.02, 0.1, 0.2, 0.5, 1.0])
     assert setup.values[2][0] == pytest.approx(-0.03)
     assert setup.values[0][4] == pytest.approx(-0.036)
+    setup_rise = table(timings(one_group(cell, "pin", "D"), "setup_rising")[0], "rise_constraint")
+    assert setup_rise.template == "constraint_6x5" and setup.template == "constraint_4x5"
+    assert setup_rise.index_1 == pytest.approx([0.02, 0.05, 0.2, 0.3, 0.5, 1.0])
+    assert setup_rise.index_2 == pytest.approx([0.02, 0.1, 0.2, 0.5, 1.0])
+    assert setup_rise.values[5][1] == pytest.approx(0.036)
     hold = table(timings(one_group(cell, "pin", "D"), "hold_rising")[0], "rise_constraint")
     assert hold.index_1 == pytest.approx([0.02, 0.2, 0.5, 1.0])
     assert hold.index_2 == pytest.approx([0.02, 0.3, 1.0])

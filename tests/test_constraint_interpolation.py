@@ -110,10 +110,7 @@ def setup_between(request):
         return {case: future.result() for case, future in futures.items()}
 
 
-@pytest.mark.parametrize("cell, data_slew", [
-    SETUP_BETWEEN[0],
-    pytest.param(*SETUP_BETWEEN[1], marks=pytest.mark.xfail(strict=True, reason="project:char:setup_between_points")),
-])
+@pytest.mark.parametrize("cell, data_slew", SETUP_BETWEEN)
 def test_setup_between_d_slew_points_re_simulates_within_the_tolerance(setup_between, cell, data_slew):
     clock_slew, liberty, simulated = setup_between[cell, data_slew]
     assert abs(liberty - simulated) <= allowed(simulated), (

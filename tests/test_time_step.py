@@ -43,15 +43,15 @@ def fine_context(folder, recorded):
     limit = char.clock_limit(cell, corner)
     context = {"cell": cell, "corner": corner, "netlist": netlist, "ports": char.subcircuit_ports(netlist, CELL),
                "folder": folder, "clock_slews": char.axis(limit, char.SLEW_FRACTIONS),
-               "constraint_slews": {kind: (char.axis(limit, data), char.axis(limit, clock))
-                                    for kind, (data, clock) in char.CONSTRAINT_FRACTIONS.items()},
+               "constraint_slews": {name: (char.axis(limit, data), char.axis(limit, clock))
+                                    for name, (data, clock) in char.CONSTRAINT_FRACTIONS.items()},
                "pulse_slews": char.axis(limit, char.PULSE_FRACTIONS),
                "loads": [load * PF for load in cell["loads_pf"]], "fine_step": FINE_STEP}
     for axis in ("clock_slews", "pulse_slews", "loads"):
         assert context[axis] == pytest.approx(recorded[axis], rel=1e-9, abs=0), f"{axis} differ from the recorded run"
-    for kind, axes in context["constraint_slews"].items():
-        for axis, other in zip(axes, recorded["constraint_slews"][kind]):
-            assert axis == pytest.approx(other, rel=1e-9, abs=0), f"{kind} slews differ from the recorded run"
+    for name, axes in context["constraint_slews"].items():
+        for axis, other in zip(axes, recorded["constraint_slews"][name]):
+            assert axis == pytest.approx(other, rel=1e-9, abs=0), f"{name} slews differ from the recorded run"
     return context
 
 
@@ -74,7 +74,7 @@ def fine_outcomes(context, name, values, histories, columns):
     rising = captured == 1
     load = context["loads"][0]
     if kind in ("setup", "hold"):
-        data_slews, clock_slews = context["constraint_slews"][kind]
+        data_slews, clock_slews = context["constraint_slews"][name]
     else:
         data_slews, clock_slews = [char.PRESET_SLEW], context["pulse_slews"]
     points, _ = char.table_points(kind, data_slews, clock_slews)
@@ -117,7 +117,7 @@ def fine_runs(request, recorded):
         values = [value for row in recorded["constraints"][name] for value in row]
         histories = deciding_histories(recorded, name) if name.startswith("hold") else [False] * len(values)
         kind = char.CONSTRAINTS[name][0]
-        count = len(context["constraint_slews"][kind][1] if kind in ("setup", "hold") else context["pulse_slews"])
+        count = len(context["constraint_slews"][name][1] if kind in ("setup", "hold") else context["pulse_slews"])
         step = 2 if kind in ("setup", "hold") else count
         for first in range(0, count, step):
             columns = list(range(first, min(first + step, count)))

@@ -17,7 +17,7 @@ module kn_nstspc_dff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.105465, 0.144845);
-    $setuphold (posedge CLK, posedge D, 0.0124108, 0.0546616, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, posedge D, 0.0157739, 0.0546616, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.115582, -0.0604029, , , , delayed_CLK, delayed_D);
     $width (posedge CLK, 0.0957357);
     $width (negedge CLK, 0.119539);

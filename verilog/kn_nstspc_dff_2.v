@@ -17,7 +17,7 @@ module kn_nstspc_dff_2 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.0937038, 0.152438);
-    $setuphold (posedge CLK, posedge D, 0.00713996, 0.0649714, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, posedge D, 0.0103296, 0.0649714, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.116039, -0.0606066, , , , delayed_CLK, delayed_D);
     $width (posedge CLK, 0.106073);
     $width (negedge CLK, 0.1199);

@@ -17,7 +17,7 @@ module kn_tspc_dff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.10622, 0.12282);
-    $setuphold (posedge CLK, posedge D, 0.00608245, 0.0489126, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, posedge D, 0.00894175, 0.0489126, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.120575, -0.0652622, , , , delayed_CLK, delayed_D);
     $width (posedge CLK, 0.091646);
     $width (negedge CLK, 0.12037);

@@ -17,7 +17,7 @@ module kn_tspc_dff_2 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.0955436, 0.116005);
-    $setuphold (posedge CLK, posedge D, 0.00678526, 0.0430784, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, posedge D, 0.0093738, 0.0430784, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.110494, -0.0608278, , , , delayed_CLK, delayed_D);
     $width (posedge CLK, 0.0919361);
     $width (negedge CLK, 0.109269);

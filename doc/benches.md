@@ -95,12 +95,13 @@ Two kinds of run keep a forced step, because error control alone missed that tes
 | CLK internal power, `when` "!D&!Q" and "D&Q" | 6 clock slews | the clock toggles with D held, so Q equals D, and the fifth rising and fourth falling edges are measured |
 | D internal power, `when` "!CLK" and "CLK" | 6 D slews | D toggles with the clock held, after an edge has stored the first D |
 | pin capacitance | one figure a pin | charge from the pin's source over each edge divided by VDD, the mean over both levels of the other input and every slew |
-| setup, D rising and falling | 4 D slews x 4 clock slews | the search below |
+| setup, D rising | 10 D slews x 4 clock slews | the search below |
+| setup, D falling | 4 D slews x 4 clock slews | the search below |
 | hold, D rising and falling | 4 D slews x 6 clock slews | the search below, after both histories of D |
 | minimum pulse width, high and low | 3 clock slews | the search below for each stored value, with a long pulse as the reference, and the greater of the two |
 | leakage, eight states | one figure a state | the operating point seeded from the node voltages 2 ns after the last clock edge, as in signoff's own leakage deck, or the held state's transient where that operating point is not the held state (below) |
 
-The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. The setup and hold tables take D slews of 1.6%, 12%, 45% and 100% of it. Their clock slews are 1.6%, 20%, 55% and 100% for setup and the six clock slews of the delay tables for hold, and the pulse-width tables take 1.6%, 16% and 100% (see Setup, hold and pulse width). max_transition on CLK is half of the cell's least clock-slope figure at -40, 25 and 125 C with the process and supply of that corner, and at most the kit's largest slew of 2.5074 ns. Each least figure is that of the sign-off slope bench on the extracted netlist at 125 C, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The row CELL_clock_slope_range then holds the Liberty to it (see Clock slope). The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
+The clock slews take 1.6%, 6%, 16%, 40%, 70% and 100% of max_transition. The point at 70% splits the widest gap, where a straight line between 40% and 100% missed CLK to Q by 5% in the review of the plan. The table of setup for a rising D takes D slews of 1.6%, 3%, 5%, 8%, 16%, 25%, 40%, 55%, 75% and 100% of it, and the other setup and hold tables 1.6%, 12%, 45% and 100%. Their clock slews are 1.6%, 20%, 55% and 100% for setup and the six clock slews of the delay tables for hold, and the pulse-width tables take 1.6%, 16% and 100% (see Setup, hold and pulse width). max_transition on CLK is half of the cell's least clock-slope figure at -40, 25 and 125 C with the process and supply of that corner, and at most the kit's largest slew of 2.5074 ns. Each least figure is that of the sign-off slope bench on the extracted netlist at 125 C, rounded down and kept in cells/CELL/char.toml, because characterisation runs before `signoff run` in CI. The row CELL_clock_slope_range then holds the Liberty to it (see Clock slope). The loads are given per cell, 1 fF to 150 fF for the _1 cells and 1 fF to 300 fF for the _2 cells, and max_capacitance is the largest. All edges are straight ramps from rail to rail that last the 20% to 80% slew divided by 0.6.
 
 The clock's own power is given only for the states in which Q keeps its value, so that an edge that moves Q is counted once, in the power of Q. The static power that each energy is taken beyond is read over the last 0.5 ns of the edge's window, after the cell has settled in its new state, because the NSTSPC cells draw microamperes with CLK low and Q high and much less after the next edge.
 
@@ -126,7 +127,7 @@ The first point of a table starts from zero (100 ps for a pulse width) with a sp
 
 While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated between the samples at the bracket's ends, or through the three samples nearest that value where this lands inside the bracket. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need, or into as many as twelve offsets make. Where even that cannot close the bracket in the last run, its twelve offsets surround the estimate 0.45 ps apart. No run tries an offset that an earlier run tried. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
 
-OpenSTA reads a table between its points by bilinear interpolation, so the points must lie where the constraints bend. They were chosen on a grid of nine slews a side (1.6%, 8.8%, 16%, 28%, 40%, 55%, 70%, 85% and 100% of max_transition) over every setup and hold table of the four cells at three corners, searched as above with D taken in the clock-low level, in a run outside the repository. Hold grows steeply with the clock slew below 20% of max_transition and bends again above 40%, so the hold tables take all six clock slews of the delay tables. Setup for a falling D lies within 5% or 2 ps of straight lines between four points on each axis. Setup for a rising D turns sharply where the ramps of D and the clock begin to overlap, and no grid that the CI hour holds follows it. tests/test_constraint_interpolation.py holds the middles of the widest gaps of kn_tspc_dff_1 at slow within 5% or 2 ps of a search at that point, and the middles that miss are listed as project:char:constraint_interpolation in signoff/pending.
+OpenSTA reads a table between its points by bilinear interpolation, so the points must lie where the constraints bend. They were chosen on a grid of nine slews a side (1.6%, 8.8%, 16%, 28%, 40%, 55%, 70%, 85% and 100% of max_transition) over every setup and hold table of the four cells at three corners, searched as above with D taken in the clock-low level, in a run outside the repository. Hold grows steeply with the clock slew below 20% of max_transition and bends again above 40%, so the hold tables take all six clock slews of the delay tables. Setup for a falling D lies within 5% or 2 ps of straight lines between four points on each axis. Setup for a rising D turns sharply where the ramps of D and the clock begin to overlap. Along the D slews it rises steeply and then flattens, so that a straight line between four D slews read it up to 10 ps short. Its D slews were therefore chosen on a grid of 17 D slews by 10 clock slews of each cell and corner, searched as above on commit 74cc57a in a run outside the repository, as points at which the table with the four clock slews of setup reads no grid point more than 5% or 2 ps short. Nine D slews were the fewest that did so, with 0.18 ps to spare, and the ten chosen leave 0.4 ps. Along the clock slews this setup is convex, so straight lines there read it long. tests/test_constraint_interpolation.py holds the middles of the widest gaps of kn_tspc_dff_1 at slow, and setup for a rising D at slow between D slews of kn_tspc_dff_1 and kn_nstspc_dff_2, within 5% or 2 ps of a search at that point. The middles that miss are listed as project:char:constraint_interpolation in signoff/pending.
 
 The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 

@@ -340,7 +340,7 @@ The areas and wiring capacitances of both double-drive cells are the figures of 
 
 Each central cell has a Liberty library at every corner, liberty/CELL__typ.lib, liberty/CELL__slow.lib and liberty/CELL__fast.lib, and a Verilog model, verilog/CELL.v. `make lib` makes them under build/ with `python -m knitshift.char` on the netlist of `signoff extract`, and `make views` copies them for a commit. The Characterisation rules give the method. The units, thresholds and input ramp are the kit's, so the cells mix with sg13g2_stdcell in one timing run.
 
-Setup tables have four D slews and four clock slews, and hold tables four D slews and six clock slews. Each hold is the greater of two histories of D before the edge, one that took the captured value early in the previous clock-high level, as a D from another flip-flop does, and one that took it in the clock-low level. Between the slew points the tables do not everywhere re-simulate within 5% or 2 ps, above all setup for a rising D, and signoff/pending lists the misses (project:char:constraint_interpolation).
+The table of setup for a rising D has ten D slews and four clock slews, that of setup for a falling D four of each, and the hold tables four D slews and six clock slews. Each hold is the greater of two histories of D before the edge, one that took the captured value early in the previous clock-high level, as a D from another flip-flop does, and one that took it in the clock-low level. Between the slew points the tables do not everywhere re-simulate within 5% or 2 ps. All but one of the middles that miss read the constraint longer than it re-simulates, and signoff/pending lists them (project:char:constraint_interpolation).
 
 | corner | max_transition on CLK and D, kn_tspc_dff_1 / _2 / kn_nstspc_dff_1 / _2 | max_capacitance on Q, _1 / _2 cells |
 |---|---|---|
