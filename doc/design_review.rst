@@ -550,3 +550,8 @@ Findings on the constraint tables
      - serious
      - Q is read after the falling edge too.
      - tests/test_hold_history.py
+   * - C4\. Setup for a rising D between D slews
+     - kn_tspc_dff_1 at slow, 0.583 ns D slew, 40.1 ps clock: Liberty 104.5 ps, re-simulated 114.1 ps.
+     - serious
+     - Ten D slews in that table.
+     - tests/test_constraint_interpolation.py

@@ -127,7 +127,7 @@ The first point of a table starts from zero (100 ps for a pulse width) with a sp
 
 While only passes or only failures are known, each run steps on by one, two and three times a step that starts at the spread and doubles each run, or takes three offsets about the point to which the push-out extrapolates where that lies further. Once both are known, the limit is estimated where 1 / (push-out - 1) reaches 10, interpolated between the samples at the bracket's ends, or through the three samples nearest that value where this lands inside the bracket. The next run tries two offsets 0.45 ps apart about the estimate, so that a straddle ends the search, as long as the runs left could still close the bracket if both missed. Otherwise, and where no estimate exists because a late loss of Q rather than the push-out decides the point, the run splits the bracket evenly into as many parts as the runs left need, or into as many as twelve offsets make. Where even that cannot close the bracket in the last run, its twelve offsets surround the estimate 0.45 ps apart. No run tries an offset that an earlier run tried. A point is found when a passing and a failing offset lie within 0.5 ps, and the least passing offset above every failing one is written. A point still open after six runs stops the characterisation.
 
-OpenSTA reads a table between its points by bilinear interpolation, so the points must lie where the constraints bend. They were chosen on a grid of nine slews a side (1.6%, 8.8%, 16%, 28%, 40%, 55%, 70%, 85% and 100% of max_transition) over every setup and hold table of the four cells at three corners, searched as above with D taken in the clock-low level, in a run outside the repository. Hold grows steeply with the clock slew below 20% of max_transition and bends again above 40%, so the hold tables take all six clock slews of the delay tables. Setup for a falling D lies within 5% or 2 ps of straight lines between four points on each axis. Setup for a rising D turns sharply where the ramps of D and the clock begin to overlap. Along the D slews it rises steeply and then flattens, so that a straight line between four D slews read it up to 10 ps short. Its D slews were therefore chosen on a grid of 17 D slews by 10 clock slews of each cell and corner, searched as above on commit 74cc57a in a run outside the repository, as points at which the table with the four clock slews of setup reads no grid point more than 5% or 2 ps short. Nine D slews were the fewest that did so, with 0.18 ps to spare, and the ten chosen leave 0.4 ps. Along the clock slews this setup is convex, so straight lines there read it long. tests/test_constraint_interpolation.py holds the middles of the widest gaps of kn_tspc_dff_1 at slow, and setup for a rising D at slow between D slews of kn_tspc_dff_1 and kn_nstspc_dff_2, within 5% or 2 ps of a search at that point. The middles that miss are listed as project:char:constraint_interpolation in signoff/pending.
+OpenSTA reads a table between its points by bilinear interpolation, so the points must lie where the constraints bend. They were chosen on a grid of nine slews a side (1.6%, 8.8%, 16%, 28%, 40%, 55%, 70%, 85% and 100% of max_transition) over every setup and hold table of the four cells at three corners, searched as above with D taken in the clock-low level, in a run outside the repository. Hold grows steeply with the clock slew below 20% of max_transition and bends again above 40%, so the hold tables take all six clock slews of the delay tables. Setup for a falling D lies within 5% or 2 ps of straight lines between four points on each axis. Setup for a rising D turns sharply where the ramps of D and the clock begin to overlap. Along the D slews it rises steeply and then flattens, so that straight lines between four D slews read it up to 26 ps short at slow. Its D slews were therefore chosen on a grid of 17 D slews by 10 clock slews of each cell and corner, searched as above on commit 74cc57a in a run outside the repository, as points at which the table with the four clock slews of setup reads no grid point more than 5% or 2 ps short. Nine of the grid's D slews were the fewest that did so, with 0.18 ps to spare, and the ten chosen leave 0.4 ps. At the middles of the new table's gaps and the centres of its cells, no point reads more than 5% or 2 ps short either. Along the clock slews this setup is convex, so straight lines there read it long. tests/test_constraint_interpolation.py holds the middles of the widest gaps of kn_tspc_dff_1 at slow, and setup for a rising D at slow between D slews of kn_tspc_dff_1 and kn_nstspc_dff_2, within 5% or 2 ps of a search at that point. The middles that miss are listed as project:char:constraint_interpolation in signoff/pending.
 
 The brackets span plus and minus 500 ps and half of each ramp besides, because slow ramps move the failure point by up to half their length. At 1.47 ns of both slews, kn_tspc_dff_1 at typ still fails setup for a falling D at +500 ps. Pulse widths are searched from 0 to 500 ps and one whole clock ramp, because a pulse shorter than its ramps is a triangle that does not reach the rail. A point outside its bracket stops the characterisation.
 

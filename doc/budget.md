@@ -273,3 +273,30 @@ The rows below were run at the same time on fresh copies of the project, each un
 | `pytest tests/test_time_step.py` | 587 s, 18.8 core-minutes | 610 s, 20.1 core-minutes |
 
 The characterisation costs 10% more at slow and 21% more at typ, and the time-step test 7% more. The old code took 176 s for the same characterisation at slow in the runs of the section above, so the machine ran faster here than then.
+
+## Ten D slews for setup for a rising D
+
+This change gives the table of setup for a rising D ten D slews where it had four, so that it holds 40 points where it held 16 (Setup, hold and pulse width in the Benches and characterisation rules). tests/test_time_step.py runs that table in its new size at the 1 ps step, and tests/test_constraint_interpolation.py searches two more points.
+
+The rows below were run at the same time on fresh copies of the project, each under `/usr/bin/time` and `taskset` on two cores of its own, while a whole CI ran on two further cores of the 8-core machine and, during the characterisations, a search of the new tables' points on two more. The old code is that of commit 74cc57a, and the new one that of commit eac10dc. Each characterisation wrote the committed Liberty of its code unchanged.
+
+| step | old code | this change |
+|---|---|---|
+| `python -m knitshift.char --cell kn_tspc_dff_1 --corner slow` | 105 s, 3.50 core-minutes | 115 s, 3.80 core-minutes |
+| `python -m knitshift.char --cell kn_tspc_dff_1 --corner typ` | 70 s, 2.30 core-minutes | 74 s, 2.45 core-minutes |
+| `pytest tests/test_time_step.py` | 458 s, 15.0 core-minutes | 668 s, 21.7 core-minutes |
+
+The table of setup for a rising D took 128 runs at slow where it took 60, and 122 at typ where it took 50, so the characterisation costs 9% more at slow and 7% more at typ. The time-step test costs 44% more, because it runs every point of that table twice at the 1 ps step, from time zero.
+
+The whole CI was run on a fresh clone of commit eac10dc with an empty HOME, as `/usr/bin/time -v` around `taskset -c 0,1 bash .ci/run`, while the rows above ran for its first 15 minutes. The step rows are read from the times at which each step wrote its files.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| whole CI on a fresh clone | 3079 s | 94.5 |
+| of which set-up and `make cells-build` | 85 s | |
+| of which `make lib` | 1414 s | |
+| of which `make block` | 73 s | |
+| of which `signoff run` | 583 s | |
+| of which pytest (1253 tests, 10 expected failures) | 921 s | |
+
+CI ends 9 minutes inside its hour on two cores of this machine.

@@ -356,7 +356,7 @@ The Verilog model is written from the typical Liberty by `python -m knitshift.vi
 
 ## Characterisation against the kit's flip-flop
 
-This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/ with commit 044cb5a, which `make lib` makes again unchanged in CI (signoff's rebuilt check), and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed from those files by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
+This section compares the Liberty of the four central flip-flops with that of sg13g2_dfrbpq_1, the nearest flip-flop of the kit, at each corner. Every figure is read at one input slew and one load, both points of the kit's own delay and power tables and stated below with the tables, and both slews of a setup or hold constraint equal that input slew. Our figures come from the Liberty committed in liberty/ with commit eac10dc, which `make lib` makes again unchanged in CI (signoff's rebuilt check), and the kit's from its sg13g2_stdcell Liberty of the same corner, read in place. The tables below were printed from those files by `python -m knitshift.compare --liberty-dir build/liberty` and are copied here unchanged. The tool interpolates each table between its points and clamps only where the slew or load lies outside a table, which it then notes below that table. No table of this run needed it.
 
 | figure | read from |
 |---|---|
@@ -380,7 +380,7 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 259.6 | 180.9 (0.697) | 147.1 (0.566) | 181.8 (0.700) | 145.4 (0.560) |
 | CLK to Q, Q falling | ps | 246.8 | 181.2 (0.734) | 156.3 (0.633) | 218.4 (0.885) | 204.5 (0.829) |
-| setup, D rising | ps | 126.1 | 9.252 (0.0734) | 8.499 (0.0674) | 26.03 (0.206) | 16.47 (0.131) |
+| setup, D rising | ps | 126.1 | 8.753 (0.0694) | 8.377 (0.0664) | 30.46 (0.242) | 20.23 (0.160) |
 | setup, D falling | ps | 120.7 | 151.0 (1.25) | 141.0 (1.17) | 145.2 (1.20) | 145.7 (1.21) |
 | hold, D rising | ps | -71.56 | 57.75 (-0.807) | 52.18 (-0.729) | 66.32 (-0.927) | 76.63 (-1.07) |
 | hold, D falling | ps | -42.82 | -90.46 (2.11) | -84.24 (1.97) | -83.58 (1.95) | -84.08 (1.96) |
@@ -399,7 +399,7 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 387.9 | 271.0 (0.699) | 216.1 (0.557) | 272.3 (0.702) | 212.3 (0.547) |
 | CLK to Q, Q falling | ps | 374.9 | 279.4 (0.745) | 236.0 (0.630) | 327.6 (0.874) | 303.1 (0.809) |
-| setup, D rising | ps | 207.0 | 13.81 (0.0667) | 14.16 (0.0684) | 23.46 (0.113) | 15.04 (0.0727) |
+| setup, D rising | ps | 207.0 | 21.40 (0.103) | 21.01 (0.102) | 29.74 (0.144) | 20.89 (0.101) |
 | setup, D falling | ps | 187.1 | 208.9 (1.12) | 192.3 (1.03) | 204.7 (1.09) | 205.2 (1.10) |
 | hold, D rising | ps | -114.3 | 86.23 (-0.754) | 76.01 (-0.665) | 92.39 (-0.808) | 108.0 (-0.944) |
 | hold, D falling | ps | -57.85 | -116.4 (2.01) | -108.7 (1.88) | -112.1 (1.94) | -112.9 (1.95) |
@@ -418,7 +418,7 @@ Every figure is read at an input slew of 0.0966 ns and a load of 0.0234 pF. Each
 |---|---|---|---|---|---|---|
 | CLK to Q, Q rising | ps | 177.5 | 127.0 (0.715) | 106.3 (0.599) | 128.8 (0.726) | 106.6 (0.601) |
 | CLK to Q, Q falling | ps | 172.0 | 122.4 (0.712) | 106.0 (0.616) | 146.2 (0.850) | 136.4 (0.793) |
-| setup, D rising | ps | 85.79 | -0.3103 (-0.00362) | 0.6926 (0.00807) | 15.90 (0.185) | 11.68 (0.136) |
+| setup, D rising | ps | 85.79 | 1.200 (0.0140) | 1.928 (0.0225) | 17.33 (0.202) | 12.92 (0.151) |
 | setup, D falling | ps | 74.79 | 104.1 (1.39) | 97.64 (1.31) | 103.6 (1.39) | 102.3 (1.37) |
 | hold, D rising | ps | -51.19 | 46.06 (-0.900) | 42.51 (-0.830) | 46.91 (-0.916) | 51.01 (-0.996) |
 | hold, D falling | ps | -27.77 | -57.20 (2.06) | -52.42 (1.89) | -54.26 (1.95) | -55.00 (1.98) |
