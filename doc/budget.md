@@ -299,4 +299,4 @@ The whole CI was run on a fresh clone of commit eac10dc with an empty HOME, as `
 | of which `signoff run` | 583 s | |
 | of which pytest (1253 tests, 10 expected failures) | 921 s | |
 
-CI ends 9 minutes inside its hour on two cores of this machine.
+A second whole CI, on a fresh clone of commit 2db7a9d, which changed only documents and signoff/pending, took 3317 s and 101.7 core-minutes in the same way with the rest of the machine idle, pytest 1105 s of it. CI thus ends 5 to 9 minutes inside its hour on two cores of this machine.
