@@ -299,4 +299,4 @@ The whole CI was run on a fresh clone of commit eac10dc with an empty HOME, as `
 | of which `signoff run` | 583 s | |
 | of which pytest (1253 tests, 10 expected failures) | 921 s | |
 
-A second whole CI, on a fresh clone of commit 2db7a9d, which changed only documents and signoff/pending, took 3317 s and 101.7 core-minutes in the same way with the rest of the machine idle, pytest 1105 s of it. CI thus ends 5 to 9 minutes inside its hour on two cores of this machine.
+Two more whole CI runs were made in the same way with the rest of the machine idle, on fresh clones of commits 2db7a9d and 9e3b447, which changed only documents and signoff/pending. They took 3317 s (101.7 core-minutes, pytest 1105 s) and 3720 s (114.5 core-minutes, pytest 1218 s). In the last, steps that this change does not touch also ran slower, such as signoff's abutment check (242 s against 74 s), so the machine's speed varied between the runs. CI took 51 to 62 minutes on two cores of this machine, up to 2 minutes over its hour.
